@@ -1,0 +1,53 @@
+CONFIG := signoff/loopfilter.toml
+BENCH ?= wake
+CORNER ?= tt_1v80_27
+VIEW ?= schematic
+MC ?= 0
+SAMPLES ?= 30
+PHASES ?= 0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875
+
+SEQUENCER := build/rtl/wake_sequencer.vvp
+VCO := build/va/vco_divider.osdi
+
+.PHONY: all build sim test tcl-test signoff phase-sweep layout lvs model seq datasheet clean
+
+all: build
+
+build: $(SEQUENCER) $(VCO)
+
+$(SEQUENCER): rtl/wake_sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+$(VCO): va/vco_divider.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+ifeq ($(MC),1)
+SIM_OPTIONS := --samples $(SAMPLES)
+endif
+
+sim: build
+ifeq ($(VIEW),pex)
+	@echo "VIEW=pex: the pump core has no layout yet, so there is no extracted netlist to simulate" >&2
+	@exit 1
+endif
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIM_OPTIONS)
+
+tcl-test:
+	tclsh tests/all.tcl
+
+signoff: build
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+test: tcl-test signoff
+
+phase-sweep: build
+	tclsh tcl/phase_sweep.tcl $(CONFIG) $(CORNER) runs/phase_sweep_$(CORNER).csv $(PHASES)
+
+layout lvs model seq datasheet:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+input noise of the ota and the tuning buffer at 100 khz
+.param level=0.9
+
+XBIAS VDD 0 VDD IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA bias
+* other bias legs terminated as in their blocks
+XTRM IB_RM IB_RM 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTRA IB_RA IB_RA 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTFM IB_FM IB_FM 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTFA IB_FA IB_FA 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ota as a follower; a dc-only source moves FILT to the level with INN at 0.9 V
+XOTA VDD 0 VDD OTA_IN OTA_INN FILT IB_OTA ota
+VOTA OTA_IN 0 dc 0.9 ac 1
+VSH FILT OTA_INN dc {level - 0.9}
+CFILT FILT 0 0.6p
+
+* buffer as a follower with its real load
+XBUF VDD 0 VDD BUF_IN VTUNE VTUNE IB_BUF tune_buffer
+VBUF BUF_IN 0 dc {level} ac 1
+CARR VTUNE 0 3p
+CPAD VTUNE 0 1p
+RTRC VTUNE VADC 20
+CADC VADC 0 2p
+
+VDD VDD 0 {vdd}
+VBS VBS 0 1.8
+IREF IBD 0 20u
+XMB1 IBD IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+XMB2 IBIAS IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+
+.control
+let ota = 0
+let buffer = 0
+foreach level 0.5 0.9 1.3
+  alterparam level = $level
+  reset
+  noise v(filt) vota lin 1 100k 100k
+  setplot noise1
+  let density = inoise_spectrum * 1e9
+  echo "level $level: ota $&density nV/rtHz"
+  if density > const.ota
+    let const.ota = density
+  end
+  setplot const
+  destroy all
+  noise v(vtune) vbuf lin 1 100k 100k
+  setplot noise1
+  let density = inoise_spectrum * 1e9
+  echo "level $level: buffer $&density nV/rtHz"
+  if density > const.buffer
+    let const.buffer = density
+  end
+  setplot const
+  destroy all
+end
+let input_nv = sqrt(ota^2 + buffer^2)
+echo "ota_nv = $&ota"
+echo "buffer_nv = $&buffer"
+echo "input_nv = $&input_nv"
+.endc
+.end

@@ -1,0 +1,108 @@
+local loop gains: ota, tuning buffer, replica-bias loops and dump followers
+.param level=0.5
+
+XBIAS VDD 0 VDD IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA bias
+XPUMP VDD 0 DN DNB UP UPB X DMP_M REP_M PG_M
++ UP UPB DN DNB FILT DMP_A REP_A PG_A NB NC pump_pair
+XRAM VDD 0 VDD RIN_M X PG_M REP_M IB_RM replica_amp
+XRAA VDD 0 VDD RIN_A FILT PG_A REP_A IB_RA replica_amp
+XDFM VDD 0 VDD VMID FIN_M DMP_M IB_FM dump_follower
+XDFA VDD 0 VDD FILT FIN_A DMP_A IB_FA dump_follower
+XCDM DMP_M 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCDA DMP_A 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XOTA VDD 0 VDD VMID OIN FILT IB_OTA ota
+XR1 X NZ 0 sky130_fd_pr__res_high_po w=0.69 l=24.4
+XC1A NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
+XC1B NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
+XC1C NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
+XC1D NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
+XC2 X FILT sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
+XBUF VDD 0 VDD FILT BIN VTUNE IB_BUF tune_buffer
+
+* wire loads as in loop_filter
+CWX X 0 20f
+CWF FILT 0 40f
+CWT VTUNE 0 60f
+CWGM PG_M 0 15f
+CWGA PG_A 0 15f
+CWRM REP_M 0 10f
+CWRA REP_A 0 10f
+CWDM DMP_M 0 20f
+CWDA DMP_A 0 20f
+
+CARR VTUNE 0 3p
+CPAD VTUNE 0 1p
+RTRC VTUNE VADC 20
+CADC VADC 0 2p
+
+VDD VDD 0 {vdd}
+VMID VMID 0 0.9
+
+* pumps idle: currents steered to the dump nodes
+VUP UP 0 0
+VUPB UPB 0 {vdd}
+VDN DN 0 0
+VDNB DNB 0 {vdd}
+
+VBS VBS 0 1.8
+IREF IBD 0 20u
+XMB1 IBD IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+XMB2 IBIAS IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+
+* the filter integrates, so a 1 gohm path and a current into X hold FILT at the level
+RDC FILT X 1g
+IDC 0 X {(0.9 - level) * 1e-9}
+
+* series injection at each loop's input gate
+VIO OIN X dc 0 ac 0
+VIB BIN VTUNE dc 0 ac 0
+VIRM RIN_M REP_M dc 0 ac 0
+VIRA RIN_A REP_A dc 0 ac 0
+VIFM FIN_M DMP_M dc 0 ac 0
+VIFA FIN_A DMP_A dc 0 ac 0
+
+.control
+* each loop: injection source, drive-side node, gate-side node, figure
+set sources = ( vio vib virm vira vifm vifa )
+set drives = ( x vtune rep_m rep_a dmp_m dmp_a )
+set gates = ( oin bin rin_m rin_a fin_m fin_a )
+set figures = ( ota buffer replica replica dump dump )
+let ota = 180
+let buffer = 180
+let replica = 180
+let dump = 180
+foreach level 0.5 1.3
+  alterparam level = $level
+  reset
+  let k = 1
+  while k <= 6
+    set source = $sources[$&k]
+    set drive = $drives[$&k]
+    set gate = $gates[$&k]
+    set figure = $figures[$&k]
+    alter $source ac = 1
+    ac dec 40 1k 10g
+    let gain = -v($drive) / v($gate)
+    let gain_db = db(gain)
+    let phase = 180 / pi * cph(gain)
+    meas ac crossing when gain_db=0 fall=1
+    meas ac phase_at find phase at=crossing
+    let margin = 180 + phase_at
+    let crossing_mhz = crossing / 1e6
+    echo "filt $level: $figure loop through $drive crosses at $&crossing_mhz MHz with $&margin deg"
+    if margin < const.$figure
+      let const.$figure = margin
+    end
+    alter $source ac = 0
+    setplot const
+    destroy ac1
+    let k = k + 1
+  end
+end
+let ota_pm_deg = const.ota
+echo "ota_pm_deg = $&ota_pm_deg"
+echo "buffer_pm_deg = $&const.buffer"
+echo "replica_pm_deg = $&const.replica"
+echo "dump_pm_deg = $&const.dump"
+.endc
+.end

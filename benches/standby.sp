@@ -1,0 +1,47 @@
+power-down current with the reference running
+.param fref=462.5e6
+
+.include $ROOT/spice/loop_filter.spice
+
+XDUT VDD 0 REF FB PD IBIAS VMID VTUNE READY loop_filter
+
+VDD VDD 0 {vdd}
+
+VREF REFS 0 pulse(0 {vdd} 1n 50p 50p {0.5/fref - 50p} {1/fref})
+RREF REFS REF 50
+* the sequencer resets on the edge of pd, so pd is raised after time zero
+VPD PDS 0 pwl(0 0 1n 0 {1n + 50p} {vdd})
+RPD PDS PD 50
+
+* ibias from a pmos mirror on its own supply: the open pin stops it
+VBS VBS 0 1.8
+IREF IBD 0 20u
+XMB1 IBD IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+XMB2 IBIAS IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+
+VMIDS VMIDS 0 0.9
+RMID VMIDS VMID 1k
+
+CARR VTUNE 0 3p
+CPAD VTUNE 0 1p
+RTRC VTUNE VADC 20
+CADC VADC 0 2p
+
+* the array keeps running on the preset voltage
+.model vcodiv vco_divider fcenter={fref}
+NVCO VTUNE FB VDD 0 vcodiv
+
+.model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+.model wake_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"] delay=300p
+* unknown sequencer outputs at time zero read as the power-down state
+.model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
+.model seq_preset dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=50p t_fall=50p)
+
+.control
+save i(vdd) v(xdut.sck) v(ready)
+tran 10p 200n 0 20p
+meas tran idd avg i(vdd) from=100n to=200n
+let pd_ua = -idd * 1e6
+echo "pd_ua = $&pd_ua"
+.endc
+.end

@@ -1,0 +1,59 @@
+wake-up and lock of the whole loop
+.param ref_offset=5e6
+.param start_phase=0.0
+.param fnom=456.25e6
+.param tpd=20n
+
+.include $ROOT/spice/loop_filter.spice
+
+XDUT VDD 0 REF FB PD IBIAS VMID VTUNE READY loop_filter
+
+VDD VDD 0 {vdd}
+
+* reference: 50 ohm source, 50 ps edges
+VREF REFS 0 pulse(0 {vdd} 1n 50p 50p {0.5/(fnom + ref_offset) - 50p} {1/(fnom + ref_offset)})
+RREF REFS REF 50
+
+* the sequencer resets on the edge of pd, so pd is raised after time zero; released at tpd
+VPD PDS 0 pwl(0 0 1n 0 {1n + 50p} {vdd} {tpd} {vdd} {tpd + 50p} 0)
+RPD PDS PD 50
+
+* ibias from a pmos mirror on its own supply
+VBS VBS 0 1.8
+IREF IBD 0 20u
+XMB1 IBD IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+XMB2 IBIAS IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+
+* vmid reference with its source resistance
+VMIDS VMIDS 0 0.9
+RMID VMIDS VMID 1k
+
+* vtune load: array input, pad, trace and adc
+CARR VTUNE 0 3p
+CPAD VTUNE 0 1p
+RTRC VTUNE VADC 20
+CADC VADC 0 2p
+
+* vco array and divide-by-16
+.model vcodiv vco_divider fcenter={fnom + ref_offset} phase0={start_phase}
+NVCO VTUNE FB VDD 0 vcodiv
+
+* sequencer bridges: threshold at mid-supply, 300 ps clock-to-output of the flip-flops
+.model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+.model wake_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"] delay=300p
+* unknown sequencer outputs at time zero read as the power-down state
+.model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
+.model seq_preset dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=50p t_fall=50p)
+
+.control
+save v(vtune) v(ref) v(pd) v(xdut.pump_en) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
+tran 10p 1u 0 20p
+meas tran idd avg i(vdd) from=900n to=1u
+let supply_ma = -idd * 1000
+echo "supply_ma = $&supply_ma"
+set wr_singlescale
+set wr_vecnames
+wrdata wake_lock.txt v(ref) v(pd) v(vtune)
+wrdata wake_start.txt v(xdut.pump_en) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc)
+.endc
+.end

@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan was reviewed against the specification and its locked rows before any circuit was designed. Each finding below was shown by a worked case at the worst corner, and the plan was changed before design started. The last column names the run that covers the finding, or says that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Idle pump current steered into the replica node. With DN held at ss 1.62 V, REP of the main pump receives 500 uA and loses 125 uA, so the replica amplifier drives the main PMOS to about 2.5 mA and the net current into the OTA is about 2 mA against a 75 uA limit.
+     - high
+     - Each pump steers its idle currents into its own dump node, held at the pump output by a dump follower with a MIM decoupling capacitor. REP carries only the 1:4 replica branch.
+     - pump bench in the UP, DN and both states held at DC (pump_net_current); stability bench (dump_phase_margin)
+   * - 2
+     - The sequencer is clocked by REF in power-down. At ff, 1.98 V, 85 C and 462.5 MHz ten dfrtp flip-flops draw about 150 uA of clock power against the 10 uA limit, and a co-simulated sequencer draws no supply current, so the standby bench would not see it.
+     - high
+     - REF is gated with PD at the sequencer clock root by one kit and2b cell. The gate, a kit clock buffer and the estimated clock-pin load of the flip-flops are transistors and capacitors in the netlist.
+     - standby bench (powerdown_current); planted fault clock_gate_open
+   * - 3
+     - IBIAS clamped to VSS in power-down lets a real bench source (a PMOS mirror) deliver its 20 uA through the clamp, about 25 uA in all.
+     - medium
+     - IBIAS is opened by a series switch in power-down. The benches feed IBIAS from a PMOS mirror on its own supply.
+     - standby bench with the bench mirror (powerdown_current)
+   * - 4
+     - The worst loop phase margin left out the resistor temperature coefficient and the MIM corner. At ss_1v62_85 and 450 MHz R1 is 15.2 kOhm and the margin falls below 50 deg.
+     - medium
+     - R1 = 12.0 kOhm, C1 = 4.2 pF and C2 = 0.135 pF, giving 52.8 deg at the worst corner after a 6 deg allowance and at least 21.5 MHz of closed-loop bandwidth.
+     - open: model rows loop_phase_margin and loop_bandwidth, pending until the model exists
+   * - 5
+     - The start is not linear. Icp R1 is 6 V, so the first pulse throws FILT out of 0.5 to 1.3 V for most start phases, and a model without output limits misses the transistors by 30 to 45 %.
+     - medium
+     - The divider model has a start-phase parameter. Eight phases are swept and the wake bench runs the worst one found at the typical corner. BIAS_WAIT is 32 cycles, bounded by bias_startup_margin. The model clamps FILT and X and carries the measured pump and OTA limits.
+     - wake bench at the worst phase (lock, lock_typical, bias_startup_margin) and the start-phase sweep record; the model half is open and pending (model_agreement)
+   * - 6
+     - PUMP_EN rises about 0.9 ns after a REF edge at ss, -40 C. Used as the PFD input gate it passes a runt REF pulse when the reset is released.
+     - low
+     - BIAS_EN ungates the PFD inputs. PUMP_EN releases only the PFD reset, so the first edge that the PFD sees is a whole one.
+     - wake bench waveforms (first UP pulse after PUMP_EN)
+   * - 7
+     - The lock budget summed to 600.4 ns and took the sequence at 456 MHz. At 451.25 MHz the 55 cycles and one more for the asynchronous PD take 124 ns.
+     - low
+     - The sequence is budgeted at 450 MHz with one cycle for the asynchronous PD.
+     - wake bench (lock)
+   * - 8
+     - The PFD line of the current budget omitted the switch drivers. Four complementary lines of about 90 fF at 456 MHz take 0.3 mA alone.
+     - low
+     - The PFD and its drivers are budgeted at 0.7 mA, and the simulated total at 5.25 mA.
+     - wake bench (supply_current)

@@ -1,0 +1,66 @@
+.subckt ota VDD VSS EN INP INN OUT IB
+
+* enable
+* minimum logic
+XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum logic
+XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bias
+* 10 ua reference, long l for matching
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1:1 copy of ib
+XMBN BP IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* unit for the bleed sources, same l
+XMBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* 1:1 copy of bp
+XMCP CN BP VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* weak diode, leaves about 0.25 v across m7 and m8
+XMCN CN CN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 49 x ib, l = 1 for matching with mb
+XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=196 l=1 nf=49 ad=29 as=29 pd=214.5 ps=214.5
+
+* input pair
+* w/l = 400 for weak inversion, short l keeps the drain and gate caps low
+XM1 D1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* matched to m1
+XM2 D2 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+
+* bleed sources
+* 21 x bp, takes about 80 % of the pair current off the diode
+XM9 D1 BP VDD VDD sky130_fd_pr__pfet_01v8 w=95 l=1 nf=4 ad=13.775 as=20.6625 pd=96.16 ps=144.24
+* matched to m9
+XM10 D2 BP VDD VDD sky130_fd_pr__pfet_01v8 w=95 l=1 nf=4 ad=13.775 as=20.6625 pd=96.16 ps=144.24
+
+* diode loads and output mirrors
+* diode at 48 ua, l = 0.45 trades output resistance against the mirror pole
+XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.45 nf=8 ad=3.2625 as=4.0781 pd=24.82 ps=31.025
+* matched to m3
+XM4 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.45 nf=8 ad=3.2625 as=4.0781 pd=24.82 ps=31.025
+* 1:1 with m3
+XM5 OUT D1 VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.45 nf=8 ad=3.2625 as=4.0781 pd=24.82 ps=31.025
+* 1:1 with m4
+XM6 D3 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.45 nf=8 ad=3.2625 as=4.0781 pd=24.82 ps=31.025
+* lvt for headroom at out = 0.5 v
+XM7C D3 CN D4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* w/l about 50 keeps vdsat low under the cascode
+XM7 D4 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=0.35 nf=4 ad=2.465 as=3.6975 pd=18.16 ps=27.24
+* same as m7c
+XM8C OUT CN D5 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 1:1 with m7
+XM8 D5 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=0.35 nf=4 ad=2.465 as=3.6975 pd=18.16 ps=27.24
+
+* power-down clamps
+* minimum switch
+XMS1 IB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum switch
+XMS2 D1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum switch
+XMS3 D2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum switch
+XMS4 D3 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum switch
+XMS6 BP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum switch
+XMS5 CN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends

@@ -1,0 +1,43 @@
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl phase_sweep.tcl]
+set channel [open [file join $root tests cases sweep_output.txt]]
+set output [read $channel]
+close $channel
+
+test parse-records {each wake line gives its phase, offset and lock time} -body {
+    sweep::parse $output tt_1v80_27
+} -result {{0.0 -5000000.0 410.2} {0.0 5000000.0 388.0} {0.5 -5000000.0 402.0} {0.5 5000000.0 455.5}}
+
+test parse-other-corner {lines of another corner are not taken} -body {
+    sweep::parse $output ss_1v62_m40
+} -returnCodes error -match glob -result {*no wake runs*}
+
+test worst-phase {the slowest lock picks the phase} -body {
+    sweep::worst {{0.0 -5e6 410.2} {0.5 5e6 455.5}}
+} -result 0.5
+
+test worst-phase-swapped {the same with the values in the other order} -body {
+    sweep::worst {{0.0 -5e6 455.5} {0.5 5e6 410.2}}
+} -result 0.0
+
+test worst-no-figure {a run that never locked is the worst} -body {
+    sweep::worst {{0.0 -5e6 455.5} {0.25 5e6 none} {0.5 5e6 410.2}}
+} -result 0.25
+
+test parse-failed-run {a run with no lock figure is kept as none} -body {
+    sweep::parse "wake tt_1v80_27 start_phase=0.25 ref_offset=5e6: no value (wake: not locked)" tt_1v80_27
+} -result {{0.25 5e6 none}}
+
+test parse-garbled {a garbled lock figure fails} -body {
+    sweep::parse "wake tt_1v80_27 start_phase=0.25 ref_offset=5e6: lock_ns=4.1.2" tt_1v80_27
+} -returnCodes error -match glob -result {*not a number*}
+
+test parse-no-phase {a line without its start phase fails} -body {
+    sweep::parse "wake tt_1v80_27 ref_offset=5e6: lock_ns=400" tt_1v80_27
+} -returnCodes error -match glob -result {*no start phase*}
+
+cleanupTests
