@@ -47,7 +47,8 @@ NVCO VTUNE FB VDD 0 vcodiv
 
 .control
 save v(vtune) v(ref) v(pd) v(xdut.pump_en) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
-tran 10p 1u 0 20p
+* a 20 ps step left 2 mV of numerical noise on the per-period average of VTUNE, so 10 ps
+tran 5p 1u 0 10p
 meas tran idd avg i(vdd) from=900n to=1u
 let supply_ma = -idd * 1000
 echo "supply_ma = $&supply_ma"

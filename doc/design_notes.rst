@@ -7,3 +7,23 @@ Sequencer outputs unknown in power-down
 ---------------------------------------
 
 A first wake-up run held PD high from time zero. PRESET stayed low and never fell, so the preset switches stayed open through power-down and the sequence never released the filter. The co-simulated flip-flops reset on the rising edge of PD, as the synthesised cells do, and a level that is already high when the simulation starts gives them no edge. The benches now raise PD 1 ns after time zero and release it later, which is also the sequence the chip sees when PD is asserted after power-up.
+
+Lock time lost in numerical noise
+---------------------------------
+
+The first whole-loop run at tt_1v80_27 gave lock at 827 and 963 ns, although VTUNE had reached its final value by about 350 ns. The average of VTUNE over each reference period kept wandering by up to 2.5 mV. The proportional path turns 1 ps of phase error into about 2.8 mV of that average (Icp R1 of 6 V over a 2.2 ns period), and a 20 ps time step left timing errors of that order. With a 10 ps step the wander after lock fell to 0.04 mV rms and lock came at 319 ns. The wake bench now runs with a 10 ps step.
+
+Bias stuck off at the first enable
+----------------------------------
+
+In the first loop run NB crept up to 1.1 V and NC stayed at 0 V. The cascode gate NC was made from the PMOS bias, and the PMOS bias branch had a cascode whose gate was NC, so neither could start. The operating point of the block alone had found the working state and hidden the fault. The PMOS bias branch no longer has a cascode, and the pump sink reference is a plain diode that draws twice the input current, so NB and NC charge their gate loads in about 15 ns.
+
+Tuning buffer driving VMID during the preset
+--------------------------------------------
+
+While PRESET held FILT, X and VTUNE at VMID, the tuning buffer was already enabled. Its output stage came up before its first stage and drove VTUNE to the rail, and through the VTUNE preset switch it pushed 0.55 mA into VMID, which rose to 1.45 V through its 1 kOhm source resistance. FILT followed, and the pumps started from 1.6 V instead of 0.9 V. The VTUNE switch is now closed only while BIAS_EN is low, so the buffer drives VTUNE from FILT whenever it is enabled and never drives into VMID.
+
+OTA driving VMID during the preset
+----------------------------------
+
+With the buffer fixed, the next run still had FILT climbing from 0.89 to 1.23 V in the last 20 ns of the preset, and VMID with it. A probe on each branch of FILT showed the OTA sourcing a current that ramped to 154 uA while its bias was still coming up. With both of its inputs and its output shorted to VMID, the OTA had no feedback, so any imbalance inside it became output current into VMID. The preset now shorts FILT to X instead. The enabled OTA is then a unity-gain follower of VMID, which also discharges C1 and C2, and X and VTUNE are tied to VMID only while BIAS_EN is low.

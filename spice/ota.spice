@@ -7,18 +7,18 @@ XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias
-* 10 ua reference, long l for matching
-XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1:1 copy of ib
-XMBN BP IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 ua reference, l = 0.5 like the tail
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 x ib: the bleed gates charge in about 20 ns
+XMBN BP IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * unit for the bleed sources, same l
-XMBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* 1:1 copy of bp
-XMCP CN BP VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMBP BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* half of bp
+XMCP CN BP VDD VDD sky130_fd_pr__pfet_01v8 w=2.25 l=0.5 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 * weak diode, leaves about 0.25 v across m7 and m8
 XMCN CN CN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 49 x ib, l = 1 for matching with mb
-XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=196 l=1 nf=49 ad=29 as=29 pd=214.5 ps=214.5
+* 49 x ib; l = 0.5 keeps its gate small enough for ib to charge in about 25 ns
+XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=98 l=0.5 nf=14 ad=14.21 as=16.24 pd=8.12 ps=22.12
 
 * input pair
 * w/l = 400 for weak inversion, short l keeps the drain and gate caps low
@@ -27,10 +27,10 @@ XM1 D1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 
 XM2 D2 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * bleed sources
-* 21 x bp, takes about 80 % of the pair current off the diode
-XM9 D1 BP VDD VDD sky130_fd_pr__pfet_01v8 w=95 l=1 nf=4 ad=13.775 as=20.6625 pd=96.16 ps=144.24
+* 9 x bp, takes about 80 % of the pair current off the diode; l = 0.5 for a small gate load
+XM9 D1 BP VDD VDD sky130_fd_pr__pfet_01v8 w=41 l=0.5 nf=4 ad=11.89 as=11.89 pd=2.32 ps=22.82
 * matched to m9
-XM10 D2 BP VDD VDD sky130_fd_pr__pfet_01v8 w=95 l=1 nf=4 ad=13.775 as=20.6625 pd=96.16 ps=144.24
+XM10 D2 BP VDD VDD sky130_fd_pr__pfet_01v8 w=41 l=0.5 nf=4 ad=11.89 as=11.89 pd=2.32 ps=22.82
 
 * diode loads and output mirrors
 * diode at 48 ua, l = 0.45 trades output resistance against the mirror pole

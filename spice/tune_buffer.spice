@@ -9,14 +9,14 @@ XMNEN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 * bias
 * ib termination, 2.5 uA/um, long l for mirror accuracy
 XMNIB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10 uA into the pmos reference
-XMNREF pbias IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 40 uA into the pmos reference: charges the 1.5 pF of tail and top gates in about 25 ns
+XMNREF pbias IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=1.16 ps=17.16
 * 10 uA into the pmos cascode bias
 XMNPC pcas IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 37 uA into the output source reference
 XMNPO pout IB VSS VSS sky130_fd_pr__nfet_01v8 w=14.8 l=1 nf=1 ad=4.292 as=4.292 pd=30.18 ps=30.18
 * 1 uA/um keeps vdsat of the pmos sources near 0.15 V
-XMPREF pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPREF pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=2.32 ps=22.32
 * 10 uA into the nmos cascode bias
 XMPNC ncas pbias VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 10 uA into the gm-control reference

@@ -40,7 +40,7 @@ proc wake::bias_margin_ns {table vdd} {
     foreach name {v(xdut.pg_m) v(xdut.pg_a) v(xdut.nb) v(xdut.nc)} {
         dict set signals $name [waveform::column $table $name]
     }
-    foreach {follower input} {v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt)} {
+    foreach {follower input} {v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.filt) v(vmid)} {
         dict set signals "$follower-$input" [lmap a [waveform::column $table $follower] b [waveform::column $table $input] {expr {$a - $b}}]
     }
     set latest ""
