@@ -46,7 +46,7 @@ NVCO VTUNE FB VDD 0 vcodiv
 .model seq_preset dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=50p t_fall=50p)
 
 .control
-save v(vtune) v(ref) v(pd) v(xdut.pump_en) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
+save v(vtune) v(ref) v(pd) v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
 * a 20 ps step left 2 mV of numerical noise on the per-period average of VTUNE, so 10 ps
 tran 5p 1u 0 10p
 meas tran idd avg i(vdd) from=900n to=1u
@@ -55,6 +55,6 @@ echo "supply_ma = $&supply_ma"
 set wr_singlescale
 set wr_vecnames
 wrdata wake_lock.txt v(ref) v(pd) v(vtune)
-wrdata wake_start.txt v(xdut.pump_en) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc)
+wrdata wake_start.txt v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc)
 .endc
 .end

@@ -26,16 +26,17 @@ proc wake::lock_ns {table vdd} {
     return [expr {($locked - [lindex $release 0]) * 1e9}]
 }
 
-# settled: within settle_tolerance of the value at pump enable for at least quiet_time before it
+# settled: within settle_tolerance of the value at the fall of PRESET for at least quiet_time before it.
+# PRESET is the first step of the sequence that relies on the loops; its release then moves FILT by design.
 proc wake::bias_margin_ns {table vdd} {
     variable settle_tolerance
     variable quiet_time
     set times [waveform::column $table time]
-    set enable [waveform::crossings $times [waveform::column $table v(xdut.pump_en)] [expr {0.5 * $vdd}] rise]
-    if {[llength $enable] != 1} {
-        error "wake: expected one pump enable, found [llength $enable]"
+    set release [waveform::crossings $times [waveform::column $table v(xdut.preset)] [expr {0.5 * $vdd}] fall]
+    if {[llength $release] != 1} {
+        error "wake: expected one preset release, found [llength $release]"
     }
-    set stop [lindex $enable 0]
+    set stop [lindex $release 0]
     set signals [dict create]
     foreach name {v(xdut.pg_m) v(xdut.pg_a) v(xdut.nb) v(xdut.nc)} {
         dict set signals $name [waveform::column $table $name]

@@ -66,16 +66,16 @@ test period-average {mean of a ramp over each period is its midpoint} -body {
     waveform::period_averages $t $v {0 2 4}
 } -result {{2 1.0} {4 3.0}}
 
-# pumps enable at 100 ns; each signal settles exponentially from its start time
+# preset falls at 100 ns; each signal settles exponentially from its start time
 proc start_table {tau_m tau_a} {
     set table [dict create]
-    foreach name {time v(xdut.pump_en) v(xdut.pg_m) v(xdut.pg_a) v(xdut.nb) v(xdut.nc) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt)} {
+    foreach name {time v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.nb) v(xdut.nc) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt)} {
         dict set table $name {}
     }
     for {set k 0} {$k <= 1500} {incr k} {
         set t [expr {$k * 0.1e-9}]
         dict lappend table time $t
-        dict lappend table v(xdut.pump_en) [expr {$t < 100e-9 ? 0.0 : 1.8}]
+        dict lappend table v(xdut.preset) [expr {$t < 100e-9 ? 1.8 : 0.0}]
         dict lappend table v(xdut.pg_m) [expr {0.7 + 1.0 * exp(-$t / $tau_m)}]
         dict lappend table v(xdut.pg_a) [expr {0.7 + 1.0 * exp(-$t / $tau_a)}]
         dict lappend table v(xdut.nb) 0.75
@@ -99,8 +99,26 @@ test margin-worst-assist {the same with the two loops swapped} -body {
     near [wake::bias_margin_ns [start_table 2e-9 8e-9] 1.8] $margin_slow 0.3
 } -result 1
 
-test margin-negative {a loop still moving at pump enable gives a negative margin} -body {
+test margin-negative {a loop still moving at the preset release gives a negative margin} -body {
     expr {[wake::bias_margin_ns [start_table 2e-9 60e-9] 1.8] < 0}
+} -result 1
+
+test margin-dump-difference {a dump node is judged against its own input, not against ground} -body {
+    set table [start_table 2e-9 2e-9]
+    set times [dict get $table time]
+    dict set table v(xdut.dmp_a) [lmap t $times {expr {0.9 + 1.0 * exp(-$t / 8e-9)}}]
+    dict set table v(xdut.filt) [lmap t $times {expr {0.9}}]
+    near [wake::bias_margin_ns $table 1.8] $margin_slow 0.3
+} -result 1
+
+test margin-follows-input {a dump node that tracks a moving input is settled} -body {
+    set table [start_table 2e-9 2e-9]
+    set times [dict get $table time]
+    dict set table v(xdut.dmp_m) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
+    dict set table v(vmid) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
+    dict set table v(xdut.filt) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
+    dict set table v(xdut.dmp_a) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
+    near [wake::bias_margin_ns $table 1.8] [expr {100 - 2 * log(200) - 10}] 0.3
 } -result 1
 
 test read-good {a wrdata table reads by column name} -body {
