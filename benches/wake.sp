@@ -1,6 +1,7 @@
 wake-up and lock of the whole loop
 .param ref_offset=5e6
-.param start_phase=0.0
+* worst of eight start phases at tt_1v80_27, runs/phase_sweep_tt_1v80_27.csv
+.param start_phase=0.375
 .param fnom=456.25e6
 .param tpd=20n
 

@@ -27,3 +27,13 @@ OTA driving VMID during the preset
 ----------------------------------
 
 With the buffer fixed, the next run still had FILT climbing from 0.89 to 1.23 V in the last 20 ns of the preset, and VMID with it. A probe on each branch of FILT showed the OTA sourcing a current that ramped to 154 uA while its bias was still coming up. With both of its inputs and its output shorted to VMID, the OTA had no feedback, so any imbalance inside it became output current into VMID. The preset now shorts FILT to X instead. The enabled OTA is then a unity-gain follower of VMID, which also discharges C1 and C2, and X and VTUNE are tied to VMID only while BIAS_EN is low.
+
+Buffer and OTA at the rail after enable
+---------------------------------------
+
+With the preset fixed, VTUNE still sat at 1.78 V for 40 ns after BIAS_EN, and the OTA drove FILT and X to the rail as a follower. In both amplifiers a 10 uA leg charged about 1.5 pF of mirror gates (the buffer's tail and folding sources, the OTA's tail and bleed sources), so the first stage came up 70 to 100 ns after the output stage. In the OTA the cascode bias of the NMOS mirror is copied from the bleed bias, so the sink side of the output stayed off until the bleed gates were charged. The buffer's PMOS reference now runs at 40 uA. The OTA's tail and bleed devices are now at L = 0.5 um with the same W/L, which quarters their gate area, and its bleed reference runs at 20 uA. Both amplifiers now settle within about 40 ns of their bias current. The OTA's input noise at 100 kHz rose from 19.5 to 23.6 nV/rtHz at tt_1v80_27 (27.7 at ff_1v98_85) because the shorter bleed sources add flicker noise.
+
+Start-up margin negative with BIAS_WAIT of 32
+---------------------------------------------
+
+The first run with every start-up fix gave a bias start-up margin of -7.5 ns at tt_1v80_27. The replica loops settled about 50 ns after BIAS_EN, and the dump followers, which must first absorb the pump currents of the unsettled replica loops, about 65 ns after it, while PRESET fell after 69 ns. The margin also counted the 20 mV step that the preset release puts on FILT. BIAS_WAIT is now 40 cycles, and the margin is taken at the fall of PRESET, the first step that relies on the settled loops.

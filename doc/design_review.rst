@@ -35,13 +35,13 @@ The plan was reviewed against the specification and its locked rows before any c
    * - 5
      - The start is not linear. Icp R1 is 6 V, so the first pulse throws FILT out of 0.5 to 1.3 V for most start phases, and a model without output limits misses the transistors by 30 to 45 %.
      - medium
-     - The divider model has a start-phase parameter. Eight phases are swept and the wake bench runs the worst one found at the typical corner. BIAS_WAIT is 32 cycles, bounded by bias_startup_margin. The model clamps FILT and X and carries the measured pump and OTA limits.
+     - The divider model has a start-phase parameter. Eight phases are swept and the wake bench runs the worst one found at the typical corner. BIAS_WAIT, planned at 32 cycles, is 40, bounded by bias_startup_margin. The model is to clamp FILT and X and carry the measured pump and OTA limits.
      - wake bench at the worst phase (lock, lock_typical, bias_startup_margin) and the start-phase sweep record; the model half is open and pending (model_agreement)
    * - 6
      - PUMP_EN rises about 0.9 ns after a REF edge at ss, -40 C. Used as the PFD input gate it passes a runt REF pulse when the reset is released.
      - low
      - BIAS_EN ungates the PFD inputs. PUMP_EN releases only the PFD reset, so the first edge that the PFD sees is a whole one.
-     - wake bench waveforms (first UP pulse after PUMP_EN)
+     - waveforms of a wake run at tt_1v80_27 and -5 MHz: PUMP_EN rose 0.90 ns after a REF edge, the PFD reset was released 0.11 ns later, and the first UP and DN pulses started on the next whole REF and FB edges
    * - 7
      - The lock budget summed to 600.4 ns and took the sequence at 456 MHz. At 451.25 MHz the 55 cycles and one more for the asynchronous PD take 124 ns.
      - low

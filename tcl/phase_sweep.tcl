@@ -51,6 +51,7 @@ proc sweep::worst {records} {
 proc sweep::write {path corner records} {
     file mkdir [file dirname $path]
     set channel [open $path w]
+    puts $channel "# written by tcl/phase_sweep.tcl (make phase-sweep) from wake runs on the schematic"
     puts $channel "corner,start_phase,ref_offset_hz,lock_ns"
     foreach record [lsort -real -index 0 $records] {
         puts $channel [join [list $corner {*}$record] ,]

@@ -5,18 +5,23 @@ lao-assisted-loopfilter is a SKY130 hard macro that holds the phase-frequency de
 The loop filter uses an assisted replica charge pump. A second pump, matched to the main pump, sits at the OTA output and delivers the main pump's charge there directly, so the OTA supplies only the mismatch between the two pumps. Each pump has its own replica-bias loop, which sets its PMOS source to its NMOS sink at the pump's own output voltage, and its own dump follower, which takes the idle currents away from the replica node.
 
 ```
- REF ──┬────────────────────────────────────────────┐
-       │   ┌─────┐ UP,DN ┌───────────┐   X           │
- FB ───┼──►│ PFD ├──────►│ main pump ├──►●───┬──────┐│         ┌────────────┐
-       │   └─────┘   │   └───────────┘       │  R1 C1        ┌─►│ tune_buffer├─► VTUNE (6 pF)
-       │             │                  OTA −│ ─/\/─||─┐     │  └────────────┘
-       │             │            VMID ► OTA +│ ──||────┤     │
-       │             │                       └─► OTA ──●──────┘
-       │             │   ┌─────────────┐       C2      FILT
-       │             └──►│ assist pump ├────────────────►●
-       │                 └─────────────┘
- PD ───┴─► and2b clock gate ─► wake_sequencer ─► BIAS_EN, PRESET, PUMP_EN, READY
- IBIAS ─► bias ─► NB, NC and a 10 uA leg for each amplifier
+                UP, DN    +-------------+   X
+ REF --->+-----+--------->|  main pump  |---o-----------+---------------+
+ FB  --->| PFD |          +-------------+   |           |               |
+         +-----+--------->+-------------+   |           R1              C2
+                          | assist pump |   |           |               |
+                          +------+------+   |           C1              |
+                                 |       +--v------+    |               |
+                                 |       | -       |    |               |
+                          VMID --|------>| +  OTA  |----o---------------+
+                                 |       +---------+    | FILT
+                                 +--------------------->o
+                                                        |
+                                                 +------v------+
+                                                 | tune_buffer |---> VTUNE (6 pF)
+                                                 +-------------+
+ PD ---> and2b clock gate ---> wake_sequencer ---> BIAS_EN, PRESET, PUMP_EN, READY
+ IBIAS ---> bias ---> NB, NC and a 10 uA leg for each amplifier
 ```
 
 ## Results
@@ -60,7 +65,7 @@ The preset also differs from the plan. In power-down X and VTUNE are tied to VMI
 
 ## Sequence
 
-PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN and READY low, PRESET high. Its clock is REF gated by PD in a kit and2b cell, so it does not toggle in power-down. PD falling is synchronised to REF in two flip-flops. BIAS_EN then rises, starts the bias and every amplifier and ungates the PFD inputs. BIAS_WAIT cycles later (32) PRESET falls, RELEASE_WAIT cycles later (4) PUMP_EN releases the PFD reset, and READY follows one cycle later. In the testbenches the sequencer runs in Icarus through ngspice's d_cosim, with its clock, input and output bridges given explicit delays.
+PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN and READY low, PRESET high. Its clock is REF gated by PD in a kit and2b cell, so it does not toggle in power-down. PD falling is synchronised to REF in two flip-flops. BIAS_EN then rises, starts the bias and every amplifier and ungates the PFD inputs. BIAS_WAIT cycles later (40) PRESET falls, RELEASE_WAIT cycles later (4) PUMP_EN releases the PFD reset, and READY follows one cycle later. In the testbenches the sequencer runs in Icarus through ngspice's d_cosim, with its clock, input and output bridges given explicit delays.
 
 ## Testbenches
 
@@ -72,7 +77,7 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 | stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
 | standby | 200 ns with PD high, REF running at 462.5 MHz and IBIAS fed from a PMOS mirror | pd_ua |
 
-Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). tcl/wake_figures.tcl computes it, and the bias start-up margin, after each wake run. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and PUMP_EN, less 10 ns that they must stay quiet.
+Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). tcl/wake_figures.tcl computes it, and the bias start-up margin, after each wake run. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
 
 The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and records the lock times in runs/phase_sweep_CORNER.csv. The wake bench runs the start phase that was worst at the typical corner (START_PHASE_NOTE).
 
