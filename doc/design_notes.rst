@@ -37,3 +37,8 @@ Start-up margin negative with BIAS_WAIT of 32
 ---------------------------------------------
 
 The first run with every start-up fix gave a bias start-up margin of -7.5 ns at tt_1v80_27. The replica loops settled about 50 ns after BIAS_EN, and the dump followers, which must first absorb the pump currents of the unsettled replica loops, about 65 ns after it, while PRESET fell after 69 ns. The margin also counted the 20 mV step that the preset release puts on FILT. BIAS_WAIT is now 40 cycles, and the margin is taken at the fall of PRESET, the first step that relies on the settled loops.
+
+Bias current halved at ss, 1.62 V, -40 C
+----------------------------------------
+
+The first wake runs at the other corners drew 3.2 mA at ss_1v62_m40 against 5.8 mA at tt_1v80_27, and every loop started late there. A supply probe on each block showed every block at about half its current. The series switch at IBIAS was a lone NMOS with its gate at VDD and its source at the 0.9 V input diode, which at that corner leaves it no overdrive, so the bench mirror delivered about half of its 20 uA. The switch is now a transmission gate, and the blocks draw their tt currents within 10 % at ss_1v62_m40.

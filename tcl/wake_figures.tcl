@@ -5,6 +5,7 @@ namespace eval wake {
     variable lock_tolerance 0.002
     variable settle_tolerance 0.005
     variable quiet_time 10e-9
+    variable release_lead 0.5e-9
 }
 
 proc wake::lock_ns {table vdd} {
@@ -26,17 +27,19 @@ proc wake::lock_ns {table vdd} {
     return [expr {($locked - [lindex $release 0]) * 1e9}]
 }
 
-# settled: within settle_tolerance of the value at the fall of PRESET for at least quiet_time before it.
-# PRESET is the first step of the sequence that relies on the loops; its release then moves FILT by design.
+# settled: within settle_tolerance, for at least quiet_time, of the value release_lead ahead of the fall of
+# PRESET. PRESET is the first step of the sequence that relies on the loops, and its switch starts to release
+# charge onto FILT before PRESET crosses mid-supply.
 proc wake::bias_margin_ns {table vdd} {
     variable settle_tolerance
     variable quiet_time
+    variable release_lead
     set times [waveform::column $table time]
     set release [waveform::crossings $times [waveform::column $table v(xdut.preset)] [expr {0.5 * $vdd}] fall]
     if {[llength $release] != 1} {
         error "wake: expected one preset release, found [llength $release]"
     }
-    set stop [lindex $release 0]
+    set stop [expr {[lindex $release 0] - $release_lead}]
     set signals [dict create]
     foreach name {v(xdut.pg_m) v(xdut.pg_a) v(xdut.nb) v(xdut.nc)} {
         dict set signals $name [waveform::column $table $name]

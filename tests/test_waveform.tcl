@@ -89,7 +89,7 @@ proc start_table {tau_m tau_a} {
 }
 
 # 1 V settling to 5 mV takes ln(200) tau: 10.6 ns at tau 2 ns, 42.4 ns at tau 8 ns
-set margin_slow [expr {100 - 8 * log(200) - 10}]
+set margin_slow [expr {100 - 0.5 - 8 * log(200) - 10}]
 
 test margin-worst-main {the later of the two replica loops sets the margin} -body {
     near [wake::bias_margin_ns [start_table 8e-9 2e-9] 1.8] $margin_slow 0.3
@@ -118,7 +118,14 @@ test margin-follows-input {a dump node that tracks a moving input is settled} -b
     dict set table v(vmid) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
     dict set table v(xdut.filt) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
     dict set table v(xdut.dmp_a) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
-    near [wake::bias_margin_ns $table 1.8] [expr {100 - 2 * log(200) - 10}] 0.3
+    near [wake::bias_margin_ns $table 1.8] [expr {100 - 0.5 - 2 * log(200) - 10}] 0.3
+} -result 1
+
+test margin-release-step {a step that the preset switch puts on FILT just before PRESET crosses mid-supply is not counted} -body {
+    set table [start_table 8e-9 2e-9]
+    set times [dict get $table time]
+    dict set table v(xdut.filt) [lmap t $times {expr {$t < 99.8e-9 ? 0.9 : 0.88}}]
+    near [wake::bias_margin_ns $table 1.8] $margin_slow 0.3
 } -result 1
 
 test read-good {a wrdata table reads by column name} -body {

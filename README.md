@@ -79,7 +79,7 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 
 Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). tcl/wake_figures.tcl computes it, and the bias start-up margin, after each wake run. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
 
-The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and records the lock times in runs/phase_sweep_CORNER.csv. The wake bench runs the start phase that was worst at the typical corner (START_PHASE_NOTE).
+The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and records the lock times in runs/phase_sweep_CORNER.csv. The wake bench runs the start phase that was worst at the typical corner, 0.375 of a divided period, from the record runs/phase_sweep_tt_1v80_27.csv (lock from 178 to 364 ns over the eight phases and both offsets).
 
 ## Use
 
