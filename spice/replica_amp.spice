@@ -11,20 +11,20 @@ XNPB PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 * wide so the pmos tails keep 0.1 v of headroom
 XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
 
-* nmos tails, 5 uA each
-XTN1 SN1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTN2 SN2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* degeneration, sets the crossing with the miller capacitor
-XRN SN1 SN2 VSS sky130_fd_pr__res_high_po w=0.5 l=180
+* nmos tail, 10 uA, shared so its mismatch cannot become offset
+XTN SNT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* source degeneration, 30 kohm each, sets the crossing with the miller capacitor
+XRN1 SN1 SNT VSS sky130_fd_pr__res_high_po w=0.5 l=90
+XRN2 SN2 SNT VSS sky130_fd_pr__res_high_po w=0.5 l=90
 * nmos pair: lvt for 0.9 v common mode at ss_1v62_m40
 XM1 A INP SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 B INN SN2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pmos tails, 5 uA each
-XTP1 SP1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTP2 SP2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* degeneration, as for the nmos pair
-XRP SP1 SP2 VSS sky130_fd_pr__res_high_po w=0.5 l=180
+* pmos tail, 10 uA, shared as for the nmos pair
+XTP SPT PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=1.16 ps=17.16
+* source degeneration, as for the nmos pair
+XRP1 SP1 SPT VSS sky130_fd_pr__res_high_po w=0.5 l=90
+XRP2 SP2 SPT VSS sky130_fd_pr__res_high_po w=0.5 l=90
 * pmos pair: lvt and wide for 0.5 v common mode
 XM3 C INP SP1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
 XM4 D INN SP2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
