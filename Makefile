@@ -25,6 +25,8 @@ $(VCO): va/vco_divider.va
 
 ifeq ($(MC),1)
 SIM_OPTIONS := --samples $(SAMPLES)
+else
+SIM_OPTIONS := --samples 0
 endif
 
 sim: build

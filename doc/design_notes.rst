@@ -42,3 +42,13 @@ Bias current halved at ss, 1.62 V, -40 C
 ----------------------------------------
 
 The first wake runs at the other corners drew 3.2 mA at ss_1v62_m40 against 5.8 mA at tt_1v80_27, and every loop started late there. A supply probe on each block showed every block at about half its current. The series switch at IBIAS was a lone NMOS with its gate at VDD and its source at the 0.9 V input diode, which at that corner leaves it no overdrive, so the bench mirror delivered about half of its 20 uA. The switch is now a transmission gate, and the blocks draw their tt currents within 10 % at ss_1v62_m40.
+
+Net pump current at ss, 1.62 V, -40 C
+-------------------------------------
+
+With the bias current corrected, the pump bench at ss_1v62_m40 gave 269 uA (mean plus three sigma of 30 samples) against the 75 uA limit, with single samples up to 288 uA in the UP state at FILT = 1.3 V. The nominal circuit was within 5 uA. In the worst sample the assist replica node sat 49 to 178 mV above FILT, so the replica PMOS, in triode with 0.3 V across it, ran at a smaller drain voltage than the assist source and set PG too low. The replica amplifier had split 5 uA tails joined by a 60 kOhm degeneration resistor, which turns any mismatch between the two tails into input offset. Doubling the width of the pump sources and of the PMOS steering switches cut the worst case to 209 uA and moved the replica phase margin at ff_1v98_85 to 44 deg. The replica amplifier now has one 10 uA tail per pair with 30 kOhm of degeneration in each source, which gives the same transconductance. The row then reads 51 uA at ss_1v62_m40 and 38 uA at ss_1v62_85, and the replica phase margin is at least 53.7 deg.
+
+Start-up margin at ss, 1.62 V, -40 C
+------------------------------------
+
+After the replica amplifier change the replica loops cross at 24 to 45 MHz at ss_1v62_m40, and the start-up margin there fell to -2.5 ns with BIAS_WAIT at 40 cycles, while ss_1v62_85 kept 0.5 ns. BIAS_WAIT is now 44 cycles, which moves the fall of PRESET, and the lock, about 8.8 ns later at every corner.

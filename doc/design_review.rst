@@ -35,7 +35,7 @@ The plan was reviewed against the specification and its locked rows before any c
    * - 5
      - The start is not linear. Icp R1 is 6 V, so the first pulse throws FILT out of 0.5 to 1.3 V for most start phases, and a model without output limits misses the transistors by 30 to 45 %.
      - medium
-     - The divider model has a start-phase parameter. Eight phases are swept and the wake bench runs the worst one found at the typical corner. BIAS_WAIT, planned at 32 cycles, is 40, bounded by bias_startup_margin. The model is to clamp FILT and X and carry the measured pump and OTA limits.
+     - The divider model has a start-phase parameter. Eight phases are swept and the wake bench runs the worst one found at the typical corner. BIAS_WAIT, planned at 32 cycles, is 44, bounded by bias_startup_margin. The model is to clamp FILT and X and carry the measured pump and OTA limits.
      - wake bench at the worst phase (lock, lock_typical, bias_startup_margin) and the start-phase sweep record; the model half is open and pending (model_agreement)
    * - 6
      - PUMP_EN rises about 0.9 ns after a REF edge at ss, -40 C. Used as the PFD input gate it passes a runt REF pulse when the reset is released.

@@ -26,11 +26,25 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-Every figure below comes from the schematic (transistors, kit devices, junction areas and estimated wire loads), at the typical corner tt_1v80_27 unless a corner is named. The run is `make sim BENCH=<bench>`, which calls `signoff sim signoff/loopfilter.toml <bench>`. The layout and the real-number model are not built yet, so no figure here is from an extracted layout or from the model.
+Every figure below comes from the schematic (transistors, kit devices, junction areas and estimated wire loads), at the typical corner tt_1v80_27 unless a corner is named. The runs were `signoff sim signoff/loopfilter.toml <bench>` at the corners named, which the make targets in the last column call, and CI runs them all again in `signoff run`. The layout and the real-number model are not built yet, so no figure here is from an extracted layout or from the model.
 
-RESULTS_TABLE
+| Row | Limit | tt_1v80_27 | Worst of the four corners | Run |
+|---|---|---|---|---|
+| lock_typical | at most 600 ns | 366.6 ns (-5 MHz), 323.6 ns (+5 MHz) | (typical only) | `make sim BENCH=wake` |
+| lock | at most 600 ns | 366.6 ns | 379.9 ns at ff_1v98_85, -5 MHz | `make sim BENCH=wake CORNER=...` at each corner |
+| bias_startup_margin | at least 0 ns | 18.5 ns | 3.1 ns at ss_1v62_85, +5 MHz | the same wake runs |
+| supply_current | at most 6 mA | 5.89 mA (-5 MHz) | (typical only) | the same wake runs |
+| powerdown_current | at most 10 uA | (fast corner only) | 0.96 uA at ff_1v98_85 | `make sim BENCH=standby CORNER=ff_1v98_85` |
+| pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 29.7 uA | 51.0 uA at ss_1v62_m40 | `make sim BENCH=pump MC=1 CORNER=...` at each corner |
+| input_noise at 100 kHz | at most 40 nV/rtHz | 30.9 (OTA 23.6, buffer 20.0) | 36.0 at ss_1v62_85 | `make sim BENCH=noise CORNER=...` |
+| ota_phase_margin | at least 45 deg | 64.7 | 62.9 at ss_1v62_85 | `make sim BENCH=stability CORNER=...` |
+| buffer_phase_margin | at least 45 deg | 56.8 | 49.4 at ff_1v98_85 | the same stability runs |
+| replica_phase_margin | at least 45 deg | 69.2 | 53.7 at ff_1v98_85 | the same stability runs |
+| dump_phase_margin | at least 45 deg | 54.4 | 52.5 at ff_1v98_85 | the same stability runs |
 
-The rows not met and the parts not built are listed, with their best figures, in signoff/pending.
+The lock and start-up rows were run at the worst start phase found at tt_1v80_27 and at both reference offsets. The model rows (loop bandwidth, loop phase margin, chirp linearity, model agreement) and the sequencer's bench and flow rows have no figure yet.
+
+Every transistor row above is met at every corner on the schematic. The parts not built yet, and the rows that wait for them, are listed in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -65,7 +79,7 @@ The preset also differs from the plan. In power-down X and VTUNE are tied to VMI
 
 ## Sequence
 
-PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN and READY low, PRESET high. Its clock is REF gated by PD in a kit and2b cell, so it does not toggle in power-down. PD falling is synchronised to REF in two flip-flops. BIAS_EN then rises, starts the bias and every amplifier and ungates the PFD inputs. BIAS_WAIT cycles later (40) PRESET falls, RELEASE_WAIT cycles later (4) PUMP_EN releases the PFD reset, and READY follows one cycle later. In the testbenches the sequencer runs in Icarus through ngspice's d_cosim, with its clock, input and output bridges given explicit delays.
+PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN and READY low, PRESET high. Its clock is REF gated by PD in a kit and2b cell, so it does not toggle in power-down. PD falling is synchronised to REF in two flip-flops. BIAS_EN then rises, starts the bias and every amplifier and ungates the PFD inputs. BIAS_WAIT cycles later (44) PRESET falls, RELEASE_WAIT cycles later (4) PUMP_EN releases the PFD reset, and READY follows one cycle later. In the testbenches the sequencer runs in Icarus through ngspice's d_cosim, with its clock, input and output bridges given explicit delays.
 
 ## Testbenches
 
@@ -79,7 +93,7 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 
 Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). tcl/wake_figures.tcl computes it, and the bias start-up margin, after each wake run. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
 
-The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and records the lock times in runs/phase_sweep_CORNER.csv. The wake bench runs the start phase that was worst at the typical corner, 0.375 of a divided period, from the record runs/phase_sweep_tt_1v80_27.csv (lock from 178 to 364 ns over the eight phases and both offsets).
+The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and records the lock times in runs/phase_sweep_CORNER.csv. The wake bench runs the start phase that was worst at the typical corner, 0.375 of a divided period, from the record runs/phase_sweep_tt_1v80_27.csv (lock from 178 to 364 ns over the eight phases and both offsets). That record was made with BIAS_WAIT at 40 cycles, and after BIAS_WAIT was raised to 44 the sweep has not been run again.
 
 ## Use
 
