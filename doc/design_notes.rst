@@ -16,7 +16,7 @@ The first whole-loop run at tt_1v80_27 gave lock at 827 and 963 ns, although VTU
 Bias stuck off at the first enable
 ----------------------------------
 
-In the first loop run NB crept up to 1.1 V and NC stayed at 0 V. The cascode gate NC was made from the PMOS bias, and the PMOS bias branch had a cascode whose gate was NC, so neither could start. The operating point of the block alone had found the working state and hidden the fault. The PMOS bias branch no longer has a cascode, and the pump sink reference is a plain diode that draws twice the input current, so NB and NC charge their gate loads in about 15 ns.
+In the first loop run NB crept up to 1.1 V and NC stayed at 0 V. The cascode gate NC was made from the PMOS bias, and the PMOS bias branch had a cascode whose gate was NC, so neither could start. The operating point of the block alone had found the working state and hidden the fault. The PMOS bias branch no longer has a cascode, and the pump sink reference is a plain diode that draws twice the input current, so NB and NC charge their gate loads in about 15 ns. The block tests of the replica amplifier, run on the earlier bias, also found a dead operating point at ss_1v62_85 with NB far above the supply unless NB and NC were given a nodeset. The stability, pump and noise testbenches, which use no nodeset, have found the working point at every corner since the change.
 
 Tuning buffer driving VMID during the preset
 --------------------------------------------
