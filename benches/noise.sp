@@ -1,4 +1,5 @@
 input noise of the ota and the tuning buffer at 100 khz
+.include $ROOT/benches/fixtures.spice
 .param level=0.9
 
 XBIAS VDD 0 VDD IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA bias
@@ -17,16 +18,10 @@ CFILT FILT 0 0.6p
 * buffer as a follower with its real load
 XBUF VDD 0 VDD BUF_IN VTUNE VTUNE IB_BUF tune_buffer
 VBUF BUF_IN 0 dc {level} ac 1
-CARR VTUNE 0 3p
-CPAD VTUNE 0 1p
-RTRC VTUNE VADC 20
-CADC VADC 0 2p
+XLOAD VTUNE vtune_load
 
 VDD VDD 0 {vdd}
-VBS VBS 0 1.8
-IREF IBD 0 20u
-XMB1 IBD IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
-XMB2 IBIAS IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+XIB IBIAS ibias_source
 
 .control
 let ota = 0

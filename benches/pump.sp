@@ -1,4 +1,5 @@
 net pump current into the ota, filt swept with x at vmid
+.include $ROOT/benches/fixtures.spice
 .param up=1
 .param dn=0
 
@@ -20,10 +21,7 @@ VUPB UPB 0 {vdd * (1 - up)}
 VDN DN 0 {vdd * dn}
 VDNB DNB 0 {vdd * (1 - dn)}
 
-VBS VBS 0 1.8
-IREF IBD 0 20u
-XMB1 IBD IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
-XMB2 IBIAS IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+XIB IBIAS ibias_source
 
 * ota and buffer biases terminated as in their own blocks
 XTO IBO IBO 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,5 @@
 local loop gains: ota, tuning buffer, replica-bias loops and dump followers
+.include $ROOT/benches/fixtures.spice
 .param level=0.5
 
 XBIAS VDD 0 VDD IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA bias
@@ -30,10 +31,7 @@ CWRA REP_A 0 10f
 CWDM DMP_M 0 20f
 CWDA DMP_A 0 20f
 
-CARR VTUNE 0 3p
-CPAD VTUNE 0 1p
-RTRC VTUNE VADC 20
-CADC VADC 0 2p
+XLOAD VTUNE vtune_load
 
 VDD VDD 0 {vdd}
 VMID VMID 0 0.9
@@ -44,10 +42,7 @@ VUPB UPB 0 {vdd}
 VDN DN 0 0
 VDNB DNB 0 {vdd}
 
-VBS VBS 0 1.8
-IREF IBD 0 20u
-XMB1 IBD IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
-XMB2 IBIAS IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+XIB IBIAS ibias_source
 
 * the filter integrates, so a 1 gohm path and a current into X hold FILT at the level
 RDC FILT X 1g

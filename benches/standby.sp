@@ -1,4 +1,5 @@
 power-down current with the reference running
+.include $ROOT/benches/fixtures.spice
 .param fref=462.5e6
 
 .include $ROOT/spice/loop_filter.spice
@@ -13,19 +14,12 @@ RREF REFS REF 50
 VPD PDS 0 pwl(0 0 1n 0 {1n + 50p} {vdd})
 RPD PDS PD 50
 
-* ibias from a pmos mirror on its own supply: the open pin stops it
-VBS VBS 0 1.8
-IREF IBD 0 20u
-XMB1 IBD IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
-XMB2 IBIAS IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+XIB IBIAS ibias_source
 
 VMIDS VMIDS 0 0.9
 RMID VMIDS VMID 1k
 
-CARR VTUNE 0 3p
-CPAD VTUNE 0 1p
-RTRC VTUNE VADC 20
-CADC VADC 0 2p
+XLOAD VTUNE vtune_load
 
 * the array keeps running on the preset voltage
 .model vcodiv vco_divider fcenter={fref}

@@ -1,4 +1,5 @@
 wake-up and lock of the whole loop
+.include $ROOT/benches/fixtures.spice
 .param ref_offset=5e6
 * worst of eight start phases at tt_1v80_27, runs/phase_sweep_tt_1v80_27.csv
 .param start_phase=0.375
@@ -19,21 +20,13 @@ RREF REFS REF 50
 VPD PDS 0 pwl(0 0 1n 0 {1n + 50p} {vdd} {tpd} {vdd} {tpd + 50p} 0)
 RPD PDS PD 50
 
-* ibias from a pmos mirror on its own supply
-VBS VBS 0 1.8
-IREF IBD 0 20u
-XMB1 IBD IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
-XMB2 IBIAS IBD VBS VBS sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
+XIB IBIAS ibias_source
 
 * vmid reference with its source resistance
 VMIDS VMIDS 0 0.9
 RMID VMIDS VMID 1k
 
-* vtune load: array input, pad, trace and adc
-CARR VTUNE 0 3p
-CPAD VTUNE 0 1p
-RTRC VTUNE VADC 20
-CADC VADC 0 2p
+XLOAD VTUNE vtune_load
 
 * vco array and divide-by-16
 .model vcodiv vco_divider fcenter={fnom + ref_offset} phase0={start_phase}

@@ -41,7 +41,7 @@ The plan was reviewed against the specification and its locked rows before any c
      - PUMP_EN rises about 0.9 ns after a REF edge at ss, -40 C. Used as the PFD input gate it passes a runt REF pulse when the reset is released.
      - low
      - BIAS_EN ungates the PFD inputs. PUMP_EN releases only the PFD reset, so the first edge that the PFD sees is a whole one.
-     - waveforms of a wake run at tt_1v80_27 and -5 MHz: PUMP_EN rose 0.90 ns after a REF edge, the PFD reset was released 0.11 ns later, and the first UP and DN pulses started on the next whole REF and FB edges
+     - waveforms of the wake deck at tt_1v80_27 and -5 MHz, run to 116 ns with the PFD nodes saved (BIAS_WAIT then 40 cycles; not repeated at 44, and not a check of the testbench): PUMP_EN rose 0.90 ns after a REF edge, the PFD reset was released 0.11 ns later, and the first UP and DN pulses started on the next whole REF and FB edges
    * - 7
      - The lock budget summed to 600.4 ns and took the sequence at 456 MHz. At 451.25 MHz the 55 cycles and one more for the asynchronous PD take 124 ns.
      - low

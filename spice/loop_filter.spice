@@ -49,6 +49,7 @@ XC2 X FILT sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
 XBUF VDD VSS BIAS_EN FILT VTUNE VTUNE IB_BUF tune_buffer
 
 * preset: FILT is shorted to X, so the enabled ota follows VMID and C1 and C2 discharge
+* switches of a few hundred ohms: they carry only offset and leakage currents, and C1 discharges through R1
 XPFN FILT PRESET X VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPFP FILT PRESETB X VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
 * X and VTUNE are held at VMID only while the ota and the buffer are off, so neither drives into VMID
