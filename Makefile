@@ -5,6 +5,7 @@ VIEW ?= schematic
 MC ?= 0
 SAMPLES ?= 30
 PHASES ?= 0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875
+JOBS ?= 4
 
 SEQUENCER := build/rtl/wake_sequencer.vvp
 VCO := build/va/vco_divider.osdi
@@ -29,11 +30,13 @@ else
 SIM_OPTIONS := --samples 0
 endif
 
-sim: build
-ifeq ($(VIEW),pex)
-	@echo "VIEW=pex: the pump core has no layout yet, so there is no extracted netlist to simulate" >&2
-	@exit 1
+ifeq ($(VIEW),schematic)
+SIM_OPTIONS += --schematic
+else ifneq ($(VIEW),pex)
+$(error VIEW is schematic or pex)
 endif
+
+sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIM_OPTIONS)
 
 tcl-test:
@@ -45,7 +48,8 @@ signoff: build
 test: tcl-test signoff
 
 phase-sweep: build
-	tclsh tcl/phase_sweep.tcl $(CONFIG) $(CORNER) runs/phase_sweep_$(CORNER).csv $(PHASES)
+	tclsh tcl/phase_sweep.tcl $(CONFIG) $(CORNER) runs/phase_sweep_$(CORNER).csv $(VIEW) $(JOBS) $(PHASES)
+	tclsh tcl/phase_sweep.tcl worst $(wildcard runs/phase_sweep_*.csv)
 
 layout lvs model seq datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2

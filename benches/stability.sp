@@ -12,17 +12,10 @@ XDFA VDD 0 VDD FILT FIN_A DMP_A IB_FA dump_follower
 XCDM DMP_M 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCDA DMP_A 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XOTA VDD 0 VDD VMID OIN FILT IB_OTA ota
-XR1 X NZ 0 sky130_fd_pr__res_high_po w=0.69 l=24.4
-XC1A NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
-XC1B NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
-XC1C NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
-XC1D NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
-XC2 X FILT sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
+XNET X FILT 0 filter_network
 XBUF VDD 0 VDD FILT BIN VTUNE IB_BUF tune_buffer
 
 * wire loads as in loop_filter
-CWX X 0 20f
-CWF FILT 0 40f
 CWT VTUNE 0 60f
 CWGM PG_M 0 15f
 CWGA PG_A 0 15f

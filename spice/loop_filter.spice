@@ -34,16 +34,7 @@ XCDA DMP_A VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 XOTA VDD VSS BIAS_EN VMID X FILT IB_OTA ota
 
-* filter network, bottom plates on FILT
-* r1: 12.0 kohm at tt, 37 squares
-XR1 X NZ VSS sky130_fd_pr__res_high_po w=0.69 l=24.4
-* c1: 4.2 pF in four units
-XC1A NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
-XC1B NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
-XC1C NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
-XC1D NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
-* c2: 0.135 pF
-XC2 X FILT sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
+XNET X FILT VSS filter_network
 
 * feedback taken at the pin
 XBUF VDD VSS BIAS_EN FILT VTUNE VTUNE IB_BUF tune_buffer
@@ -59,9 +50,6 @@ XPTN VTUNE BIAS_ENB VMID VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=
 XPTP VTUNE BIAS_EN VMID VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
 
 * estimated wire loads
-CWX X VSS 20f
-CWF FILT VSS 40f
-CWZ NZ VSS 10f
 CWT VTUNE VSS 60f
 CWM VMID VSS 40f
 CWU UP VSS 30f

@@ -48,10 +48,14 @@ proc sweep::worst {records} {
     return [lindex $worst 0]
 }
 
-proc sweep::write {path corner records} {
+proc sweep::write {path corner view records} {
+    set views {pex {extracted core} schematic schematic}
+    if {![dict exists $views $view]} {
+        error "sweep: view is pex or schematic, not '$view'"
+    }
     file mkdir [file dirname $path]
     set channel [open $path w]
-    puts $channel "# written by tcl/phase_sweep.tcl (make phase-sweep) from wake runs on the schematic"
+    puts $channel "# written by tcl/phase_sweep.tcl (make phase-sweep) from wake runs on the [dict get $views $view]"
     puts $channel "corner,start_phase,ref_offset_hz,lock_ns"
     foreach record [lsort -real -index 0 $records] {
         puts $channel [join [list $corner {*}$record] ,]
@@ -59,22 +63,77 @@ proc sweep::write {path corner records} {
     close $channel
 }
 
-proc sweep::main {config corner path phases} {
-    set command [list signoff sim $config wake --corner $corner --at start_phase=[join $phases ,]]
+# records of a file that write made, each {phase offset lock_ns}
+proc sweep::read_csv {path} {
+    if {![file readable $path]} {
+        error "sweep: cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 1] ne "corner,start_phase,ref_offset_hz,lock_ns"} {
+        error "sweep: $path has no sweep header"
+    }
+    set records {}
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 4} {
+            error "sweep: $path: '$line' has [llength $fields] fields"
+        }
+        lassign $fields corner phase offset lock
+        foreach value [list $phase $offset] {
+            if {![string is double -strict $value]} {
+                error "sweep: $path: '$value' is not a number"
+            }
+        }
+        if {$lock ne "none" && ![string is double -strict $lock]} {
+            error "sweep: $path: '$lock' is not a number"
+        }
+        lappend records [list $phase $offset $lock]
+    }
+    if {[llength $records] == 0} {
+        error "sweep: $path holds no runs"
+    }
+    return $records
+}
+
+proc sweep::main {config corner path view jobs phases} {
+    if {$view ni {pex schematic}} {
+        error "sweep: view is pex or schematic, not '$view'"
+    }
+    set command [list signoff sim $config wake --corner $corner --at start_phase=[join $phases ,] \
+        -j $jobs --out build/phase_sweep/$corner]
+    if {$view eq "schematic"} {
+        lappend command --schematic
+    }
     # a failed run still prints its line, and is recorded as such
     catch {exec {*}$command 2>@1} output
     puts $output
     set records [parse $output $corner]
-    write $path $corner $records
+    write $path $corner $view $records
     puts "worst start phase at $corner: [worst $records]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 4} {
-        puts stderr "usage: tclsh phase_sweep.tcl CONFIG CORNER CSV PHASE ..."
-        exit 1
+    if {[lindex $argv 0] eq "worst"} {
+        # worst phase over recorded sweeps: tclsh phase_sweep.tcl worst CSV ...
+        set status [catch {
+            set records {}
+            foreach path [lrange $argv 1 end] {
+                lappend records {*}[sweep::read_csv $path]
+            }
+            if {[llength $records] == 0} {
+                error "usage: tclsh phase_sweep.tcl worst CSV ..."
+            }
+            puts "worst start phase: [sweep::worst $records]"
+        } message]
+    } elseif {[llength $argv] < 6} {
+        set status 1
+        set message "usage: tclsh phase_sweep.tcl CONFIG CORNER CSV VIEW JOBS PHASE ..."
+    } else {
+        set status [catch {sweep::main {*}[lrange $argv 0 4] [lrange $argv 5 end]} message]
     }
-    if {[catch {sweep::main [lindex $argv 0] [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]} message]} {
+    if {$status} {
         puts stderr $message
         exit 1
     }

@@ -40,4 +40,28 @@ test parse-no-phase {a line without its start phase fails} -body {
     sweep::parse "wake tt_1v80_27 ref_offset=5e6: lock_ns=400" tt_1v80_27
 } -returnCodes error -match glob -result {*no start phase*}
 
+test read-record {a recorded sweep gives its runs back} -body {
+    sweep::read_csv [file join $root tests cases sweep_record.csv]
+} -result {{0.0 -5000000.0 260.2} {0.0 5000000.0 267.1} {0.5 -5000000.0 none} {0.5 5000000.0 301.9}}
+
+test read-and-write {a written sweep reads back the same} -body {
+    set path [file join [temporaryDirectory] sweep_written.csv]
+    sweep::write $path ff_1v98_85 pex {{0.5 5e6 300.5} {0.0 -5e6 290.1}}
+    sweep::read_csv $path
+} -cleanup {
+    file delete $path
+} -result {{0.0 -5e6 290.1} {0.5 5e6 300.5}}
+
+test read-garbled {a garbled recorded lock time fails} -body {
+    sweep::read_csv [file join $root tests cases sweep_record_garbled.csv]
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-missing {a missing record fails} -body {
+    sweep::read_csv [file join $root tests cases no_such_sweep.csv]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test write-unknown-view {a view other than pex or schematic fails} -body {
+    sweep::write [file join [temporaryDirectory] sweep_view.csv] tt_1v80_27 layout {{0.0 5e6 300}}
+} -returnCodes error -match glob -result {*layout*}
+
 cleanupTests
