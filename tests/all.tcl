@@ -2,7 +2,9 @@ package require tcltest 2
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-configure -testdir $here -file test_*.tcl -singleproc 1 {*}$argv
+set scratch [file join [file dirname $here] build tcltest]
+file mkdir $scratch
+configure -testdir $here -tmpdir $scratch -file test_*.tcl -singleproc 1 {*}$argv
 
 # tcltest exits 0 whatever happens, so count failures from its own totals
 proc tcltest::cleanupTestsHook {} {
