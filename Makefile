@@ -9,12 +9,15 @@ JOBS ?= 4
 
 SEQUENCER := build/rtl/wake_sequencer.vvp
 VCO := build/va/vco_divider.osdi
+LAYOUT := build/layout/pump_pair.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all build sim test tcl-test signoff phase-sweep layout lvs model seq datasheet clean
+.PHONY: all build sim test tcl-test signoff phase-sweep layout lvs layout-png model seq datasheet clean
 
 all: build
 
-build: $(SEQUENCER) $(VCO)
+build: $(SEQUENCER) $(VCO) $(LAYOUT)
 
 $(SEQUENCER): rtl/wake_sequencer.sv
 	mkdir -p $(dir $@)
@@ -51,7 +54,27 @@ phase-sweep: build
 	tclsh tcl/phase_sweep.tcl $(CONFIG) $(CORNER) runs/phase_sweep_$(CORNER).csv $(VIEW) $(JOBS) $(PHASES)
 	tclsh tcl/phase_sweep.tcl worst $(wildcard runs/phase_sweep_*.csv)
 
-layout lvs model seq datasheet:
+.PHONY: crossed
+crossed: build
+	tclsh tcl/crossed.tcl $(CONFIG) runs/crossed_corners.csv 2
+
+$(LAYOUT): layout/pump_pair.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) $< < /dev/null > $(dir $@)magic.log 2>&1
+	test -s $@ || { tail $(dir $@)magic.log >&2; exit 1; }
+
+layout:
+	rm -f $(LAYOUT)
+	$(MAKE) $(LAYOUT)
+
+lvs: $(LAYOUT)
+	signoff run signoff/pump_pair.toml --only drc,lvs,pex
+
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/pump_pair_layout.png $@
+
+model seq datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

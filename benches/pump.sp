@@ -1,5 +1,8 @@
 net pump current into the ota, filt swept with x at vmid
 .include $ROOT/benches/fixtures.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/replica_amp.spice
+.include $ROOT/spice/dump_follower.spice
 .param up=1
 .param dn=0
 

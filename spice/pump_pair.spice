@@ -3,69 +3,101 @@
 
 * main pump
 * source units: 125 uA and 30 um2 each; in triode at 1.3 v and 1.62 v they still carry it with pg above 0.25 v
-XPS1_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=6.96 ps=16.96
-XPS2_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=6.96 ps=16.96
-XPS3_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=6.96 ps=16.96
-XPS4_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=6.96 ps=16.96
+* each unit is two halves drawn on either side of the common centroid
+XPS1A_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS1B_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS2A_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS2B_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS3A_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS3B_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS4A_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS4B_M SP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 * steering switches: transmission gates, nmos for 0.5 v and pmos for 1.3 v; the pmos takes under 0.1 v at 1.3 v
-XSON_M SP_M SRC_M OUT_M VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16
-XSOP_M SP_M SRCB_M OUT_M VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=4.64 ps=16.64
-XSDN_M SP_M SRCB_M DMP_M VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16
-XSDP_M SP_M SRC_M DMP_M VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=4.64 ps=16.64
-XKON_M OUT_M SNK_M SN_M VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16
-XKOP_M OUT_M SNKB_M SN_M VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=4.64 ps=16.64
-XKDN_M DMP_M SNKB_M SN_M VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16
-XKDP_M DMP_M SNK_M SN_M VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=4.64 ps=16.64
-* cascodes: vdsat about 0.1 v at 125 uA
-XKC1_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKC2_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKC3_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKC4_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-* sink units: 125 uA each, x6.25 of the bias reference, 15 um2 a unit
-XKS1_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.6 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKS2_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.6 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKS3_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.6 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKS4_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.6 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
+XSON_M SP_M SRC_M OUT_M VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.72 as=1.98 pd=25.24 ps=12.66
+XSOP_M SP_M SRCB_M OUT_M VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=9.66 as=7.92 pd=63.22 ps=50.64
+XSDN_M SP_M SRCB_M DMP_M VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.72 as=1.98 pd=25.24 ps=12.66
+XSDP_M SP_M SRC_M DMP_M VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=9.66 as=7.92 pd=63.22 ps=50.64
+XKON_M OUT_M SNK_M SN_M VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.98 as=3.72 pd=12.66 ps=25.24
+XKOP_M OUT_M SNKB_M SN_M VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.92 as=9.66 pd=50.64 ps=63.22
+XKDN_M DMP_M SNKB_M SN_M VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.98 as=3.72 pd=12.66 ps=25.24
+XKDP_M DMP_M SNK_M SN_M VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.92 as=9.66 pd=50.64 ps=63.22
+* cascodes: vdsat about 0.1 v at 125 uA, in halves like the sources
+XKC1A_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC1B_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC2A_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC2B_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC3A_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC3B_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC4A_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC4B_M SN_M NC SC_M VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+* sink units: 125 uA each, x6.25 of the bias reference, 15 um2 a unit, in halves like the sources
+XKS1A_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS1B_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS2A_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS2B_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS3A_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS3B_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS4A_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS4B_M SC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
 * replica branch: one unit of each, switches always on
-XRPS_M RP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=6.96 ps=16.96
+XRPSA_M RP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XRPSB_M RP_M PG_M VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 XRON_M RP_M VDD REP_M VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XROP_M RP_M VSS REP_M VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XROP_M RP_M VSS REP_M VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.72 as=1.98 pd=25.24 ps=12.66
 XRKN_M REP_M VDD RN_M VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRKP_M REP_M VSS RN_M VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRKC_M RN_M NC RC_M VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XRKS_M RC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.6 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
+XRKP_M REP_M VSS RN_M VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.98 as=3.72 pd=12.66 ps=25.24
+XRKCA_M RN_M NC RC_M VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XRKCB_M RN_M NC RC_M VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XRKSA_M RC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XRKSB_M RC_M NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
 
 * assist pump
 * source units: 125 uA and 30 um2 each; in triode at 1.3 v and 1.62 v they still carry it with pg above 0.25 v
-XPS1_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=6.96 ps=16.96
-XPS2_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=6.96 ps=16.96
-XPS3_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=6.96 ps=16.96
-XPS4_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=6.96 ps=16.96
+* each unit is two halves drawn on either side of the common centroid
+XPS1A_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS1B_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS2A_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS2B_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS3A_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS3B_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS4A_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XPS4B_A SP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 * steering switches: transmission gates, nmos for 0.5 v and pmos for 1.3 v; the pmos takes under 0.1 v at 1.3 v
-XSON_A SP_A SRC_A OUT_A VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16
-XSOP_A SP_A SRCB_A OUT_A VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=4.64 ps=16.64
-XSDN_A SP_A SRCB_A DMP_A VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16
-XSDP_A SP_A SRC_A DMP_A VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=4.64 ps=16.64
-XKON_A OUT_A SNK_A SN_A VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16
-XKOP_A OUT_A SNKB_A SN_A VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=4.64 ps=16.64
-XKDN_A DMP_A SNKB_A SN_A VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.16
-XKDP_A DMP_A SNK_A SN_A VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=4.64 ps=16.64
-* cascodes: vdsat about 0.1 v at 125 uA
-XKC1_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKC2_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKC3_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKC4_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-* sink units: 125 uA each, x6.25 of the bias reference, 15 um2 a unit
-XKS1_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.6 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKS2_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.6 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKS3_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.6 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XKS4_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.6 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
+XSON_A SP_A SRC_A OUT_A VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.72 as=1.98 pd=25.24 ps=12.66
+XSOP_A SP_A SRCB_A OUT_A VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=9.66 as=7.92 pd=63.22 ps=50.64
+XSDN_A SP_A SRCB_A DMP_A VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.72 as=1.98 pd=25.24 ps=12.66
+XSDP_A SP_A SRC_A DMP_A VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=9.66 as=7.92 pd=63.22 ps=50.64
+XKON_A OUT_A SNK_A SN_A VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.98 as=3.72 pd=12.66 ps=25.24
+XKOP_A OUT_A SNKB_A SN_A VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.92 as=9.66 pd=50.64 ps=63.22
+XKDN_A DMP_A SNKB_A SN_A VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.98 as=3.72 pd=12.66 ps=25.24
+XKDP_A DMP_A SNK_A SN_A VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.92 as=9.66 pd=50.64 ps=63.22
+* cascodes: vdsat about 0.1 v at 125 uA, in halves like the sources
+XKC1A_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC1B_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC2A_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC2B_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC3A_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC3B_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC4A_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKC4B_A SN_A NC SC_A VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+* sink units: 125 uA each, x6.25 of the bias reference, 15 um2 a unit, in halves like the sources
+XKS1A_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS1B_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS2A_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS2B_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS3A_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS3B_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS4A_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XKS4B_A SC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
 * replica branch: one unit of each, switches always on
-XRPS_A RP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=6.96 ps=16.96
+XRPSA_A RP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XRPSB_A RP_A PG_A VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 XRON_A RP_A VDD REP_A VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XROP_A RP_A VSS REP_A VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XROP_A RP_A VSS REP_A VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.72 as=1.98 pd=25.24 ps=12.66
 XRKN_A REP_A VDD RN_A VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRKP_A REP_A VSS RN_A VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRKC_A RN_A NC RC_A VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
-XRKS_A RC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.6 nf=5 ad=7.25 as=7.25 pd=7.9 ps=7.9
+XRKP_A REP_A VSS RN_A VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.98 as=3.72 pd=12.66 ps=25.24
+XRKCA_A RN_A NC RC_A VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XRKCB_A RN_A NC RC_A VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.3 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XRKSA_A RC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+XRKSB_A RC_A NB VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.6 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
 .ends
