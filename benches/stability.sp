@@ -15,14 +15,14 @@ XOTA VDD 0 VDD VMID OIN FILT IB_OTA ota
 XNET X FILT 0 filter_network
 XBUF VDD 0 VDD FILT BIN VTUNE IB_BUF tune_buffer
 
-* wire loads as in loop_filter
+* route loads as in loop_filter; the core's own wiring comes from its extraction
 CWT VTUNE 0 60f
-CWGM PG_M 0 15f
-CWGA PG_A 0 15f
-CWRM REP_M 0 10f
-CWRA REP_A 0 10f
-CWDM DMP_M 0 20f
-CWDA DMP_A 0 20f
+CWGM PG_M 0 3f
+CWGA PG_A 0 3f
+CWRM REP_M 0 4f
+CWRA REP_A 0 4f
+CWDM DMP_M 0 4f
+CWDA DMP_A 0 4f
 
 XLOAD VTUNE vtune_load
 

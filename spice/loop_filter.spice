@@ -50,20 +50,23 @@ XPTN VTUNE BIAS_ENB VMID VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=
 XPTP VTUNE BIAS_EN VMID VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16
 
 * estimated wire loads
+* the pump core's own wiring comes from its extraction; below are the routes outside it
 CWT VTUNE VSS 60f
 CWM VMID VSS 40f
-CWU UP VSS 30f
-CWUB UPB VSS 30f
-CWD DN VSS 30f
-CWDB DNB VSS 30f
-CWGM PG_M VSS 15f
-CWGA PG_A VSS 15f
-CWRM REP_M VSS 10f
-CWRA REP_A VSS 10f
-CWDM DMP_M VSS 20f
-CWDA DMP_A VSS 20f
-CWNB NB VSS 30f
-CWNC NC VSS 30f
+* each pfd line runs about 170 um in a bundle to one pin on each side of the core
+CWU UP VSS 25f
+CWUB UPB VSS 25f
+CWD DN VSS 25f
+CWDB DNB VSS 25f
+* replica amplifiers, dump followers and bias sit against the core, 30 to 40 um of metal3
+CWGM PG_M VSS 3f
+CWGA PG_A VSS 3f
+CWRM REP_M VSS 4f
+CWRA REP_A VSS 4f
+CWDM DMP_M VSS 4f
+CWDA DMP_A VSS 4f
+CWNB NB VSS 3f
+CWNC NC VSS 3f
 CWR REF VSS 20f
 CWB FB VSS 20f
 CWE BIAS_EN VSS 40f
