@@ -52,3 +52,13 @@ Start-up margin at ss, 1.62 V, -40 C
 ------------------------------------
 
 After the replica amplifier change the replica loops cross at 24 to 45 MHz at ss_1v62_m40, and the start-up margin there fell to -2.5 ns with BIAS_WAIT at 40 cycles, while ss_1v62_85 kept 0.5 ns. BIAS_WAIT is now 44 cycles, which moves the fall of PRESET, and the lock, about 8.8 ns later at every corner.
+
+Metal1 islands on the generated devices
+---------------------------------------
+
+The first drawing of the pump core had 264 Magic errors, all of the minimum metal1 area rule. The device generator leaves a gate contact pad of 0.29 by 0.23 um on the unconnected side of every gate, and the script had wired only one side. A metal1 bar at least 0.4 um wide now joins the gate pads on both sides of each device. Two smaller faults were found in a test cell before the core was drawn: a via1 on a 0.23 um metal1 strip broke the via and metal2 enclosure rules, so each via now gets its own 0.26 by 0.32 um pads, and contacts at the very end of a guard ring line broke the metal1 rule, so they are inset 0.3 um from the line ends.
+
+Pump bench cost on the extracted core
+-------------------------------------
+
+With the extracted core the pump bench took 47 to 58 CPU-seconds a sample at tt_1v80_27, so the two pump rows with 30 samples each would have cost about 135 CPU-minutes of CI. Every DC point needed dynamic gmin stepping of 800 to 1000 Newton iterations. In the HSPICE compatibility mode that the sign-off runs use, ngspice solves each point of a DC sweep from a cold start, and plain Newton iteration does not find the bias of the internal nodes of the replica amplifiers and dump followers from there. Seeded with a converged solution, the same point converges in 7 iterations, and every start gives the same operating point, so the circuit was not at fault. The bench is now one slow transient: FILT ramps at 0.1 V/ms with a corner at every 0.1 V, the PFD lines change state with 10 ns edges and 1 ms to settle, and each step starts from the last. A sample now costs about 8 CPU-seconds, and the 30-sample figures moved by less than 0.01 uA. Gear integration is used because the trapezoidal rule left the loops ringing after each state change at these step sizes (3.08 against 7.02 uA at the first point after UP to DN).
