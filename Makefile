@@ -1,7 +1,7 @@
 CONFIG := signoff/loopfilter.toml
 BENCH ?= wake
 CORNER ?= tt_1v80_27
-VIEW ?= schematic
+VIEW ?= pex
 MC ?= 0
 SAMPLES ?= 30
 PHASES ?= 0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875

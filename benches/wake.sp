@@ -39,16 +39,23 @@ NVCO VTUNE FB VDD 0 vcodiv
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
 .model seq_preset dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=50p t_fall=50p)
 
+* the default sparse solver takes about 30 % longer on this circuit
+.options klu
+
 .control
-save v(vtune) v(ref) v(pd) v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
-* a 20 ps step left 2 mV of numerical noise on the per-period average of VTUNE, so 10 ps
-tran 5p 1u 0 10p
-meas tran idd avg i(vdd) from=900n to=1u
+save v(vtune) v(ref) v(pd) v(xdut.up) v(xdut.dn) v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
+
+* 1 ps of timing error moves the per-period average of VTUNE by 2.8 mV, and that average crosses the 2 mV
+* bound at about 0.05 mV/ns, so the step stays at 10 ps. Steps of 15 and 20 ps moved the lock by 9 to 30 ns.
+tran 5p 730n 0 10p
+
+* the record runs 110 ns past the 600 ns lock limit, which leaves 100 ns of locked record at the limit
+meas tran idd avg i(vdd) from=630n to=730n
 let supply_ma = -idd * 1000
 echo "supply_ma = $&supply_ma"
 set wr_singlescale
 set wr_vecnames
-wrdata wake_lock.txt v(ref) v(pd) v(vtune)
+wrdata wake_lock.txt v(ref) v(pd) v(vtune) v(xdut.up) v(xdut.dn)
 wrdata wake_start.txt v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc)
 .endc
 .end

@@ -8,10 +8,10 @@ XGF FB INEN VSS VSS VDD VDD FCK sky130_fd_sc_hd__and2_2
 XFU RCK VDD RSTB VSS VSS VDD VDD QU sky130_fd_sc_hd__dfrtp_2
 XFD FCK VDD RSTB VSS VSS VDD VDD QD sky130_fd_sc_hd__dfrtp_2
 
-* reset: both high, delayed, held while EN is low
+* reset: both high, held while EN is low
+* no delay cell: the flip-flop reset alone keeps both lines high longer than the pump switches take to settle
 XRN QU QD VSS VSS VDD VDD RN sky130_fd_sc_hd__nand2_1
-XRD RN VSS VSS VDD VDD RD sky130_fd_sc_hd__clkdlybuf4s15_1
-XRA RD EN VSS VSS VDD VDD RSTB sky130_fd_sc_hd__and2_1
+XRA RN EN VSS VSS VDD VDD RSTB sky130_fd_sc_hd__and2_1
 
 XDU VDD VSS QU UP UPB pfd_driver
 XDD VDD VSS QD DN DNB pfd_driver

@@ -1,15 +1,18 @@
-# lock_ns and bias_margin_ns from the files that benches/wake.sp writes
+# lock_ns, bias_margin_ns, reset_ps and ripple_mv from the files that benches/wake.sp writes
 source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval wake {
     variable lock_tolerance 0.002
+    variable locked_record 100e-9
     variable settle_tolerance 0.005
     variable quiet_time 10e-9
     variable release_lead 0.5e-9
 }
 
-proc wake::lock_ns {table vdd} {
+# reference edges, power-down release and lock, in seconds from the start of the run
+proc wake::lock_state {table vdd} {
     variable lock_tolerance
+    variable locked_record
     set times [waveform::column $table time]
     set half [expr {0.5 * $vdd}]
     set edges [waveform::crossings $times [waveform::column $table v(ref)] $half rise]
@@ -24,7 +27,63 @@ proc wake::lock_ns {table vdd} {
     set target [waveform::tune_target $fref]
     set averages [waveform::period_averages $times [waveform::column $table v(vtune)] $edges]
     set locked [waveform::lock_time $averages $target $lock_tolerance]
-    return [expr {($locked - [lindex $release 0]) * 1e9}]
+
+    # a lock near the end of the record is not trusted
+    set held [expr {[lindex $edges end] - $locked}]
+    if {$held < $locked_record} {
+        error [format "wake: locked for only %.1f ns at the end of the record" [expr {$held * 1e9}]]
+    }
+    return [dict create edges $edges release [lindex $release 0] locked $locked]
+}
+
+proc wake::lock_ns {table vdd} {
+    set state [lock_state $table $vdd]
+    return [expr {([dict get $state locked] - [dict get $state release]) * 1e9}]
+}
+
+# the reference edges that bound the whole periods after lock
+proc wake::locked_edges {table vdd} {
+    set state [lock_state $table $vdd]
+    set edges {}
+    foreach edge [dict get $state edges] {
+        if {$edge >= [dict get $state locked]} {
+            lappend edges $edge
+        }
+    }
+    return $edges
+}
+
+# mean time per locked period during which both pump lines are high
+proc wake::reset_ps {table vdd} {
+    set edges [locked_edges $table $vdd]
+    set first [lindex $edges 0]
+    set last [lindex $edges end]
+    set periods [expr {[llength $edges] - 1}]
+    set times [waveform::column $table time]
+    set half [expr {0.5 * $vdd}]
+    set lines [dict create UP [waveform::column $table v(xdut.up)] DN [waveform::column $table v(xdut.dn)]]
+
+    # every locked period must carry a pulse on each line
+    dict for {name values} $lines {
+        set pulses 0
+        foreach t [waveform::crossings $times $values $half rise] {
+            if {$t >= $first && $t <= $last} {
+                incr pulses
+            }
+        }
+        if {$pulses < $periods - 1} {
+            error "wake: $name rises $pulses times in $periods locked periods"
+        }
+    }
+    set both [waveform::both_high_time $times [dict get $lines UP] [dict get $lines DN] $half $first $last]
+    return [expr {$both / $periods * 1e12}]
+}
+
+# vtune peak to peak over the locked periods
+proc wake::ripple_mv {table vdd} {
+    set edges [locked_edges $table $vdd]
+    set times [waveform::column $table time]
+    return [expr {[waveform::peak_to_peak $times [waveform::column $table v(vtune)] [lindex $edges 0] [lindex $edges end]] * 1e3}]
 }
 
 # settled: within settle_tolerance, for at least quiet_time, of the value release_lead ahead of the fall of
@@ -62,6 +121,8 @@ proc wake::main {directory vdd} {
     set start [waveform::read_table [file join $directory wake_start.txt]]
     puts [format "lock_ns = %.2f" [lock_ns $lock $vdd]]
     puts [format "bias_margin_ns = %.2f" [bias_margin_ns $start $vdd]]
+    puts [format "reset_ps = %.1f" [reset_ps $lock $vdd]]
+    puts [format "ripple_mv = %.2f" [ripple_mv $lock $vdd]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,5 +1,5 @@
 namespace eval waveform {
-    namespace export read_table crossings period_averages lock_time settle_time tune_target
+    namespace export read_table crossings period_averages lock_time settle_time tune_target both_high_time peak_to_peak
 }
 
 # columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
@@ -145,4 +145,71 @@ proc waveform::settle_time {times values stop tolerance} {
         }
     }
     return $settled
+}
+
+# part of a linear segment from t0 to t1 where v is above level, as {from to}, or empty
+proc waveform::above {t0 t1 v0 v1 level} {
+    if {$v0 > $level && $v1 > $level} {
+        return [list $t0 $t1]
+    }
+    if {$v0 <= $level && $v1 <= $level} {
+        return {}
+    }
+    set crossing [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    if {$v0 > $level} {
+        return [list $t0 $crossing]
+    }
+    return [list $crossing $t1]
+}
+
+# time between start and stop during which a and b are both above level, on linear interpolation
+proc waveform::both_high_time {times a b level start stop} {
+    if {$stop <= $start} {
+        error "waveform: empty window from [format %.4g $start] to [format %.4g $stop] s"
+    }
+    set total 0.0
+    set previous_t [lindex $times 0]
+    set previous_a [lindex $a 0]
+    set previous_b [lindex $b 0]
+    foreach t [lrange $times 1 end] va [lrange $a 1 end] vb [lrange $b 1 end] {
+        if {$t > $start && $previous_t < $stop} {
+            set first [above $previous_t $t $previous_a $va $level]
+            set second [above $previous_t $t $previous_b $vb $level]
+            if {[llength $first] && [llength $second]} {
+                set from [expr {max([lindex $first 0], [lindex $second 0], $start)}]
+                set to [expr {min([lindex $first 1], [lindex $second 1], $stop)}]
+                if {$to > $from} {
+                    set total [expr {$total + $to - $from}]
+                }
+            }
+        }
+        set previous_t $t
+        set previous_a $va
+        set previous_b $vb
+    }
+    return $total
+}
+
+# largest less smallest sample of v between start and stop
+proc waveform::peak_to_peak {times values start stop} {
+    set low ""
+    set high ""
+    foreach t $times v $values {
+        if {$t < $start} {
+            continue
+        }
+        if {$t > $stop} {
+            break
+        }
+        if {$low eq "" || $v < $low} {
+            set low $v
+        }
+        if {$high eq "" || $v > $high} {
+            set high $v
+        }
+    }
+    if {$low eq ""} {
+        error "waveform: no samples from [format %.4g $start] to [format %.4g $stop] s"
+    }
+    return [expr {$high - $low}]
 }
