@@ -13,9 +13,9 @@ XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 
 
 * nmos tail, 10 uA, shared so its mismatch cannot become offset
 XTN SNT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* source degeneration, 30 kohm each, sets the crossing with the miller capacitor
-XRN1 SN1 SNT VSS sky130_fd_pr__res_high_po w=0.5 l=90
-XRN2 SN2 SNT VSS sky130_fd_pr__res_high_po w=0.5 l=90
+* source degeneration, 61 kohm each, sets the crossing with the miller capacitor
+XRN1 SN1 SNT VSS sky130_fd_pr__res_high_po w=0.69 l=127.91
+XRN2 SN2 SNT VSS sky130_fd_pr__res_high_po w=0.69 l=127.91
 * nmos pair: lvt for 0.9 v common mode at ss_1v62_m40
 XM1 A INP SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 B INN SN2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -23,8 +23,8 @@ XM2 B INN SN2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=
 * pmos tail, 10 uA, shared as for the nmos pair
 XTP SPT PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=1.16 ps=17.16
 * source degeneration, as for the nmos pair
-XRP1 SP1 SPT VSS sky130_fd_pr__res_high_po w=0.5 l=90
-XRP2 SP2 SPT VSS sky130_fd_pr__res_high_po w=0.5 l=90
+XRP1 SP1 SPT VSS sky130_fd_pr__res_high_po w=0.69 l=127.91
+XRP2 SP2 SPT VSS sky130_fd_pr__res_high_po w=0.69 l=127.91
 * pmos pair: lvt and wide for 0.5 v common mode
 XM3 C INP SP1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
 XM4 D INN SP2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
@@ -61,7 +61,7 @@ XNVN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd
 * miller capacitor across the replica source: COMP is tied to the replica node outside, so a loop break at INP sees one loop
 XCC COMP CZ sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * zero resistor, about 4 kohm, turns the right-half-plane zero into phase lead
-XRZ CZ OUT VSS sky130_fd_pr__res_high_po w=1 l=12
+XRZ CZ OUT VSS sky130_fd_pr__res_high_po w=0.69 l=7.97
 
 * power-down clamps, minimum size
 XCIB IB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -51,10 +51,11 @@ XMNINP foldp2 INP tailn VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 
 XMNINN foldp1 INN tailn VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * summing stage
-* about 107 uA, leaves about 75 uA in the branch with the n pair on
-XMPTOP1 foldp1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* about 86 uA, leaves about 50 uA in the branch with the n pair on
+* more current here carried bias noise into the output at 0.5 V (28 against 21 nV/rtHz at ff, 1.62 V, 85 C)
+XMPTOP1 foldp1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=1 ad=24.36 as=24.36 pd=168.58 ps=168.58
 * matched to XMPTOP1
-XMPTOP2 foldp2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMPTOP2 foldp2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=1 ad=24.36 as=24.36 pd=168.58 ps=168.58
 * minimum l, small gate load on the folding node
 XMPCAS1 mirr pcas foldp1 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * matched to XMPCAS1
@@ -68,23 +69,24 @@ XMNMIR1 foldn1 mirr degen1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.7 nf=1 ad=2.
 * matched to XMNMIR1
 XMNMIR2 foldn2 mirr degen2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.7 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 1 kohm of degeneration, cuts the mirror noise about 3x
-XRS1 degen1 VSS VSS sky130_fd_pr__res_high_po w=1 l=2
+XRS1 degen1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.26
 * matched to XRS1
-XRS2 degen2 VSS VSS sky130_fd_pr__res_high_po w=1 l=2
+XRS2 degen2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.26
 
 * output stage
-* about 28 mS at 1.84 mA, l=0.18 for output-stage gain
-XMNOUT OUT stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.18 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
-* 48x the reference, l=0.25 because l=0.15 leaks about 1 uA at ff 85 C
-XMPOUT OUT pout VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=0.25 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
+* about 15 mS at 1 mA, l=0.18 for output-stage gain
+* narrow for a small load on stage1, and at 240 um the noise at 0.5 V came out higher
+XMNOUT OUT stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+* 24x the reference, about 1 mA; l=0.5 keeps the current flat over the output range
+XMPOUT OUT pout VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 * reference for XMPOUT
-XMPOREF pout pout VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPOREF pout pout VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * miller compensation
-* about 480 ohm, puts the zero in the left half plane for phase lead
-XRZ stage1 zc VSS sky130_fd_pr__res_high_po w=2 l=1.7
-* 0.51 pF, sets the crossing near 150 MHz
-XCC zc OUT sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* about 1.1 kohm, puts the zero in the left half plane below the output pole
+XRZ stage1 zc VSS sky130_fd_pr__res_high_po w=1.41 l=3.54
+* 0.72 pF, puts the crossing between 140 and 280 MHz
+XCC zc OUT sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * power-down clamps
 * minimum size, discharges ib
