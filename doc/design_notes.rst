@@ -46,7 +46,7 @@ The first wake runs at the other corners drew 3.2 mA at ss_1v62_m40 against 5.8 
 Net pump current at ss, 1.62 V, -40 C
 -------------------------------------
 
-With the bias current corrected, the pump bench at ss_1v62_m40 gave 269 uA (mean plus three sigma of 30 samples) against the 75 uA limit, with single samples up to 288 uA in the UP state at FILT = 1.3 V. The nominal circuit was within 5 uA. In the worst sample the assist replica node sat 49 to 178 mV above FILT, so the replica PMOS, in triode with 0.3 V across it, ran at a smaller drain voltage than the assist source and set PG too low. The replica amplifier had split 5 uA tails joined by a 60 kOhm degeneration resistor, which turns any mismatch between the two tails into input offset. Doubling the width of the pump sources and of the PMOS steering switches cut the worst case to 209 uA and moved the replica phase margin at ff_1v98_85 to 44 deg. The replica amplifier now has one 10 uA tail per pair with 30 kOhm of degeneration in each source, which gives the same transconductance. The row then reads 51 uA at ss_1v62_m40 and 38 uA at ss_1v62_85, and the replica phase margin is at least 53.7 deg.
+With the bias current corrected, the pump bench at ss_1v62_m40 gave 269 uA (mean plus three sigma of 30 samples) against the 75 uA limit, with single samples up to 288 uA in the UP state at FILT = 1.3 V. The nominal circuit was within 5 uA. In the worst sample the assist replica node sat 49 to 178 mV above FILT, so the replica PMOS, in triode with 0.3 V across it, ran at a smaller drain voltage than the assist source and set PG too low. The replica amplifier had split 5 uA tails joined by a 60 kOhm degeneration resistor, which turns any mismatch between the two tails into input offset. Doubling the width of the pump sources and of the PMOS steering switches cut the worst case to 209 uA and moved the replica phase margin at ff_1v98_85 to 44 deg. The replica amplifier now has one 10 uA tail per pair with about 61 kOhm of degeneration in each source (this note first gave 30 kOhm, which was not the drawn value). The row then reads 51 uA at ss_1v62_m40 and 38 uA at ss_1v62_85, and the replica phase margin is at least 53.7 deg.
 
 Start-up margin at ss, 1.62 V, -40 C
 ------------------------------------
@@ -62,3 +62,13 @@ Pump bench cost on the extracted core
 -------------------------------------
 
 With the extracted core the pump bench took 47 to 58 CPU-seconds a sample at tt_1v80_27, so the two pump rows with 30 samples each would have cost about 135 CPU-minutes of CI. Every DC point needed dynamic gmin stepping of 800 to 1000 Newton iterations. In the HSPICE compatibility mode that the sign-off runs use, ngspice solves each point of a DC sweep from a cold start, and plain Newton iteration does not find the bias of the internal nodes of the replica amplifiers and dump followers from there. Seeded with a converged solution, the same point converges in 7 iterations, and every start gives the same operating point, so the circuit was not at fault. The bench is now one slow transient: FILT ramps at 0.1 V/ms with a corner at every 0.1 V, the PFD lines change state with 10 ns edges and 1 ms to settle, and each step starts from the last. A sample now costs about 8 CPU-seconds, and the 30-sample figures moved by less than 0.01 uA. Gear integration is used because the trapezoidal rule left the loops ringing after each state change at these step sizes (3.08 against 7.02 uA at the first point after UP to DN).
+
+Tuning buffer over its current budget
+-------------------------------------
+
+The first circuit drew 5.89 mA at tt_1v80_27, close to the 6 mA limit, because the tuning buffer took 2.25 mA against its 1.8 mA budget, and the buffer's phase margin was 49.4 deg at ff_1v98_85. Cutting the output current alone to about 1.9 mA lowered the margin at ff_1v98_85 to 46.6 deg, and a longer output PMOS at the same current saved nothing. With the output stage at about 1 mA (PMOS 240/0.5, NMOS 120/0.18), a 1.1 kOhm zero resistor and 0.65 pF the margins were 55 deg or more, but the buffer's noise at ss_1v62_85 rose from 26.2 to 28.6 nV/rtHz, and halving the output NMOS width brought it back only at the locked corners (42.3 nV/rtHz in total at ff, 1.62 V, 85 C with high resistors and capacitors). The folding sources are now 84 um wide (86 uA) with a 0.72 pF Miller capacitor, which gives 58.0 deg at ff_1v98_85 and 17 to 20 nV/rtHz of buffer noise at every locked corner. The buffer now draws 1.37 to 1.42 mA at tt_1v80_27 against 2.29 to 2.60 mA before, and a full 0.8 V step settles in 7 to 13 ns instead of 4.5 to 9 ns.
+
+OTA noise at sf, 1.62 V, -40 C
+------------------------------
+
+The crossed-corner run gave 53.1 nV/rtHz of input noise at 100 kHz at sf, 1.62 V and -40 C against the 40 nV/rtHz limit (OTA 50.7, buffer 15.7). The flicker noise of the OTA's output mirror (XM7 and XM8, regular NMOS of 6 um2 each) is twice as large in the kit's sf model, 31 nV/rtHz each referred to the input against 15.4 at tt_1v80_27. It is not mended yet and stands in signoff/pending. A larger gate area for the mirror is the likely fix.
