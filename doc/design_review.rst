@@ -52,3 +52,45 @@ The plan was reviewed against the specification and its locked rows before any c
      - low
      - The PFD and its drivers are budgeted at 0.7 mA, and the simulated total at 5.25 mA.
      - wake bench (supply_current)
+
+The first whole loop on transistors was reviewed in the same way, from its netlists and from wake runs with the PFD, pump, replica and dump nodes saved. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - One wake run cost 15 CPU-minutes at tt_1v80_27 (a 1 us record at a forced 10 ps step), and the eight wake runs of CI about 200 CPU-minutes, while a machine may have 2 cores and CI must end within 120 minutes.
+     - high
+     - A 730 ns record on a fixed 20 ps grid, with the truncation check relaxed so that the step grid repeats every reference period. The pump bench became one slow transient. Still open: the extracted core makes each wake run several times dearer than the schematic, so the wake run and the whole CI are over their CPU budgets (signoff/pending).
+     - benchmark table in the README; lock-time comparison in doc/design_notes.rst
+   * - 10
+     - The PFD reset pulse was 433 ps at tt_1v80_27 against 150 to 250 ps, so both pumps conducted for a fifth of every period and the locked ripple was 87 mV peak to peak on FILT and 22 mV on VTUNE.
+     - medium
+     - The reset no longer passes through the kit delay cell. The flip-flops' own reset path keeps both lines high longer than the pump switches take to turn on.
+     - reset_ps and ripple_mv printed by the wake bench at every corner (README)
+   * - 11
+     - Active supply current 5.89 mA at tt_1v80_27 against 6 mA, because the tuning buffer drew 2.25 mA against 1.8 mA, with a buffer phase margin of 49.4 deg at ff_1v98_85.
+     - medium
+     - Buffer output stage at about 1 mA, narrower folding sources and a larger Miller capacitor.
+     - wake bench (supply_current), stability bench (buffer_phase_margin) at every corner
+   * - 12
+     - The start-phase record was made at BIAS_WAIT 40 and at tt_1v80_27 alone.
+     - low
+     - The sweep records its view and prints the worst phase over every record. Open: it has not been run again on the present circuit (signoff/pending).
+     - runs/phase_sweep_tt_1v80_27.csv (first circuit)
+   * - 13
+     - The filter network and its wire loads were written twice, in loop_filter and in the stability testbench.
+     - low
+     - The network and the loads of its nodes are the subcircuit filter_network, used by both.
+     - stability bench
+   * - 14
+     - res_high_po widths of 0.5, 1 and 2 um in replica_amp and tune_buffer are not among the kit's drawn widths.
+     - low
+     - 0.69 and 1.41 um, with the lengths scaled for the same resistance (within 0.7 % at every corner).
+     - stability, noise and pump benches at every corner

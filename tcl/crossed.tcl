@@ -115,6 +115,12 @@ proc crossed::write {path records} {
     foreach {name process vdd temp rescap} $corners {
         dict set conditions $name [list $process $vdd $temp $rescap]
     }
+    foreach record $records {
+        set corner [lindex $record 0]
+        if {![dict exists $conditions $corner]} {
+            error "crossed: $corner is not a crossing"
+        }
+    }
     file mkdir [file dirname $path]
     set channel [open $path w]
     set benches [concat {*}[dict keys $runs]]
@@ -122,10 +128,6 @@ proc crossed::write {path records} {
     puts $channel $header
     foreach record $records {
         set corner [lindex $record 0]
-        if {![dict exists $conditions $corner]} {
-            close $channel
-            error "crossed: $corner is not a crossing"
-        }
         puts $channel [join [list $corner {*}[dict get $conditions $corner] {*}[lrange $record 1 end]] ,]
     }
     close $channel
