@@ -72,3 +72,13 @@ OTA noise at sf, 1.62 V, -40 C
 ------------------------------
 
 The crossed-corner run gave 53.1 nV/rtHz of input noise at 100 kHz at sf, 1.62 V and -40 C against the 40 nV/rtHz limit (OTA 50.7, buffer 15.7). The flicker noise of the OTA's output mirror (XM7 and XM8, regular NMOS of 6 um2 each) is twice as large in the kit's sf model, 31 nV/rtHz each referred to the input against 15.4 at tt_1v80_27. It is not mended yet and stands in signoff/pending. A larger gate area for the mirror is the likely fix.
+
+Wake run cost
+-------------
+
+The wake bench of the first circuit (a 1 us record at a forced 10 ps step) cost 15.3 CPU-minutes a run at tt_1v80_27 and locked at 366.60 ns (-5 MHz) and 323.55 ns (+5 MHz). All the runs below are on that circuit with the schematic core. A 730 ns record at the same 10 ps step gave the same lock times to the digit, for 15.6 to 16.0 CPU-minutes with KLU, so the shorter record alone costs no accuracy. Letting the step grow under ngspice's truncation control gave lock times that wandered by tens of nanoseconds, because each rejected step moves a pump edge by a fraction of a picosecond and 1 ps of timing error moves the per-period average of VTUNE by 2.8 mV. With the truncation check relaxed (xtrtol 50) every step is the cap and the grid repeats every period: at a 10 ps cap the lock came at 366.60 ns again (16.4 CPU-minutes), and at a 20 ps cap at 357.73 and 293.20 ns (9.2 and 9.4 CPU-minutes), 8.9 and 30.4 ns early. The bench now runs the 730 ns record at the 20 ps cap, which misses both the 2 ns accuracy and the 6 CPU-minute target. With the extracted pump core each run costs 22.5 to 23.3 CPU-minutes, about two and a half times the schematic's, and the lock rows, with at least 178 ns of margin, were run that way. Both misses stand in signoff/pending.
+
+PFD reset without the delay cell
+--------------------------------
+
+The reset of the first PFD passed through a kit delay cell, and the reset window was 433 ps at tt_1v80_27 against the planned 150 to 250 ps. The delay cell is gone, and the flip-flops' own reset path now sets the window. On the extracted core it is 281 to 296 ps at tt_1v80_27, 442 to 500 ps at the slow corners and 190 to 202 ps at ff_1v98_85, so it is still too long everywhere but at the fast corner. Without the delay cell the window is set by the NAND gate, the AND gate and the flip-flops' reset-to-output delay, all of which slow down at the slow corners. A faster reset path has not been tried yet, and the window stands in signoff/pending.
