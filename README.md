@@ -26,25 +26,55 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-Every figure below comes from the schematic (transistors, kit devices, junction areas and estimated wire loads), at the typical corner tt_1v80_27 unless a corner is named. The runs were `signoff sim signoff/loopfilter.toml <bench>` at the corners named, which the make targets in the last column call, and CI runs them all again in `signoff run`. The layout and the real-number model are not built yet, so no figure here is from an extracted layout or from the model.
+The figures below come from the last run of CI (`signoff run signoff/loopfilter.toml` on a clean clone, on 2026-12-20), with the pump core extracted from its layout (capacitance only) and every other block as its schematic with junction areas and estimated wire loads. The real-number model is not built yet, so no figure here comes from the model.
 
-| Row | Limit | tt_1v80_27 | Worst of the four corners | Run |
+| Row | Limit | tt_1v80_27 | Worst of the four corners |
+|---|---|---|---|
+| lock_typical | at most 600 ns | 422.0 ns (-5 MHz), 295.4 ns (+5 MHz) | (typical only) |
+| lock | at most 600 ns | 422.0 ns | 422.0 ns at tt_1v80_27, -5 MHz |
+| bias_startup_margin | at least 0 ns | 20.3 ns | 3.4 ns at ss_1v62_85, +5 MHz |
+| supply_current | at most 6 mA | 4.92 mA (+5 MHz) | (typical only) |
+| powerdown_current | at most 10 uA | (fast corner only) | 0.94 uA at ff_1v98_85 |
+| pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 27.5 uA | 41.5 uA at ss_1v62_m40 |
+| input_noise at 100 kHz | at most 40 nV/rtHz | 29.1 | 33.9 at ff_1v98_85 |
+| ota_phase_margin | at least 45 deg | 66.8 | 65.8 at ss_1v62_85 |
+| buffer_phase_margin | at least 45 deg | 69.3 | 57.6 at ff_1v98_85 |
+| replica_phase_margin | at least 45 deg | 67.7 | 51.6 at ff_1v98_85 |
+| dump_phase_margin | at least 45 deg | 52.7 | 50.7 at ff_1v98_85 |
+| core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 27.5 uA | 41.5 uA at ss_1v62_m40 (signoff sim at each corner; CI samples tt_1v80_27 alone) |
+
+Every transistor row is met at every corner on the extracted core. The parts not built yet, and the rows that wait for them, are listed in signoff/pending, which CI prints.
+
+The wake runs were made at the divider start phase 0.375 of the first circuit's sweep (see Testbenches). signoff's own table calls these figures "on the schematic" because every block but the pump core is a schematic; the netlists of the runs hold the core as Magic extracted it.
+
+The wake bench also prints, for information, the PFD reset width (the mean time per locked period during which UP and DN are both high) and the peak-to-peak VTUNE ripple over the locked periods. No row holds them. The reset width is still above the planned 150 to 250 ps except at ff_1v98_85, and it stands in signoff/pending. The ripple is larger than the 22 mV that the first circuit showed at tt_1v80_27 and -5 MHz on the schematic core, and its cause has not been looked into yet.
+
+| Corner | Reference offset | Reset width | VTUNE ripple | Supply current |
 |---|---|---|---|---|
-| lock_typical | at most 600 ns | 366.6 ns (-5 MHz), 323.6 ns (+5 MHz) | (typical only) | `make sim BENCH=wake` |
-| lock | at most 600 ns | 366.6 ns | 379.9 ns at ff_1v98_85, -5 MHz | `make sim BENCH=wake CORNER=...` at each corner |
-| bias_startup_margin | at least 0 ns | 18.5 ns | 3.1 ns at ss_1v62_85, +5 MHz | the same wake runs |
-| supply_current | at most 6 mA | 5.89 mA (-5 MHz) | (typical only) | the same wake runs |
-| powerdown_current | at most 10 uA | (fast corner only) | 0.96 uA at ff_1v98_85 | `make sim BENCH=standby CORNER=ff_1v98_85` |
-| pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 29.7 uA | 51.0 uA at ss_1v62_m40 | `make sim BENCH=pump MC=1 CORNER=...` at each corner |
-| input_noise at 100 kHz | at most 40 nV/rtHz | 30.9 (OTA 23.6, buffer 20.0) | 36.0 at ss_1v62_85 | `make sim BENCH=noise CORNER=...` |
-| ota_phase_margin | at least 45 deg | 64.7 | 62.9 at ss_1v62_85 | `make sim BENCH=stability CORNER=...` |
-| buffer_phase_margin | at least 45 deg | 56.8 | 49.4 at ff_1v98_85 | the same stability runs |
-| replica_phase_margin | at least 45 deg | 69.2 | 53.7 at ff_1v98_85 | the same stability runs |
-| dump_phase_margin | at least 45 deg | 54.4 | 52.5 at ff_1v98_85 | the same stability runs |
+| tt_1v80_27 | -5 MHz | 296 ps | 62.3 mV | 4.91 mA |
+| tt_1v80_27 | +5 MHz | 281 ps | 41.0 mV | 4.92 mA |
+| ss_1v62_m40 | -5 MHz | 461 ps | 85.3 mV | 4.51 mA |
+| ss_1v62_m40 | +5 MHz | 442 ps | 17.0 mV | 4.47 mA |
+| ss_1v62_85 | -5 MHz | 500 ps | 25.2 mV | 4.73 mA |
+| ss_1v62_85 | +5 MHz | 478 ps | 23.3 mV | 4.71 mA |
+| ff_1v98_85 | -5 MHz | 202 ps | 42.7 mV | 5.14 mA |
+| ff_1v98_85 | +5 MHz | 190 ps | 7.4 mV | 5.15 mA |
 
-The lock and start-up rows were run at the worst start phase found at tt_1v80_27 and at both reference offsets. The model rows (loop bandwidth, loop phase margin, chirp linearity, model agreement) and the sequencer's bench and flow rows have no figure yet.
+## Simulation cost
 
-Every transistor row above is met at every corner on the schematic. The parts not built yet, and the rows that wait for them, are listed in signoff/pending, which CI prints.
+CPU time of one run of each bench, and of the whole CI on this machine (8 cores). The whole CI is over its 150 CPU-minute budget, mostly because of the wake runs on the extracted core, and on a machine with 2 cores it would take about 110 minutes of the 120 that CI may take.
+
+| Item | Runs in CI | CPU each | How it was measured |
+|---|---|---|---|
+| wake, extracted core | 8 | 22.5 to 23.3 min | CPU time of each ngspice process in the CI run, eight runs on eight cores |
+| pump, 30 samples, extracted core | 5 (pump_net_current at four corners, core_net_current at tt) | about 8 s a sample, 4 min for 30 | `signoff sim ... --samples 30` at tt_1v80_27 and ss_1v62_m40 |
+| stability, extracted core | 4 | 1.8 min | `signoff sim ... -j 1` at tt_1v80_27 |
+| noise | 4 | 4 s | `signoff sim ... -j 1` at tt_1v80_27 |
+| standby, extracted core | 1, and 1 for the clock-gate fault | about 4 min | CPU time of the ngspice process in the CI run, ff_1v98_85 |
+| drc, lvs and pex of the pump core | 1, and 1 for the layout fault | about 0.4 min | signoff's run of signoff/pump_pair.toml |
+| whole CI (`bash .ci/run` on a clean clone) | | 214 CPU-minutes, 40 min wall | /usr/bin/time; other simulations shared the machine for its first 35 minutes |
+
+The wake bench runs a 730 ns record on a fixed 20 ps grid. The reference record of the first circuit (1 us at a forced 10 ps step) cost 15.3 CPU-minutes a run. On the first circuit with the schematic core the new record locked 8.9 ns (-5 MHz) and 30.4 ns (+5 MHz) earlier than the reference, and cost 9.2 CPU-minutes, so it misses both the 2 ns accuracy and the 6 CPU-minute target (doc/design_notes.rst, "Wake run cost"). Both misses, and the whole CI over its 150 CPU-minute budget, stand in signoff/pending.
 
 ## Ports
 
@@ -61,21 +91,34 @@ Every transistor row above is met at every corner on the schematic. The parts no
 
 ## Blocks
 
-One subcircuit a file in spice/. The top level spice/loop_filter.spice holds the filter network (R1 = 12.0 kOhm of res_high_po, C1 = 4.2 pF and C2 = 0.135 pF of cap_mim_m3_1), the preset switches, the co-simulated sequencer with its clock gate and output buffers, and the estimated wire loads.
+One subcircuit a file in spice/. The top level spice/loop_filter.spice holds the preset switches, the co-simulated sequencer with its clock gate and output buffers, and the estimated loads of the routes between blocks.
 
 | Cell | Ports | Notes |
 |---|---|---|
-| pfd | VDD VSS INEN EN REF FB UP UPB DN DNB | kit flip-flops, reset through a kit delay cell; complementary line drivers |
-| pump_pair | VDD VSS, per pump SRC SRCB SNK SNKB OUT DMP REP PG, shared NB NC | both pumps and both 1:4 replica branches, identical halves; transmission-gate steering |
+| pfd | VDD VSS INEN EN REF FB UP UPB DN DNB | kit flip-flops reset through a NAND and an AND gate; complementary line drivers |
+| pump_pair | VDD VSS, per pump SRC SRCB SNK SNKB OUT DMP REP PG, shared NB NC | both pumps and both 1:4 replica branches, identical halves; transmission-gate steering; drawn |
 | replica_amp | VDD VSS EN INP INN OUT COMP IB | complementary input; Miller capacitor from COMP to OUT |
 | dump_follower | VDD VSS EN INP INN OUT IB | complementary input, class-AB output |
 | ota | VDD VSS EN INP INN OUT IB | current-mirror OTA, lvt NMOS input pair |
 | tune_buffer | VDD VSS EN INP INN OUT IB | two-stage Miller amplifier, complementary input |
 | bias | VDD VSS EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA | mirrors from IBIAS, gated by BIAS_EN |
+| filter_network | X FILT VSS | R1 = 12.0 kOhm of res_high_po, C1 = 4.2 pF and C2 = 0.135 pF of cap_mim_m3_1, bottom plates on FILT, with the wire loads of X, FILT and the R1 to C1 node |
 
 Four ports differ from the plan. The PFD has a second enable, INEN, because BIAS_EN ungates its inputs while PUMP_EN releases only its reset. The tuning buffer and the dump follower bring out their inverting input (INN), which the top level ties to the output, so that the stability testbench can break each loop at a gate. The replica amplifier brings out COMP, the far end of its compensation capacitor, which the top level ties to the replica node for the same reason.
 
 The preset also differs from the plan. In power-down X and VTUNE are tied to VMID and FILT to X. Once BIAS_EN rises only the FILT to X switch stays closed until PRESET falls, so the enabled OTA holds FILT and X at VMID as a follower and the buffer drives VTUNE, and neither drives current into VMID (see doc/design_notes.rst).
+
+## Layout
+
+The pump core is drawn by layout/pump_pair.tcl in Magic from the kit's device generators, and `make layout` writes it to build/layout/pump_pair.gds. It is 88.2 by 63.9 um and uses metal1 to metal3, so metal4 and above are free over it.
+
+![pump core](doc/pump_pair_layout.png)
+
+Five rows are placed from top to bottom: PMOS sources, PMOS steering switches, NMOS steering switches, NMOS cascodes and NMOS sinks. Sources, cascodes and sinks are drawn as half units, and each row is a sequence followed by its mirror image, so main, assist and each replica branch share the row's centroid. The switch rows mirror each pump's four switches and each replica's pair about the centre. Each row has dummies at both ends and its own guard ring. Metal2 tracks run along the rows and metal3 buses run at the sides, the main pump on the left and the assist pump on the right. Every port is a labelled metal2 pin at the left or right edge.
+
+The core's own wiring comes from its extraction (about 1.1 pF in all, 29 to 50 fF on each port). The top level keeps only the loads of the routes outside the core: about 25 fF on each PFD line, which reaches one pin on each side, and 3 to 4 fF on PG, REP, DMP, NB and NC, whose blocks sit against the core.
+
+signoff/pump_pair.toml judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and the row core_net_current, the pump bench on the extracted core with 30 mismatch samples. The planted layout fault (tests/faults/assist_sink_finger.patch) draws one assist-pump sink unit at L = 0.8 um and must fail LVS.
 
 ## Sequence
 
@@ -85,30 +128,52 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | 1 us transient of the whole macro from power-down release, REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma |
-| pump | DC sweep of FILT 0.5 to 1.3 V in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua |
+| wake | 730 ns transient of the whole macro from power-down release, REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv |
+| pump | FILT ramped 0.5 to 1.3 V at 0.1 V/ms in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua |
 | noise | .noise of the OTA and of the buffer as followers at 0.5, 0.9 and 1.3 V | input_nv (ota_nv and buffer_nv) |
 | stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
 | standby | 200 ns with PD high, REF running at 462.5 MHz and IBIAS fed from a PMOS mirror | pd_ua |
 
-Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). tcl/wake_figures.tcl computes it, and the bias start-up margin, after each wake run. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
+Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). A lock that leaves less than 100 ns of locked record gives no figure. tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width and ripple, after each wake run. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
 
-The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and records the lock times in runs/phase_sweep_CORNER.csv. The wake bench runs the start phase that was worst at the typical corner, 0.375 of a divided period, from the record runs/phase_sweep_tt_1v80_27.csv (lock from 178 to 364 ns over the eight phases and both offsets). That record was made with BIAS_WAIT at 40 cycles, and after BIAS_WAIT was raised to 44 the sweep has not been run again.
+The pump bench ramps FILT slowly in one transient rather than sweeping it at DC, because in the HSPICE compatibility mode of the sign-off runs every DC point starts cold and needs gmin stepping. The 27 points lie on the PWL corners of the ramp, at every 0.1 V, and match the DC sweep within 0.01 uA.
+
+The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. The wake bench runs 0.375 of a divided period, the worst phase of runs/phase_sweep_tt_1v80_27.csv (lock from 178 to 364 ns). That record was made on the first circuit (schematic core, BIAS_WAIT at 40 cycles, the PFD reset through a delay cell and the 10 ps record), and the sweep has not been run again on the present circuit at tt_1v80_27 or at ff_1v98_85. It is listed in signoff/pending.
+
+## Crossed corners
+
+`make crossed` runs the pump (30 samples), stability, noise and standby benches once on the schematic at the crossings of process, supply, temperature and resistor and capacitor corner that the locked corners leave out, and writes runs/crossed_corners.csv. CI does not run them.
+
+| Crossing | Process | Supply | Temperature | Res and cap | Net pump current | Input noise | Lowest phase margin | Power-down current |
+|---|---|---|---|---|---|---|---|---|
+| ss_1v62_m40_rclow | ss | 1.62 V | -40 C | low | 60.4 uA | 27.6 nV/rtHz | 54.5 deg (dump) | -0.05 uA |
+| ff_1v62_85_rchigh | ff | 1.62 V | 85 C | high | 42.3 uA | 37.6 nV/rtHz | 57.3 deg (dump) | 0.59 uA |
+| ff_1v62_85_rclow | ff | 1.62 V | 85 C | low | 38.8 uA | 37.6 nV/rtHz | 53.7 deg (dump) | 0.58 uA |
+| ss_1v62_85_rclow | ss | 1.62 V | 85 C | low | 42.6 uA | 31.4 nV/rtHz | 53.4 deg (dump) | 0.06 uA |
+| sf_1v62_m40 | sf | 1.62 V | -40 C | typical | 53.9 uA | 53.1 nV/rtHz (missed) | 55.1 deg (dump) | -0.06 uA |
+| fs_1v62_m40 | fs | 1.62 V | -40 C | typical | 60.0 uA | 28.3 nV/rtHz | 55.5 deg (dump) | -0.07 uA |
+
+Every row is met at the crossings but the input noise at sf, 1.62 V and -40 C, where the flicker noise of the OTA's output mirror doubles in the kit's sf model (doc/design_notes.rst). It stands in signoff/pending. The buffer's noise at ff, 1.62 V, 85 C with high resistors and capacitors was mended on the way (42.3 nV/rtHz in total before). The power-down figures at -40 C are a few tens of nA below zero. They do not change with the bench's IBIAS mirror fed from VDD, and the cause has not been found. The row is specified at ff_1v98_85 only. These runs were made on the schematic of every block, with the DC pump sweep that the slow transient later replaced (the two agree within 0.01 uA), and before the pump core's estimated wire loads gave way to its extraction.
 
 ## Use
 
-The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icarus support, OpenVAF, Icarus Verilog, Tcl with tcllib, and signoff, the sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icarus support, OpenVAF, Icarus Verilog, Magic, netgen, KLayout, Tcl with tcllib, and signoff, the sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make sim BENCH=wake` | the main job: builds the sequencer and the VCO model and runs the wake bench at tt_1v80_27 |
+| `make sim BENCH=wake` | the main job: builds the sequencer, the VCO model and the layout and runs the wake bench at tt_1v80_27 with the extracted core |
+| `make sim BENCH=wake VIEW=schematic` | the same with the schematic of the core |
 | `bash .ci/run` | installs the Debian packages it needs, builds everything and runs `make test`: the Tcl tests, then `signoff run` on each configuration in signoff/ |
 | `make sim BENCH=wake CORNER=ss_1v62_m40` | one bench at one corner |
-| `make sim BENCH=pump MC=1` | the pump sweep with 30 mismatch samples |
+| `make sim BENCH=pump MC=1` | the pump bench with 30 mismatch samples |
+| `make layout` | draws the pump core into build/layout |
+| `make lvs` | DRC, LVS and extraction of the pump core through signoff |
+| `make layout-png` | the picture doc/pump_pair_layout.png, through KLayout |
 | `make phase-sweep CORNER=tt_1v80_27` | the start-phase sweep |
+| `make crossed` | the crossed corners |
 | `make test` | the Tcl tests and the sign-off |
 
-`make layout`, `make lvs`, `make model`, `make seq` and `make datasheet` are not built yet and fail with a message, and `VIEW=pex` fails because there is no layout to extract.
+`make model`, `make seq` and `make datasheet` are not built yet and fail with a message.
 
 ## References
 
