@@ -116,7 +116,7 @@ The pump core is drawn by layout/pump_pair.tcl in Magic from the kit's device ge
 
 Five rows are placed from top to bottom: PMOS sources, PMOS steering switches, NMOS steering switches, NMOS cascodes and NMOS sinks. Sources, cascodes and sinks are drawn as half units, and each row is a sequence followed by its mirror image, so main, assist and each replica branch share the row's centroid. The switch rows mirror each pump's four switches and each replica's pair about the centre. Each row has dummies at both ends and its own guard ring. Metal2 tracks run along the rows and metal3 buses run at the sides, the main pump on the left and the assist pump on the right. Every port is a labelled metal2 pin at the left or right edge.
 
-The core's own wiring comes from its extraction (about 1.1 pF in all, 29 to 50 fF on each port). The top level keeps only the loads of the routes outside the core: about 25 fF on each PFD line, which reaches one pin on each side, and 3 to 4 fF on PG, REP, DMP, NB and NC, whose blocks sit against the core.
+The core's own wiring comes from its extraction (about 1.1 pF in all, 17 to 50 fF on each port). The top level keeps only the loads of the routes outside the core: about 25 fF on each PFD line, which reaches one pin on each side, and 3 to 4 fF on PG, REP, DMP, NB and NC, whose blocks sit against the core.
 
 signoff/pump_pair.toml judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and the row core_net_current, the pump bench on the extracted core with 30 mismatch samples. The planted layout fault (tests/faults/assist_sink_finger.patch) draws one assist-pump sink unit at L = 0.8 um and must fail LVS.
 
