@@ -72,7 +72,7 @@ The first whole loop on transistors was reviewed in the same way, from its netli
    * - 10
      - The PFD reset pulse was 433 ps at tt_1v80_27 against 150 to 250 ps, so both pumps conducted for a fifth of every period and the locked ripple was 87 mV peak to peak on FILT and 22 mV on VTUNE.
      - medium
-     - The reset no longer passes through the kit delay cell. The flip-flops' own reset path keeps both lines high longer than the pump switches take to turn on.
+     - The reset no longer passes through the kit delay cell. Still open: the window is 281 to 296 ps at tt_1v80_27 and up to 500 ps at the slow corners, within the plan only at ff_1v98_85 (signoff/pending).
      - reset_ps and ripple_mv printed by the wake bench at every corner (README)
    * - 11
      - Active supply current 5.89 mA at tt_1v80_27 against 6 mA, because the tuning buffer drew 2.25 mA against 1.8 mA, with a buffer phase margin of 49.4 deg at ff_1v98_85.
