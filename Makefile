@@ -10,6 +10,8 @@ JOBS ?= 4
 SEQUENCER := build/rtl/wake_sequencer.vvp
 VCO := build/va/vco_divider.osdi
 LAYOUT := build/layout/pump_pair.gds
+EXTRACTED := build/extracted/pump_pair.spice
+MERGED := build/extracted/pump_pair_merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -17,7 +19,7 @@ PYTHON_EXE ?= python3
 
 all: build
 
-build: $(SEQUENCER) $(VCO) $(LAYOUT)
+build: $(SEQUENCER) $(VCO) $(LAYOUT) $(MERGED)
 
 $(SEQUENCER): rtl/wake_sequencer.sv
 	mkdir -p $(dir $@)
@@ -63,6 +65,12 @@ $(LAYOUT): layout/pump_pair.tcl
 	rm -f $@
 	$(MAGIC) $< < /dev/null > $(dir $@)magic.log 2>&1
 	test -s $@ || { tail $(dir $@)magic.log >&2; exit 1; }
+
+$(EXTRACTED): $(LAYOUT) spice/pump_pair.spice
+	signoff extract signoff/pump_pair.toml pump_pair
+
+$(MERGED): $(EXTRACTED) tcl/merge_fingers.tcl
+	tclsh tcl/merge_fingers.tcl $< $@
 
 layout:
 	rm -f $(LAYOUT)

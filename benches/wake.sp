@@ -42,15 +42,20 @@ NVCO VTUNE FB VDD 0 vcodiv
 * the default sparse solver takes about 30 % longer on this circuit
 .options klu
 
+* power-down held long: the preset has discharged C1 and holds FILT at VMID. The co-simulated sequencer's outputs
+* start at 0, so without this the preset is open in the operating point and FILT floats.
+.ic v(xdut.filt)=0.9
+
 .control
 save v(vtune) v(ref) v(pd) v(xdut.up) v(xdut.dn) v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
 
 * 1 ps of timing error moves the per-period average of VTUNE by 2.8 mV, and that average crosses the 2 mV
-* bound at about 0.05 mV/ns, so the step stays at 10 ps. Steps of 15 and 20 ps moved the lock by 9 to 30 ns.
-tran 5p 730n 0 10p
+* bound at about 0.05 mV/ns, so the step stays at 10 ps. At 15 ps the steps no longer repeat from period to
+* period, and the average wanders by 2 mV after lock.
+tran 5p 680n 0 10p
 
-* the record runs 110 ns past the 600 ns lock limit, which leaves 100 ns of locked record at the limit
-meas tran idd avg i(vdd) from=630n to=730n
+* a lock up to 560 ns after the release still leaves 100 ns of locked record
+meas tran idd avg i(vdd) from=580n to=680n
 let supply_ma = -idd * 1000
 echo "supply_ma = $&supply_ma"
 set wr_singlescale
