@@ -71,12 +71,30 @@ The first circuit drew 5.89 mA at tt_1v80_27, close to the 6 mA limit, because t
 OTA noise at sf, 1.62 V, -40 C
 ------------------------------
 
-The crossed-corner run gave 53.1 nV/rtHz of input noise at 100 kHz at sf, 1.62 V and -40 C against the 40 nV/rtHz limit (OTA 50.7, buffer 15.7). The flicker noise of the OTA's output mirror (XM7 and XM8, regular NMOS of 6 um2 each) is twice as large in the kit's sf model, 31 nV/rtHz each referred to the input against 15.4 at tt_1v80_27. It is not mended yet and stands in signoff/pending. A larger gate area for the mirror is the likely fix.
+The crossed-corner run gave 53.1 nV/rtHz of input noise at 100 kHz at sf, 1.62 V and -40 C against the 40 nV/rtHz limit (OTA 50.7, buffer 15.7). The output mirror's share had doubled, which first pointed at the kit's NMOS flicker noise, but a lone nfet_01v8 diode of the mirror's size gives the same gate noise at sf, ss_1v62_m40 and tt_1v80_27 (46 to 47 nV/rtHz at 85 uA). The cause was the input pair. PMOS is the slow device at sf, and the PMOS diode loads (22.5/0.45) needed 1.31 V of source-gate voltage at 1.62 V, which left the pair 77 mV of drain-source voltage, in triode. The OTA's transconductance fell about 2.2 times, and every device behind the pair was referred to the input through that loss. The diode loads and their mirrors are now 32/0.4, which leaves the pair 0.11 V, and the output mirror is at L = 0.5 um for its own flicker noise. The input noise at that crossing is now 28.1 nV/rtHz, 31.3 at worst over the four corners and six crossings (ff, 1.62 V, 85 C), and the OTA's phase margin is at least 58.4 deg. The OTA's DC gain at 1.3 V output is still 33 to 41 dB at the 1.62 V corners against the 45 dB of the plan (23 to 39 dB before), which stands in signoff/pending.
 
 Wake run cost
 -------------
 
-The wake bench of the first circuit (a 1 us record at a forced 10 ps step) cost 15.3 CPU-minutes a run at tt_1v80_27 and locked at 366.60 ns (-5 MHz) and 323.55 ns (+5 MHz). All the runs below are on that circuit with the schematic core. A 730 ns record at the same 10 ps step gave the same lock times to the digit, for 15.6 to 16.0 CPU-minutes with KLU, so the shorter record alone costs no accuracy. Letting the step grow under ngspice's truncation control gave lock times that wandered by tens of nanoseconds, because each rejected step moves a pump edge by a fraction of a picosecond and 1 ps of timing error moves the per-period average of VTUNE by 2.8 mV. With the truncation check relaxed (xtrtol 50) every step is the cap and the grid repeats every period: at a 10 ps cap the lock came at 366.60 ns again (16.4 CPU-minutes), and at a 20 ps cap at 357.73 and 293.20 ns (9.2 and 9.4 CPU-minutes), 8.9 and 30.4 ns early. The bench now runs the 730 ns record at the 20 ps cap, which misses both the 2 ns accuracy and the 6 CPU-minute target. With the extracted pump core each run costs 22.5 to 23.3 CPU-minutes, about two and a half times the schematic's, and the lock rows, with at least 178 ns of margin, were run that way. Both misses stand in signoff/pending.
+The wake bench of the first circuit (a 1 us record at a forced 10 ps step) cost 15.3 CPU-minutes a run at tt_1v80_27 and locked at 366.60 ns (-5 MHz) and 323.55 ns (+5 MHz), with the schematic core. A 730 ns record at the same step gave the same lock times to the digit, for 15.6 to 16.0 CPU-minutes with KLU, so a shorter record alone costs no accuracy. Letting the step grow under ngspice's truncation control gave lock times that wandered by tens of nanoseconds, because each rejected step moves a pump edge by a fraction of a picosecond and 1 ps of timing error moves the per-period average of VTUNE by 2.8 mV. With the truncation check relaxed (xtrtol 50) every step is the cap and the grid repeats every period: at a 10 ps cap the lock came at 366.60 ns again (16.4 CPU-minutes), and at a 20 ps cap at 357.73 and 293.20 ns (9.2 and 9.4 CPU-minutes), 8.9 and 30.4 ns early.
+
+With the pump core extracted finger by finger (232 transistors against 54 in the schematic) a run at the 10 ps step cost 22.5 to 23.3 CPU-minutes. A profile of the first 150 ns at tt_1v80_27 put 74 % of the time in loading the devices, at 3.3 Newton iterations a step, so the time follows the number of transistors. The following were tried on the extracted core at tt_1v80_27, each against a 10 ps run of the same netlist:
+
+- ngspice's device bypass (bypass=1) saved 19 % but skipped the VCO model's updates: the lock came at 357.7 and 601.1 ns against 395.4 and 288.9 ns.
+- A 15 ps cap: the steps no longer repeat from period to period, and the per-period average of VTUNE kept wandering by 1 to 2.4 mV rms after lock, so the run never locked.
+- The extracted core with the fingers of each device merged into one transistor (tcl/merge_fingers.tcl, 36 transistors, every wire capacitor kept) cost 14.0 CPU-minutes a run instead of 23. Its waveforms agree with the finger-by-finger netlist within 0.1 mV up to 390 ns, and the lock came at 410.9 and 288.9 ns against 430.9 and 291.0 ns (see "Lock decided by spikes at the band edge").
+
+The bench now runs the merged core at the 10 ps step over a 680 ns record, which keeps 100 ns of locked record for a lock up to 560 ns after the release. The pump core's own configuration keeps Magic's finger-by-finger netlist. A run still costs about 13 CPU-minutes at tt_1v80_27, so the 6 CPU-minute target is missed, and it stands in signoff/pending.
+
+Wake start from a floating FILT
+-------------------------------
+
+The runs above first disagreed by 25 ns at tt_1v80_27 and -5 MHz between the two netlists of the same core. In the operating point at time zero the preset switches were open, because the co-simulated sequencer's outputs start at 0 until PD first rises, so FILT floated and the solver left it at 1.30 V in one netlist and 0.84 V in the other. C1 then started with up to 0.4 V across it, and the preset, which discharges C1 through R1 (50 ns), left FILT 9 to 29 mV from VMID when it was released. In the chip PD is held long enough for the preset to discharge C1. The wake bench now sets FILT to the VMID level in the operating point (.ic), which is that state, and both netlists then reach the preset release within 0.1 mV of each other.
+
+Lock decided by spikes at the band edge
+---------------------------------------
+
+At tt_1v80_27 and -5 MHz the per-period average of VTUNE approaches its final value at about 0.05 mV/ns, and between 385 and 450 ns it carries spikes of 2.0 to 2.7 mV every 8 to 10 periods, in both netlists of the core. The last spike above 2 mV sets the lock, so a difference of a few hundredths of a millivolt moves it by one spike, 20 ns. After 470 ns the averages stay within 0.3 mV. Through this window UP and DN rise within one 10 ps step of each other, so the phase error is below the step and the record cannot resolve it. Whether the spikes come from the circuit or from the time grid has not been settled (a 5 ps run would tell).
 
 PFD reset without the delay cell
 --------------------------------

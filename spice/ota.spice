@@ -28,27 +28,28 @@ XM2 D2 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 
 
 * bleed sources
 * 9 x bp, takes about 80 % of the pair current off the diode; l = 0.5 for a small gate load
-XM9 D1 BP VDD VDD sky130_fd_pr__pfet_01v8 w=41 l=0.5 nf=4 ad=11.89 as=11.89 pd=2.32 ps=22.82
+XM9 D1 BP VDD VDD sky130_fd_pr__pfet_01v8 w=41 l=0.5 nf=4 ad=5.945 as=8.9175 pd=42.16 ps=63.24
 * matched to m9
-XM10 D2 BP VDD VDD sky130_fd_pr__pfet_01v8 w=41 l=0.5 nf=4 ad=11.89 as=11.89 pd=2.32 ps=22.82
+XM10 D2 BP VDD VDD sky130_fd_pr__pfet_01v8 w=41 l=0.5 nf=4 ad=5.945 as=8.9175 pd=42.16 ps=63.24
 
 * diode loads and output mirrors
-* diode at 48 ua, l = 0.45 trades output resistance against the mirror pole
-XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.45 nf=8 ad=3.2625 as=4.0781 pd=24.82 ps=31.025
+* wide, so its vsg leaves the pair out of triode at sf, 1.62 v and -40 c
+* l = 0.4 trades output resistance against the mirror pole
+XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * matched to m3
-XM4 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.45 nf=8 ad=3.2625 as=4.0781 pd=24.82 ps=31.025
+XM4 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * 1:1 with m3
-XM5 OUT D1 VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.45 nf=8 ad=3.2625 as=4.0781 pd=24.82 ps=31.025
+XM5 OUT D1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * 1:1 with m4
-XM6 D3 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.45 nf=8 ad=3.2625 as=4.0781 pd=24.82 ps=31.025
+XM6 D3 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * lvt for headroom at out = 0.5 v
 XM7C D3 CN D4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* w/l about 50 keeps vdsat low under the cascode
-XM7 D4 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=0.35 nf=4 ad=2.465 as=3.6975 pd=18.16 ps=27.24
+* l = 0.5 for flicker noise, vdsat still well under the 0.25 v the cascode leaves
+XM7 D4 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=4 ad=2.465 as=3.6975 pd=18.16 ps=27.24
 * same as m7c
 XM8C OUT CN D5 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * 1:1 with m7
-XM8 D5 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=0.35 nf=4 ad=2.465 as=3.6975 pd=18.16 ps=27.24
+XM8 D5 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=4 ad=2.465 as=3.6975 pd=18.16 ps=27.24
 
 * power-down clamps
 * minimum switch
