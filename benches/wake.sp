@@ -1,8 +1,8 @@
 wake-up and lock of the whole loop
 .include $ROOT/benches/fixtures.spice
 .param ref_offset=5e6
-* worst of eight start phases at tt_1v80_27, runs/phase_sweep_tt_1v80_27.csv
-.param start_phase=0.375
+* worst of eight start phases at tt_1v80_27 and ff_1v98_85, runs/phase_sweep_*.csv
+.param start_phase=0.25
 .param fnom=456.25e6
 .param tpd=20n
 

@@ -94,7 +94,7 @@ The runs above first disagreed by 25 ns at tt_1v80_27 and -5 MHz between the two
 Lock decided by spikes at the band edge
 ---------------------------------------
 
-At tt_1v80_27 and -5 MHz the per-period average of VTUNE approaches its final value at about 0.05 mV/ns, and between 385 and 450 ns it carries spikes of 2.0 to 2.7 mV every 8 to 10 periods, in both netlists of the core. The last spike above 2 mV sets the lock, so a difference of a few hundredths of a millivolt moves it by one spike, 20 ns. After 470 ns the averages stay within 0.3 mV. Through this window UP and DN rise within one 10 ps step of each other, so the phase error is below the step and the record cannot resolve it. Whether the spikes come from the circuit or from the time grid has not been settled (a 5 ps run would tell).
+At tt_1v80_27 and -5 MHz the per-period average of VTUNE approaches its final value at about 0.05 mV/ns, and between 385 and 450 ns it carries spikes of 2.0 to 2.7 mV every 8 to 10 periods, in both netlists of the core. The last spike above 2 mV sets the lock, so a difference of a few hundredths of a millivolt moves it by one spike, 20 ns. After 470 ns the averages stay within 0.3 mV. Through this window UP and DN rise within one 10 ps step of each other. The same run at a 5 ps step (26.7 CPU-minutes) approaches smoothly, without spikes, and locks at 359.95 ns against 410.92 ns at 10 ps, so the spikes are an error of the time grid while the phase error is smaller than the step. The 10 ps runs therefore place the lock late by up to about 50 ns, which errs on the side of the limit. The 5 ps step would double the cost of every wake run, so it is not used in CI.
 
 PFD reset without the delay cell
 --------------------------------

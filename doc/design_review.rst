@@ -67,7 +67,7 @@ The first whole loop on transistors was reviewed in the same way, from its netli
    * - 9
      - One wake run cost 15 CPU-minutes at tt_1v80_27 (a 1 us record at a forced 10 ps step), and the eight wake runs of CI about 200 CPU-minutes, while a machine may have 2 cores and CI must end within 120 minutes.
      - high
-     - A 730 ns record on a fixed 20 ps grid, with the truncation check relaxed so that the step grid repeats every reference period. The pump bench became one slow transient. Still open: the extracted core makes each wake run several times dearer than the schematic, so the wake run and the whole CI are over their CPU budgets (signoff/pending).
+     - The loop runs the extracted pump core with each device's fingers merged, at a 10 ps step over a 680 ns record, from the state that a long power-down leaves. The pump bench became one slow transient. Still open: a wake run costs about 13 to 14 CPU-minutes against 6, because larger steps and device bypass lost the lock accuracy (signoff/pending).
      - benchmark table in the README; lock-time comparison in doc/design_notes.rst
    * - 10
      - The PFD reset pulse was 433 ps at tt_1v80_27 against 150 to 250 ps, so both pumps conducted for a fifth of every period and the locked ripple was 87 mV peak to peak on FILT and 22 mV on VTUNE.

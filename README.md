@@ -128,13 +128,13 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | 730 ns transient of the whole macro from power-down release, REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv |
+| wake | 680 ns transient of the whole macro from power-down release at a 10 ps step, REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv |
 | pump | FILT ramped 0.5 to 1.3 V at 0.1 V/ms in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua |
 | noise | .noise of the OTA and of the buffer as followers at 0.5, 0.9 and 1.3 V | input_nv (ota_nv and buffer_nv) |
 | stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
 | standby | 200 ns with PD high, REF running at 462.5 MHz and IBIAS fed from a PMOS mirror | pd_ua |
 
-Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). A lock that leaves less than 100 ns of locked record gives no figure. tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width and ripple, after each wake run. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
+Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). A lock that leaves less than 100 ns of locked record gives no figure, so a lock later than 560 ns after the release fails the row although the limit is 600 ns. The run starts from the state that a long power-down leaves, with FILT at the VMID level and C1 discharged (doc/design_notes.rst, "Wake start from a floating FILT"). tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width and ripple, after each wake run. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
 
 The pump bench ramps FILT slowly in one transient rather than sweeping it at DC, because in the HSPICE compatibility mode of the sign-off runs every DC point starts cold and needs gmin stepping. The 27 points lie on the PWL corners of the ramp, at every 0.1 V, and match the DC sweep within 0.01 uA.
 
@@ -146,14 +146,14 @@ The lock time depends on the phase of the divider at release. `make phase-sweep 
 
 | Crossing | Process | Supply | Temperature | Res and cap | Net pump current | Input noise | Lowest phase margin | Power-down current |
 |---|---|---|---|---|---|---|---|---|
-| ss_1v62_m40_rclow | ss | 1.62 V | -40 C | low | 60.4 uA | 27.6 nV/rtHz | 54.5 deg (dump) | -0.05 uA |
-| ff_1v62_85_rchigh | ff | 1.62 V | 85 C | high | 42.3 uA | 37.6 nV/rtHz | 57.3 deg (dump) | 0.59 uA |
-| ff_1v62_85_rclow | ff | 1.62 V | 85 C | low | 38.8 uA | 37.6 nV/rtHz | 53.7 deg (dump) | 0.58 uA |
-| ss_1v62_85_rclow | ss | 1.62 V | 85 C | low | 42.6 uA | 31.4 nV/rtHz | 53.4 deg (dump) | 0.06 uA |
-| sf_1v62_m40 | sf | 1.62 V | -40 C | typical | 53.9 uA | 53.1 nV/rtHz (missed) | 55.1 deg (dump) | -0.06 uA |
-| fs_1v62_m40 | fs | 1.62 V | -40 C | typical | 60.0 uA | 28.3 nV/rtHz | 55.5 deg (dump) | -0.07 uA |
+| ss_1v62_m40_rclow | ss | 1.62 V | -40 C | low | 60.4 uA | 22.9 nV/rtHz | 54.5 deg (dump) | -0.05 uA |
+| ff_1v62_85_rchigh | ff | 1.62 V | 85 C | high | 42.3 uA | 31.2 nV/rtHz | 57.3 deg (dump) | 0.59 uA |
+| ff_1v62_85_rclow | ff | 1.62 V | 85 C | low | 38.8 uA | 31.3 nV/rtHz | 53.7 deg (dump) | 0.58 uA |
+| ss_1v62_85_rclow | ss | 1.62 V | 85 C | low | 42.6 uA | 27.6 nV/rtHz | 53.4 deg (dump) | 0.06 uA |
+| sf_1v62_m40 | sf | 1.62 V | -40 C | typical | 53.9 uA | 28.1 nV/rtHz | 55.1 deg (dump) | -0.06 uA |
+| fs_1v62_m40 | fs | 1.62 V | -40 C | typical | 60.0 uA | 23.5 nV/rtHz | 55.5 deg (dump) | -0.07 uA |
 
-Every row is met at the crossings but the input noise at sf, 1.62 V and -40 C, where the flicker noise of the OTA's output mirror doubles in the kit's sf model (doc/design_notes.rst). It stands in signoff/pending. The buffer's noise at ff, 1.62 V, 85 C with high resistors and capacitors was mended on the way (42.3 nV/rtHz in total before). The power-down figures at -40 C are a few tens of nA below zero. They do not change with the bench's IBIAS mirror fed from VDD, and the cause has not been found. The row is specified at ff_1v98_85 only. These runs were made on the schematic of every block, with the DC pump sweep that the slow transient later replaced (the two agree within 0.01 uA), and before the pump core's estimated wire loads gave way to its extraction.
+The first run of `make crossed` met every row but the input noise at sf, 1.62 V and -40 C, 53.1 nV/rtHz, where the OTA's input pair fell into triode because the slow PMOS diode loads took up its headroom (doc/design_notes.rst). The OTA was mended, and the input noise column above comes from the noise bench run again at every crossing after the change (`signoff sim` with the crossings as corners). The OTA's phase margin at the crossings after the change is 58.4 deg at worst (ss_1v62_85_rclow), from the stability bench run the same way before the junction areas of the bleed sources were corrected (about 6 fF less on each first-stage node). The other columns, and runs/crossed_corners.csv, are from the first run, made on the schematic of every block with the DC pump sweep that the slow transient later replaced (the two agree within 0.01 uA), before the OTA change and before the pump core's estimated wire loads gave way to its extraction. The whole of `make crossed` has not been run again. The buffer's noise at ff, 1.62 V, 85 C with high resistors and capacitors was mended on the way (42.3 nV/rtHz in total before). The power-down figures at -40 C are a few tens of nA below zero. They do not change with the bench's IBIAS mirror fed from VDD, and the cause has not been found. The row is specified at ff_1v98_85 only. The OTA's DC gain at 1.3 V output falls to 33 to 41 dB at the 1.62 V corners and crossings against the 45 dB of the plan, which stands in signoff/pending.
 
 ## Use
 
