@@ -96,6 +96,11 @@ Lock decided by spikes at the band edge
 
 At tt_1v80_27 and -5 MHz the per-period average of VTUNE approaches its final value at about 0.05 mV/ns, and between 385 and 450 ns it carries spikes of 2.0 to 2.7 mV every 8 to 10 periods, in both netlists of the core. The last spike above 2 mV sets the lock, so a difference of a few hundredths of a millivolt moves it by one spike, 20 ns. After 470 ns the averages stay within 0.3 mV. Through this window UP and DN rise within one 10 ps step of each other. The same run at a 5 ps step (26.7 CPU-minutes) approaches smoothly, without spikes, and locks at 359.95 ns against 410.92 ns at 10 ps, so the spikes are an error of the time grid while the phase error is smaller than the step. The 10 ps runs therefore place the lock late by up to about 50 ns, which errs on the side of the limit. The 5 ps step would double the cost of every wake run, so it is not used in CI.
 
+Net pump current with other mismatch draws
+------------------------------------------
+
+With the merged pump core the mismatch samples draw one value a device instead of one a finger. The two are alike in distribution, because the kit scales each device's threshold spread with its whole gate area, but the 30 samples are other draws. The CI run then gave 98.8 uA at ss_1v62_m40 (mean plus three sigma) against 41.5 uA from the finger-by-finger netlist. Two samples carry it, 128 and 86 uA in the UP and both states, and the same two give 68 and 50 uA at ss_1v62_85 and 20 and 18 uA at tt_1v80_27. The nominal circuit gives 6.2 uA at ss_1v62_m40. The cold slow corner has been the weak one of the replica loops before (see "Net pump current at ss, 1.62 V, -40 C"), and the 41.5 uA figure owed part of its margin to its draws. The cause in these two samples has not been found yet, and the row stands in signoff/pending.
+
 PFD reset without the delay cell
 --------------------------------
 

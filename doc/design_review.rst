@@ -82,8 +82,8 @@ The first whole loop on transistors was reviewed in the same way, from its netli
    * - 12
      - The start-phase record was made at BIAS_WAIT 40 and at tt_1v80_27 alone.
      - low
-     - The sweep records its view and prints the worst phase over every record. Open: it has not been run again on the present circuit (signoff/pending).
-     - runs/phase_sweep_tt_1v80_27.csv (first circuit)
+     - The sweep records its view and prints the worst phase over every record. Both sweeps were run on the present circuit with the extracted core, and the wake bench runs their worst phase, 0.25.
+     - runs/phase_sweep_tt_1v80_27.csv and runs/phase_sweep_ff_1v98_85.csv
    * - 13
      - The filter network and its wire loads were written twice, in loop_filter and in the stability testbench.
      - low

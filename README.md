@@ -138,7 +138,7 @@ Lock is taken from VTUNE averaged over each reference period: the time after PD 
 
 The pump bench ramps FILT slowly in one transient rather than sweeping it at DC, because in the HSPICE compatibility mode of the sign-off runs every DC point starts cold and needs gmin stepping. The 27 points lie on the PWL corners of the ramp, at every 0.1 V, and match the DC sweep within 0.01 uA.
 
-The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. The wake bench runs 0.375 of a divided period, the worst phase of runs/phase_sweep_tt_1v80_27.csv (lock from 178 to 364 ns). That record was made on the first circuit (schematic core, BIAS_WAIT at 40 cycles, the PFD reset through a delay cell and the 10 ps record), and the sweep has not been run again on the present circuit at tt_1v80_27 or at ff_1v98_85. It is listed in signoff/pending.
+The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. runs/phase_sweep_tt_1v80_27.csv (lock from 202 to 409 ns) and runs/phase_sweep_ff_1v98_85.csv (189 to 313 ns) were made on the present circuit with the merged extracted core, and the wake bench runs their worst phase, 0.25 of a divided period (tt_1v80_27, -5 MHz).
 
 ## Crossed corners
 
