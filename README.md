@@ -26,55 +26,55 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-The figures below come from the last run of CI (`signoff run signoff/loopfilter.toml` on a clean clone, on 2026-12-20), with the pump core extracted from its layout (capacitance only) and every other block as its schematic with junction areas and estimated wire loads. The real-number model is not built yet, so no figure here comes from the model.
+The figures below come from the last run of CI (`bash .ci/run` on a clean clone of commit 23e4f34, on 2026-12-20), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The real-number model is not built yet, so no figure here comes from the model.
 
 | Row | Limit | tt_1v80_27 | Worst of the four corners |
 |---|---|---|---|
-| lock_typical | at most 600 ns | 422.0 ns (-5 MHz), 295.4 ns (+5 MHz) | (typical only) |
-| lock | at most 600 ns | 422.0 ns | 422.0 ns at tt_1v80_27, -5 MHz |
-| bias_startup_margin | at least 0 ns | 20.3 ns | 3.4 ns at ss_1v62_85, +5 MHz |
-| supply_current | at most 6 mA | 4.92 mA (+5 MHz) | (typical only) |
+| lock_typical | at most 600 ns | 408.7 ns (-5 MHz), 267.2 ns (+5 MHz) | (typical only) |
+| lock | at most 600 ns | 408.7 ns | 408.7 ns at tt_1v80_27, -5 MHz |
+| bias_startup_margin | at least 0 ns | 15.3 ns | 5.6 ns at ss_1v62_m40, +5 MHz |
+| supply_current | at most 6 mA | 4.92 mA | (typical only) |
 | powerdown_current | at most 10 uA | (fast corner only) | 0.94 uA at ff_1v98_85 |
-| pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 27.5 uA | 41.5 uA at ss_1v62_m40 |
-| input_noise at 100 kHz | at most 40 nV/rtHz | 29.1 | 33.9 at ff_1v98_85 |
-| ota_phase_margin | at least 45 deg | 66.8 | 65.8 at ss_1v62_85 |
-| buffer_phase_margin | at least 45 deg | 69.3 | 57.6 at ff_1v98_85 |
-| replica_phase_margin | at least 45 deg | 67.7 | 51.6 at ff_1v98_85 |
-| dump_phase_margin | at least 45 deg | 52.7 | 50.7 at ff_1v98_85 |
-| core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 27.5 uA | 41.5 uA at ss_1v62_m40 (signoff sim at each corner; CI samples tt_1v80_27 alone) |
+| pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 32.2 uA | 98.8 uA at ss_1v62_m40 (missed) |
+| input_noise at 100 kHz | at most 40 nV/rtHz | 25.0 | 29.0 at ff_1v98_85 |
+| ota_phase_margin | at least 45 deg | 60.7 | 59.6 at ss_1v62_85 |
+| buffer_phase_margin | at least 45 deg | 69.4 | 57.7 at ff_1v98_85 |
+| replica_phase_margin | at least 45 deg | 67.7 | 51.5 at ff_1v98_85 |
+| dump_phase_margin | at least 45 deg | 52.9 | 50.7 at ff_1v98_85 |
+| core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 27.5 uA | (CI samples tt_1v80_27 alone; 41.5 uA at ss_1v62_m40 from signoff sim in an earlier run) |
 
-Every transistor row is met at every corner on the extracted core. The parts not built yet, and the rows that wait for them, are listed in signoff/pending, which CI prints.
+Every transistor row but pump_net_current is met at every corner on the extracted core. pump_net_current at ss_1v62_m40 (56.4 uA at ss_1v62_85, 28.5 uA at ff_1v98_85) is carried by two of the 30 samples, in which both replica amplifiers stop regulating (doc/design_notes.rst, "Net pump current with other mismatch draws"). The same row on Magic's finger-by-finger netlist, whose draws differ, gave 41.5 uA in the CI run before. It stands in signoff/pending with the parts not built yet, and CI prints that list.
 
-The wake runs were made at the divider start phase 0.375 of the first circuit's sweep (see Testbenches). signoff's own table calls these figures "on the schematic" because every block but the pump core is a schematic; the netlists of the runs hold the core as Magic extracted it.
+The wake runs are made at the divider start phase 0.25, the worst of the sweeps at tt_1v80_27 and ff_1v98_85 (see Testbenches). signoff's own table calls these figures "on the schematic" because every block but the pump core is a schematic; the netlists of the runs hold the core as extracted.
 
 The wake bench also prints, for information, the PFD reset width (the mean time per locked period during which UP and DN are both high) and the peak-to-peak VTUNE ripple over the locked periods. No row holds them. The reset width is still above the planned 150 to 250 ps except at ff_1v98_85, and it stands in signoff/pending. The ripple is larger than the 22 mV that the first circuit showed at tt_1v80_27 and -5 MHz on the schematic core, and its cause has not been looked into yet.
 
 | Corner | Reference offset | Reset width | VTUNE ripple | Supply current |
 |---|---|---|---|---|
-| tt_1v80_27 | -5 MHz | 296 ps | 62.3 mV | 4.91 mA |
-| tt_1v80_27 | +5 MHz | 281 ps | 41.0 mV | 4.92 mA |
-| ss_1v62_m40 | -5 MHz | 461 ps | 85.3 mV | 4.51 mA |
-| ss_1v62_m40 | +5 MHz | 442 ps | 17.0 mV | 4.47 mA |
-| ss_1v62_85 | -5 MHz | 500 ps | 25.2 mV | 4.73 mA |
-| ss_1v62_85 | +5 MHz | 478 ps | 23.3 mV | 4.71 mA |
-| ff_1v98_85 | -5 MHz | 202 ps | 42.7 mV | 5.14 mA |
-| ff_1v98_85 | +5 MHz | 190 ps | 7.4 mV | 5.15 mA |
+| tt_1v80_27 | -5 MHz | 296 ps | 65.1 mV | 4.92 mA |
+| tt_1v80_27 | +5 MHz | 281 ps | 41.4 mV | 4.92 mA |
+| ss_1v62_m40 | -5 MHz | 461 ps | 103.0 mV | 4.52 mA |
+| ss_1v62_m40 | +5 MHz | 442 ps | 21.5 mV | 4.48 mA |
+| ss_1v62_85 | -5 MHz | 500 ps | 26.0 mV | 4.74 mA |
+| ss_1v62_85 | +5 MHz | 478 ps | 24.4 mV | 4.72 mA |
+| ff_1v98_85 | -5 MHz | 202 ps | 45.1 mV | 5.14 mA |
+| ff_1v98_85 | +5 MHz | 190 ps | 7.4 mV | 5.14 mA |
 
 ## Simulation cost
 
-CPU time of one run of each bench, and of the whole CI on this machine (8 cores). The whole CI is over its 150 CPU-minute budget, mostly because of the wake runs on the extracted core, and on a machine with 2 cores it would take about 110 minutes of the 120 that CI may take.
+CPU time of one run of each bench, and of the whole CI on this machine (8 cores).
 
 | Item | Runs in CI | CPU each | How it was measured |
 |---|---|---|---|
-| wake, extracted core | 8 | 22.5 to 23.3 min | CPU time of each ngspice process in the CI run, eight runs on eight cores |
-| pump, 30 samples, extracted core | 5 (pump_net_current at four corners, core_net_current at tt) | about 8 s a sample, 4 min for 30 | `signoff sim ... --samples 30` at tt_1v80_27 and ss_1v62_m40 |
-| stability, extracted core | 4 | 1.8 min | `signoff sim ... -j 1` at tt_1v80_27 |
-| noise | 4 | 4 s | `signoff sim ... -j 1` at tt_1v80_27 |
-| standby, extracted core | 1, and 1 for the clock-gate fault | about 4 min | CPU time of the ngspice process in the CI run, ff_1v98_85 |
-| drc, lvs and pex of the pump core | 1, and 1 for the layout fault | about 0.4 min | signoff's run of signoff/pump_pair.toml |
-| whole CI (`bash .ci/run` on a clean clone) | | 214 CPU-minutes, 40 min wall | /usr/bin/time; other simulations shared the machine for its first 35 minutes |
+| wake, merged extracted core, 680 ns at a 10 ps step | 8 | about 13 min | /usr/bin/time of ngspice on the deck at 730 ns at tt_1v80_27 with five other runs on the machine (14.0 min), scaled to 680 ns; 14.0 to 14.4 min at ss_1v62_m40 and ss_1v62_85 at 680 ns with four runs on the machine; 19 to 20 min of wall time each in the CI run, ten simulations on eight cores |
+| pump, 30 samples | 4 on the merged core (pump_net_current), 1 on the finger-by-finger core (core_net_current) | about 4 s a sample on the merged core, 8 s on the other | `signoff sim ... --samples 30 -j 2` at tt_1v80_27 (117 CPU-s) |
+| stability, merged core | 4 | 20 to 32 s | wall time of each ngspice run in CI |
+| noise | 4 | 2 to 3 s | wall time of each ngspice run in CI |
+| standby, merged core | 1, and 1 for the clock-gate fault | 2.6 min | wall time of the ngspice run in CI, ff_1v98_85 |
+| drc, lvs and pex of the pump core, extraction and finger merge | 1, and 1 for the layout fault | about 0.5 min | signoff's run of signoff/pump_pair.toml |
+| whole CI (`bash .ci/run` on a clean clone) | | 135.5 CPU-minutes, 26.4 min wall | /usr/bin/time; a helper's two simulations shared the machine throughout |
 
-The wake bench runs a 730 ns record on a fixed 20 ps grid. The reference record of the first circuit (1 us at a forced 10 ps step) cost 15.3 CPU-minutes a run. On the first circuit with the schematic core the new record locked 8.9 ns (-5 MHz) and 30.4 ns (+5 MHz) earlier than the reference, and cost 9.2 CPU-minutes, so it misses both the 2 ns accuracy and the 6 CPU-minute target (doc/design_notes.rst, "Wake run cost"). Both misses, and the whole CI over its 150 CPU-minute budget, stand in signoff/pending.
+On a machine with 2 cores the whole CI would take about 70 minutes. The wake run misses its 6 CPU-minute target. A 10 ps step is needed because larger steps and ngspice's device bypass lost the lock, and that step itself places the lock at tt_1v80_27 and -5 MHz about 50 ns later than a 5 ps step (doc/design_notes.rst, "Wake run cost" and "Lock decided by spikes at the band edge"). The miss stands in signoff/pending.
 
 ## Ports
 
@@ -118,7 +118,7 @@ Five rows are placed from top to bottom: PMOS sources, PMOS steering switches, N
 
 The core's own wiring comes from its extraction (about 1.1 pF in all, 17 to 50 fF on each port). The top level keeps only the loads of the routes outside the core: about 25 fF on each PFD line, which reaches one pin on each side, and 3 to 4 fF on PG, REP, DMP, NB and NC, whose blocks sit against the core.
 
-signoff/pump_pair.toml judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and the row core_net_current, the pump bench on the extracted core with 30 mismatch samples. The planted layout fault (tests/faults/assist_sink_finger.patch) draws one assist-pump sink unit at L = 0.8 um and must fail LVS.
+The loop's configuration simulates the same extraction with each device's fingers merged into one transistor and the shorted dummies dropped (tcl/merge_fingers.tcl, run by `make build` on the netlist of `signoff extract`), which signoff compares with the schematic and with the capacitance that Magic finds. It holds 36 transistors instead of 232 and makes a wake run about 40 % cheaper. signoff/pump_pair.toml judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and the row core_net_current, the pump bench on the extracted core with 30 mismatch samples. The planted layout fault (tests/faults/assist_sink_finger.patch) draws one assist-pump sink unit at L = 0.8 um and must fail LVS.
 
 ## Sequence
 
