@@ -99,7 +99,7 @@ At tt_1v80_27 and -5 MHz the per-period average of VTUNE approaches its final va
 Net pump current with other mismatch draws
 ------------------------------------------
 
-With the merged pump core the mismatch samples draw one value a device instead of one a finger. The two are alike in distribution, because the kit scales each device's threshold spread with its whole gate area, but the 30 samples are other draws. The CI run then gave 98.8 uA at ss_1v62_m40 (mean plus three sigma) against 41.5 uA from the finger-by-finger netlist. Two samples carry it, 128 and 86 uA in the UP and both states, and the same two give 68 and 50 uA at ss_1v62_85 and 20 and 18 uA at tt_1v80_27. The nominal circuit gives 6.2 uA at ss_1v62_m40. The cold slow corner has been the weak one of the replica loops before (see "Net pump current at ss, 1.62 V, -40 C"), and the 41.5 uA figure owed part of its margin to its draws. In sample 2 at ss_1v62_m40 (the same bench with more nodes saved) both replica nodes sit above their targets, REP_A by 57 to 163 mV over the FILT ramp and REP_M by 47 mV, while both PG nodes stay at 0.34 to 0.37 V, so neither replica amplifier regulates although its inputs ask for a higher PG. That both fail together points at something they share, such as their bias legs, but the cause has not been found yet, and the row stands in signoff/pending.
+With the merged pump core the mismatch samples draw one value a device instead of one a finger. The two are alike in distribution, because the kit scales each device's threshold spread with its whole gate area, but the 30 samples are other draws. The CI run then gave 98.8 uA at ss_1v62_m40 (mean plus three sigma) against 41.5 uA from the finger-by-finger netlist. Two samples carry it, 128 and 86 uA in the UP and both states, and the same two give 68 and 50 uA at ss_1v62_85 and 20 and 18 uA at tt_1v80_27. The nominal circuit gives 6.2 uA at ss_1v62_m40. The cold slow corner has been the weak one of the replica loops before (see "Net pump current at ss, 1.62 V, -40 C"), and the 41.5 uA figure owed part of its margin to its draws. In sample 2 at ss_1v62_m40 (the same bench with more nodes saved) both replica nodes sit above their targets, REP_A by 57 to 163 mV over the FILT ramp and REP_M by 47 mV, while both PG nodes stay at 0.34 to 0.37 V, so neither replica amplifier regulates although its inputs ask for a higher PG. The amplifier's input pairs carry about 61 kOhm of source degeneration, so their transconductance is close to 1/R, 16 uS, and every current error behind the pairs (the folded mirrors of 1 to 2 um2, the diode loads and the x4 output mirrors) is referred to the input at about 61 mV per uA. A copy of the same sample with the folded mirrors at sixteen times their gate area and the same W/L gave 35 uA instead of 128, with the replica node still 60 to 100 mV above FILT, so the mirrors are one part and the degeneration is the cause. Less degeneration, with the Miller compensation made again for the replica loop's margin, is the likely mend. It has not been made yet, and the row stands in signoff/pending.
 
 PFD reset without the delay cell
 --------------------------------

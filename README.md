@@ -43,7 +43,7 @@ The figures below come from the last run of CI (`bash .ci/run` on a clean clone 
 | dump_phase_margin | at least 45 deg | 52.9 | 50.7 at ff_1v98_85 |
 | core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 27.5 uA | (CI samples tt_1v80_27 alone; 41.5 uA at ss_1v62_m40 from signoff sim in an earlier run) |
 
-Every transistor row but pump_net_current is met at every corner on the extracted core. pump_net_current at ss_1v62_m40 (56.4 uA at ss_1v62_85, 28.5 uA at ff_1v98_85) is carried by two of the 30 samples, in which both replica amplifiers stop regulating (doc/design_notes.rst, "Net pump current with other mismatch draws"). The same row on Magic's finger-by-finger netlist, whose draws differ, gave 41.5 uA in the CI run before. It stands in signoff/pending with the parts not built yet, and CI prints that list.
+Every transistor row but pump_net_current is met at every corner on the extracted core. pump_net_current at ss_1v62_m40 (56.4 uA at ss_1v62_85, 28.5 uA at ff_1v98_85) is carried by two of the 30 samples, in which the replica amplifiers hold their replica nodes 50 to 160 mV off target, because the source degeneration of their input pairs refers every current mismatch behind the pairs to the input (doc/design_notes.rst, "Net pump current with other mismatch draws"). The same row on Magic's finger-by-finger netlist, whose draws differ, gave 41.5 uA in the CI run before. It stands in signoff/pending with the parts not built yet, and CI prints that list.
 
 The wake runs are made at the divider start phase 0.25, the worst of the sweeps at tt_1v80_27 and ff_1v98_85 (see Testbenches). signoff's own table calls these figures "on the schematic" because every block but the pump core is a schematic; the netlists of the runs hold the core as extracted.
 
