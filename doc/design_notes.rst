@@ -104,4 +104,4 @@ With the merged pump core the mismatch samples draw one value a device instead o
 PFD reset without the delay cell
 --------------------------------
 
-The reset of the first PFD passed through a kit delay cell, and the reset window was 433 ps at tt_1v80_27 against the planned 150 to 250 ps. The delay cell is gone, and the flip-flops' own reset path now sets the window. On the extracted core it is 281 to 296 ps at tt_1v80_27, 442 to 500 ps at the slow corners and 190 to 202 ps at ff_1v98_85, so it is still too long everywhere but at the fast corner. Without the delay cell the window is set by the NAND gate, the AND gate and the flip-flops' reset-to-output delay, all of which slow down at the slow corners. A faster reset path has not been tried yet, and the window stands in signoff/pending.
+The reset of the first PFD passed through a kit delay cell, and the reset window was 433 ps at tt_1v80_27 against the planned 150 to 250 ps. The delay cell is gone, and the flip-flops' own reset path now sets the window. On the extracted core it is 281 to 296 ps at tt_1v80_27, 442 to 500 ps at the slow corners and 190 to 202 ps at ff_1v98_85, so it is still too long everywhere but at the fast corner. Without the delay cell the window is set by the NAND gate, the AND gate and the flip-flops' reset-to-output delay, all of which slow down at the slow corners. A second PFD, kept apart from the main circuit until it has been run at every corner, replaces the kit flip-flops with set and reset stages of its own and gates the pump lines straight from a timed reset detector. The kit flip-flops could not be kept with a short window, because at ss_1v62_m40 their clock-to-output and reset-to-output delays together exceeded half a period of FB at twice the reference, and edges were lost. On a PFD testbench with the extracted pump core as load the window is 193 to 204 ps at the four corners. In the loop at tt_1v80_27 and -5 MHz it is 199 ps, the lock comes at 326.7 ns against 408.7 ns, and the VTUNE ripple is 15.4 mV against 65.1 mV, for 0.47 mA more supply current (5.39 mA), most of it in the faster line drivers. The same testbench showed that the present drivers leave UP and UPB 59 to 101 ps apart on the extracted load, against 20 ps. The window and the skew stand in signoff/pending.
