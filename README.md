@@ -26,7 +26,7 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-The figures below come from the last run of CI (`bash .ci/run` on a clean clone of commit a3be02c, on 2026-12-20; a run on 23e4f34 gave the same figures), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The real-number model is not built yet, so no figure here comes from the model.
+The figures below come from the last run of CI (`bash .ci/run` on a clean clone of commit 55cd4b7, on 2026-12-20; runs on 23e4f34 and a3be02c gave the same figures), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The real-number model is not built yet, so no figure here comes from the model.
 
 | Row | Limit | tt_1v80_27 | Worst of the four corners |
 |---|---|---|---|
@@ -66,15 +66,15 @@ CPU time of one run of each bench, and of the whole CI on this machine (8 cores)
 
 | Item | Runs in CI | CPU each | How it was measured |
 |---|---|---|---|
-| wake, merged extracted core, 680 ns at a 10 ps step | 8 | about 14 min | 15.3 to 16.2 min of wall time each in the CI run on a3be02c, nine simulations on eight cores; 14.0 min of CPU for the same deck at 730 ns at tt_1v80_27 with five other runs on the machine |
+| wake, merged extracted core, 680 ns at a 10 ps step | 8 | 12 to 13 min | 11.8 to 13.1 min of wall time each in the CI run on 55cd4b7, eight simulations on eight cores and nothing else on the machine |
 | pump, 30 samples | 4 on the merged core (pump_net_current), 1 on the finger-by-finger core (core_net_current) | about 4 s a sample on the merged core, 8 s on the other | `signoff sim ... --samples 30 -j 2` at tt_1v80_27 (117 CPU-s) |
 | stability, merged core | 4 | 20 to 44 s | wall time of each ngspice run in the two CI runs |
 | noise | 4 | 2 to 3 s | wall time of each ngspice run in CI |
 | standby, merged core | 1, and 1 for the clock-gate fault | 2.6 min | wall time of the ngspice run in CI, ff_1v98_85 |
 | drc, lvs and pex of the pump core, extraction and finger merge | 1, and 1 for the layout fault | about 0.5 min | signoff's run of signoff/pump_pair.toml |
-| whole CI (`bash .ci/run` on a clean clone) | | 125.1 CPU-minutes, 21.3 min wall | /usr/bin/time on a3be02c, one other simulation on the machine; 135.5 CPU-minutes and 26.4 min on 23e4f34 with two others |
+| whole CI (`bash .ci/run` on a clean clone) | | 114.9 CPU-minutes, 17.8 min wall | /usr/bin/time on 55cd4b7 with nothing else on the machine; 125.1 and 135.5 CPU-minutes on a3be02c and 23e4f34 with one and two other simulations running |
 
-On a machine with 2 cores the whole CI would take about 65 minutes. The wake run misses its 6 CPU-minute target. A 10 ps step is needed because larger steps and ngspice's device bypass lost the lock, and that step itself places the lock at tt_1v80_27 and -5 MHz about 50 ns later than a 5 ps step (doc/design_notes.rst, "Wake run cost" and "Lock decided by spikes at the band edge"). The miss stands in signoff/pending.
+On a machine with 2 cores the whole CI would take about 60 minutes. The wake run misses its 6 CPU-minute target. A 10 ps step is needed because larger steps and ngspice's device bypass lost the lock, and that step itself places the lock at tt_1v80_27 and -5 MHz about 50 ns later than a 5 ps step (doc/design_notes.rst, "Wake run cost" and "Lock decided by spikes at the band edge"). The miss stands in signoff/pending.
 
 ## Ports
 
