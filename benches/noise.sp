@@ -2,12 +2,13 @@ input noise of the ota and the tuning buffer at 100 khz
 .include $ROOT/benches/fixtures.spice
 .param level=0.9
 
-XBIAS VDD 0 VDD IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA bias
+XBIAS VDD 0 VDD IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA IB_PFD bias
 * other bias legs terminated as in their blocks
 XTRM IB_RM IB_RM 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTRA IB_RA IB_RA 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTFM IB_FM IB_FM 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTFA IB_FA IB_FA 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTPF IB_PFD IB_PFD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ota as a follower; a dc-only source moves FILT to the level with INN at 0.9 V
 XOTA VDD 0 VDD OTA_IN OTA_INN FILT IB_OTA ota

@@ -4,7 +4,7 @@ net pump current into the ota, filt swept with x at vmid
 .include $ROOT/spice/replica_amp.spice
 .include $ROOT/spice/dump_follower.spice
 
-XBIAS VDD 0 VDD IBIAS NB NC IBO IBB IB_RM IB_RA IB_FM IB_FA bias
+XBIAS VDD 0 VDD IBIAS NB NC IBO IBB IB_RM IB_RA IB_FM IB_FA IB_PFD bias
 XPUMP VDD 0 DN DNB UP UPB X DMP_M REP_M PG_M
 + UP UPB DN DNB FILT DMP_A REP_A PG_A NB NC pump_pair
 XRAM VDD 0 VDD REP_M X PG_M REP_M IB_RM replica_amp
@@ -27,6 +27,7 @@ XIB IBIAS ibias_source
 * ota and buffer biases terminated as in their own blocks
 XTO IBO IBO 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTB IBB IBB 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTPF IB_PFD IB_PFD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 VMID VMID 0 0.9
 VX X 0 0.9

@@ -2,7 +2,7 @@ local loop gains: ota, tuning buffer, replica-bias loops and dump followers
 .include $ROOT/benches/fixtures.spice
 .param level=0.5
 
-XBIAS VDD 0 VDD IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA bias
+XBIAS VDD 0 VDD IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA IB_PFD bias
 XPUMP VDD 0 DN DNB UP UPB X DMP_M REP_M PG_M
 + UP UPB DN DNB FILT DMP_A REP_A PG_A NB NC pump_pair
 XRAM VDD 0 VDD RIN_M X PG_M REP_M IB_RM replica_amp
@@ -14,6 +14,7 @@ XCDA DMP_A 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XOTA VDD 0 VDD VMID OIN FILT IB_OTA ota
 XNET X FILT 0 filter_network
 XBUF VDD 0 VDD FILT BIN VTUNE IB_BUF tune_buffer
+XTPF IB_PFD IB_PFD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * route loads as in loop_filter; the core's own wiring comes from its extraction
 CWT VTUNE 0 60f

@@ -18,8 +18,8 @@ XBEB BIAS_EN VSS VSS VDD VDD BIAS_ENB sky130_fd_sc_hd__inv_2
 XBU PUMA VSS VSS VDD VDD PUMP_EN sky130_fd_sc_hd__buf_2
 XBR RDYA VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_4
 
-XBIAS VDD VSS BIAS_EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA bias
-XPFD VDD VSS BIAS_EN PUMP_EN REF FB UP UPB DN DNB pfd
+XBIAS VDD VSS BIAS_EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA IB_PFD bias
+XPFD VDD VSS BIAS_EN PUMP_EN REF FB UP UPB DN DNB IB_PFD pfd
 
 * main pump sinks from X on UP, assist pump sources into FILT
 XPUMP VDD VSS DN DNB UP UPB X DMP_M REP_M PG_M

@@ -95,13 +95,13 @@ One subcircuit a file in spice/. The top level spice/loop_filter.spice holds the
 
 | Cell | Ports | Notes |
 |---|---|---|
-| pfd | VDD VSS INEN EN REF FB UP UPB DN DNB | kit flip-flops reset through a NAND and an AND gate; complementary line drivers |
+| pfd | VDD VSS INEN EN REF FB UP UPB DN DNB IB | two dynamic set stages with keepers, cleared by a timed reset (a 0.5 mA ramp from the 20 uA IB leg) that also gates both lines; complementary line drivers |
 | pump_pair | VDD VSS, per pump SRC SRCB SNK SNKB OUT DMP REP PG, shared NB NC | both pumps and both 1:4 replica branches, identical halves; transmission-gate steering; drawn |
 | replica_amp | VDD VSS EN INP INN OUT COMP IB | complementary input; Miller capacitor from COMP to OUT |
 | dump_follower | VDD VSS EN INP INN OUT IB | complementary input, class-AB output |
 | ota | VDD VSS EN INP INN OUT IB | current-mirror OTA, lvt NMOS input pair |
 | tune_buffer | VDD VSS EN INP INN OUT IB | two-stage Miller amplifier, complementary input |
-| bias | VDD VSS EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA | mirrors from IBIAS, gated by BIAS_EN |
+| bias | VDD VSS EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA IB_PFD | mirrors from IBIAS, gated by BIAS_EN |
 | filter_network | X FILT VSS | R1 = 12.0 kOhm of res_high_po, C1 = 4.2 pF and C2 = 0.135 pF of cap_mim_m3_1, bottom plates on FILT, with the wire loads of X, FILT and the R1 to C1 node |
 
 Four ports differ from the plan. The PFD has a second enable, INEN, because BIAS_EN ungates its inputs while PUMP_EN releases only its reset. The tuning buffer and the dump follower bring out their inverting input (INN), which the top level ties to the output, so that the stability testbench can break each loop at a gate. The replica amplifier brings out COMP, the far end of its compensation capacitor, which the top level ties to the replica node for the same reason.
