@@ -124,7 +124,7 @@ proc crossed::write {path records} {
     file mkdir [file dirname $path]
     set channel [open $path w]
     set benches [concat {*}[dict keys $runs]]
-    puts $channel "# written by tcl/crossed.tcl (make crossed) from [join $benches {, }] runs on the schematic"
+    puts $channel "# written by tcl/crossed.tcl (make crossed) from [join $benches {, }] runs with the pump core extracted, fingers merged"
     puts $channel $header
     foreach record $records {
         set corner [lindex $record 0]
@@ -145,7 +145,7 @@ proc crossed::main {base path jobs} {
         set found {}
         foreach {benches samples} $runs {
             set command [list signoff sim $config {*}$benches --corner $name --samples $samples \
-                --schematic -j $jobs --out build/crossed/$name/[join $benches _]]
+                -j $jobs --out build/crossed/$name/[join $benches _]]
             # a run that misses a row exits non-zero and still prints every row
             catch {exec {*}$command 2>@1} output
             puts $output

@@ -83,14 +83,14 @@ test worst-absent {a row with no records fails} -body {
     crossed::worst {{sf_1v62_m40 input_noise 31.2 nV/rtHz max 40 {} met}} dump_phase_margin
 } -returnCodes error -match glob -result {*no records of dump_phase_margin*}
 
-test write-record {the record names its generator and the schematic, and each crossing's conditions} -body {
+test write-record {the record names its generator and the extracted core, and each crossing's conditions} -body {
     set path [file join [temporaryDirectory] crossed_written.csv]
     crossed::write $path {{ss_1v62_m40_rclow input_noise 33.1 nV/rtHz max 40 {} met}}
     split [string trim [slurp $path]] \n
 } -cleanup {
     file delete $path
 } -result [list \
-    "# written by tcl/crossed.tcl (make crossed) from pump, stability, noise, standby runs on the schematic" \
+    "# written by tcl/crossed.tcl (make crossed) from pump, stability, noise, standby runs with the pump core extracted, fingers merged" \
     $crossed::header \
     "ss_1v62_m40_rclow,ss,1.62,-40,low,input_noise,33.1,nV/rtHz,max,40,,met"]
 

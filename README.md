@@ -142,18 +142,18 @@ The lock time depends on the phase of the divider at release. `make phase-sweep 
 
 ## Crossed corners
 
-`make crossed` runs the pump (30 samples), stability, noise and standby benches once on the schematic at the crossings of process, supply, temperature and resistor and capacitor corner that the locked corners leave out, and writes runs/crossed_corners.csv. CI does not run them.
+`make crossed` runs the pump (30 samples), stability, noise and standby benches once, with the pump core extracted and its fingers merged as in the wake runs, at the crossings of process, supply, temperature and resistor and capacitor corner that the locked corners leave out, and writes runs/crossed_corners.csv. CI does not run them.
 
 | Crossing | Process | Supply | Temperature | Res and cap | Net pump current | Input noise | Lowest phase margin | Power-down current |
 |---|---|---|---|---|---|---|---|---|
-| ss_1v62_m40_rclow | ss | 1.62 V | -40 C | low | 60.4 uA | 22.9 nV/rtHz | 54.5 deg (dump) | -0.05 uA |
-| ff_1v62_85_rchigh | ff | 1.62 V | 85 C | high | 42.3 uA | 31.2 nV/rtHz | 57.3 deg (dump) | 0.59 uA |
-| ff_1v62_85_rclow | ff | 1.62 V | 85 C | low | 38.8 uA | 31.3 nV/rtHz | 53.7 deg (dump) | 0.58 uA |
-| ss_1v62_85_rclow | ss | 1.62 V | 85 C | low | 42.6 uA | 27.6 nV/rtHz | 53.4 deg (dump) | 0.06 uA |
-| sf_1v62_m40 | sf | 1.62 V | -40 C | typical | 53.9 uA | 28.1 nV/rtHz | 55.1 deg (dump) | -0.06 uA |
-| fs_1v62_m40 | fs | 1.62 V | -40 C | typical | 60.0 uA | 23.5 nV/rtHz | 55.5 deg (dump) | -0.07 uA |
+| ss_1v62_m40_rclow | ss | 1.62 V | -40 C | low | 32.5 uA | 22.9 nV/rtHz | 54.2 deg (dump) | -0.05 uA |
+| ff_1v62_85_rchigh | ff | 1.62 V | 85 C | high | 25.5 uA | 31.2 nV/rtHz | 56.2 deg (dump) | 1.55 uA |
+| ff_1v62_85_rclow | ff | 1.62 V | 85 C | low | 25.4 uA | 31.3 nV/rtHz | 52.2 deg (dump) | 1.54 uA |
+| ss_1v62_85_rclow | ss | 1.62 V | 85 C | low | 26.5 uA | 27.6 nV/rtHz | 52.4 deg (dump) | 0.07 uA |
+| sf_1v62_m40 | sf | 1.62 V | -40 C | typical | 32.7 uA | 28.1 nV/rtHz | 54.0 deg (dump) | -0.07 uA |
+| fs_1v62_m40 | fs | 1.62 V | -40 C | typical | 36.0 uA | 23.5 nV/rtHz | 55.1 deg (dump) | -0.07 uA |
 
-The first run of `make crossed` met every row but the input noise at sf, 1.62 V and -40 C, 53.1 nV/rtHz, where the OTA's input pair fell into triode because the slow PMOS diode loads took up its headroom (doc/design_notes.rst). The OTA was mended, and the input noise column above comes from the noise bench run again at every crossing after the change (`signoff sim` with the crossings as corners). The OTA's phase margin at the crossings after the change is 58.4 deg at worst (ss_1v62_85_rclow), from the stability bench run the same way before the junction areas of the bleed sources were corrected (about 6 fF less on each first-stage node). The other columns, and runs/crossed_corners.csv, are from the first run, made on the schematic of every block with the DC pump sweep that the slow transient later replaced (the two agree within 0.01 uA), before the OTA change and before the pump core's estimated wire loads gave way to its extraction. The whole of `make crossed` has not been run again. The buffer's noise at ff, 1.62 V, 85 C with high resistors and capacitors was mended on the way (42.3 nV/rtHz in total before). The power-down figures at -40 C are a few tens of nA below zero. They do not change with the bench's IBIAS mirror fed from VDD, and the cause has not been found. The row is specified at ff_1v98_85 only. The OTA's DC gain at 1.3 V output falls to 33 to 41 dB at the 1.62 V corners and crossings against the 45 dB of the plan, which stands in signoff/pending.
+Every row is met at every crossing in the run of `make crossed` on commit a179cff (31 CPU-minutes, with the wake sweeps sharing the machine). The first run, on the schematic of every block, met every row but the input noise at sf, 1.62 V and -40 C, 53.1 nV/rtHz, where the OTA's input pair fell into triode because the slow PMOS diode loads took up its headroom (doc/design_notes.rst). The buffer's noise at ff, 1.62 V, 85 C with high resistors and capacitors was mended on the way (42.3 nV/rtHz in total before). The power-down figures at -40 C are a few tens of nA below zero. They do not change with the bench's IBIAS mirror fed from VDD, and the cause has not been found. The row is specified at ff_1v98_85 only. The OTA's DC gain at 1.3 V output falls to 33 to 41 dB at the 1.62 V corners and crossings against the 45 dB of the plan, which stands in signoff/pending.
 
 ## Use
 
