@@ -2,7 +2,7 @@ wake-up and lock of the whole loop
 .include $ROOT/benches/fixtures.spice
 .param ref_offset=5e6
 * worst of eight start phases at tt_1v80_27 and ff_1v98_85, runs/phase_sweep_*.csv
-.param start_phase=0.25
+.param start_phase=0.375
 .param fnom=456.25e6
 .param tpd=20n
 
@@ -47,7 +47,7 @@ NVCO VTUNE FB VDD 0 vcodiv
 .ic v(xdut.filt)=0.9
 
 .control
-save v(vtune) v(ref) v(pd) v(xdut.up) v(xdut.dn) v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
+save v(vtune) v(ref) v(pd) v(xdut.up) v(xdut.dn) v(xdut.upb) v(xdut.dnb) v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
 
 * 1 ps of timing error moves the per-period average of VTUNE by 2.8 mV, and that average crosses the 2 mV
 * bound at about 0.05 mV/ns, so the step stays at 10 ps. At 15 ps the steps no longer repeat from period to
@@ -60,7 +60,7 @@ let supply_ma = -idd * 1000
 echo "supply_ma = $&supply_ma"
 set wr_singlescale
 set wr_vecnames
-wrdata wake_lock.txt v(ref) v(pd) v(vtune) v(xdut.up) v(xdut.dn)
+wrdata wake_lock.txt v(ref) v(pd) v(vtune) v(xdut.up) v(xdut.dn) v(xdut.upb) v(xdut.dnb)
 wrdata wake_start.txt v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc)
 .endc
 .end

@@ -99,9 +99,16 @@ At tt_1v80_27 and -5 MHz the per-period average of VTUNE approaches its final va
 Net pump current with other mismatch draws
 ------------------------------------------
 
-With the merged pump core the mismatch samples draw one value a device instead of one a finger. The two are alike in distribution, because the kit scales each device's threshold spread with its whole gate area, but the 30 samples are other draws. The CI run then gave 98.8 uA at ss_1v62_m40 (mean plus three sigma) against 41.5 uA from the finger-by-finger netlist. Two samples carry it, 128 and 86 uA in the UP and both states, and the same two give 68 and 50 uA at ss_1v62_85 and 20 and 18 uA at tt_1v80_27. The nominal circuit gives 6.2 uA at ss_1v62_m40. The cold slow corner has been the weak one of the replica loops before (see "Net pump current at ss, 1.62 V, -40 C"), and the 41.5 uA figure owed part of its margin to its draws. In sample 2 at ss_1v62_m40 (the same bench with more nodes saved) both replica nodes sit above their targets, REP_A by 57 to 163 mV over the FILT ramp and REP_M by 47 mV, while both PG nodes stay at 0.34 to 0.37 V, so neither replica amplifier regulates although its inputs ask for a higher PG. The amplifier's input pairs carry about 61 kOhm of source degeneration, so their transconductance is close to 1/R, 16 uS, and every current error behind the pairs (the folded mirrors of 1 to 2 um2, the diode loads and the x4 output mirrors) is referred to the input at about 61 mV per uA. A copy of the same sample with the folded mirrors at sixteen times their gate area and the same W/L gave 35 uA instead of 128, with the replica node still 60 to 100 mV above FILT, so the mirrors are one part and the degeneration is the cause. Less degeneration, with the Miller compensation made again for the replica loop's margin, is the likely mend. It has not been made yet, and the row stands in signoff/pending.
+With the merged pump core the mismatch samples draw one value a device instead of one a finger. The two are alike in distribution, because the kit scales each device's threshold spread with its whole gate area, but the 30 samples are other draws. The CI run then gave 98.8 uA at ss_1v62_m40 (mean plus three sigma) against 41.5 uA from the finger-by-finger netlist. Two samples carry it, 128 and 86 uA in the UP and both states, and the same two give 68 and 50 uA at ss_1v62_85 and 20 and 18 uA at tt_1v80_27. The nominal circuit gives 6.2 uA at ss_1v62_m40. The cold slow corner has been the weak one of the replica loops before (see "Net pump current at ss, 1.62 V, -40 C"), and the 41.5 uA figure owed part of its margin to its draws. In sample 2 at ss_1v62_m40 (the same bench with more nodes saved) both replica nodes sit above their targets, REP_A by 57 to 163 mV over the FILT ramp and REP_M by 47 mV, while both PG nodes stay at 0.34 to 0.37 V, so neither replica amplifier regulates although its inputs ask for a higher PG. The amplifier's input pairs carry about 61 kOhm of source degeneration, so their transconductance is close to 1/R, 16 uS, and every current error behind the pairs (the folded mirrors of 1 to 2 um2, the diode loads and the x4 output mirrors) is referred to the input at about 61 mV per uA. A copy of the same sample with the folded mirrors at sixteen times their gate area and the same W/L gave 35 uA instead of 128, with the replica node still 60 to 100 mV above FILT, so the mirrors are one part and the degeneration is the cause. Less degeneration, with the Miller compensation made again for the replica loop's margin, was the mend (next section).
+
+Replica amplifier with less degeneration
+----------------------------------------
+
+The degeneration is now 10 kOhm in each source, so a microampere of mirror error reads as about 20 mV at the input (R plus 1/gm) instead of 60 to 80 mV. The 0.3 V that the old resistors dropped had also left both tails in triode at a 0.9 V input at ss_1v62_m40, and with that drop gone 10 uA tails would have drawn about 13 uA more in each amplifier at tt_1v80_27, so the tails are 7.5 uA. The NMOS pair is 8/1 (threshold spread 2.7 mV against 5.5 mV), the folded mirrors are 4/1 regular NMOS and 8/1 lvt PMOS, and the NMOS half of the output mirror is regular rather than lvt, because the kit gives regular devices about 1.6 times less threshold spread. The Miller capacitor is 0.81 pF (0.25 pF before) and the zero resistor 4.8 kOhm. On the same 30 samples the row reads 38.4 uA at ss_1v62_m40 (98.8 before), 30.2 at ss_1v62_85, 33.4 at tt_1v80_27 and 30.1 at ff_1v98_85, and samples 2 and 8 fall below 25 uA. An ideal amplifier in place of both gives 36.5 uA at ss_1v62_m40 on the same samples, so what is left is the pump core's own mismatch. The replica phase margin is 55.9 deg at worst (ff_1v98_85, 51.5 before), and the bias start-up margin at ss_1v62_m40 is 6.7 and 8.8 ns (+5 and -5 MHz). These figures come from signoff sim on the merged extracted core with the previous PFD. Three other variants were dropped. With every mirror enlarged, the output mirror at L = 1 um included, the mirror pole cost about 11 deg of replica margin at ff_1v98_85. A PMOS bias branch at half its current slowed the start-up by about 17 ns. With 15 to 20 kOhm of degeneration and a scaled capacitor the margin was only 45 to 50 deg.
 
 PFD reset without the delay cell
 --------------------------------
 
-The reset of the first PFD passed through a kit delay cell, and the reset window was 433 ps at tt_1v80_27 against the planned 150 to 250 ps. The delay cell is gone, and the flip-flops' own reset path now sets the window. On the extracted core it is 281 to 296 ps at tt_1v80_27, 442 to 500 ps at the slow corners and 190 to 202 ps at ff_1v98_85, so it is still too long everywhere but at the fast corner. Without the delay cell the window is set by the NAND gate, the AND gate and the flip-flops' reset-to-output delay, all of which slow down at the slow corners. A second PFD, kept apart from the main circuit until it has been run at every corner, replaces the kit flip-flops with set and reset stages of its own and gates the pump lines straight from a timed reset detector. The kit flip-flops could not be kept with a short window, because at ss_1v62_m40 their clock-to-output and reset-to-output delays together exceeded half a period of FB at twice the reference, and edges were lost. On a PFD testbench with the extracted pump core as load the window is 193 to 204 ps at the four corners. In the loop at tt_1v80_27 and -5 MHz it is 199 ps, the lock comes at 326.7 ns against 408.7 ns, and the VTUNE ripple is 15.4 mV against 65.1 mV, for 0.47 mA more supply current (5.39 mA), most of it in the faster line drivers. The same testbench showed that the present drivers leave UP and UPB 59 to 101 ps apart on the extracted load, against 20 ps. The window and the skew stand in signoff/pending.
+The reset of the first PFD passed through a kit delay cell, and the reset window was 433 ps at tt_1v80_27 against the planned 150 to 250 ps. With the delay cell gone the flip-flops' own reset path set the window: 281 to 296 ps at tt_1v80_27, 442 to 500 ps at the slow corners and 190 to 202 ps at ff_1v98_85 on the extracted core, because the NAND gate, the AND gate and the flip-flops' reset-to-output delay all slow down at the slow corners. A shorter reset path around the kit flip-flops could not be used. At ss_1v62_m40 their clock-to-output and reset-to-output delays together exceeded half a period of FB at twice the reference, and edges were lost. The same runs showed UP and UPB 59 to 101 ps apart on the extracted load, against 20 ps, because the line drivers were sized for the estimated load.
+
+The PFD now has set stages of its own. Each is a dynamic stage with a weak keeper, set by its clock edge and cleared by a reset detector. The detector watches a small ramp node that is precharged while either state is clear and discharged by about 0.5 mA once both are set, so the window is the gate delays plus a ramp time set by a 20 uA bias leg and a 20 fF capacitor. The detector also gates both lines through a NOR gate, so the lines fall without waiting for the state nodes. The NOR gate slows down more at the slow corners than the inverters that start the ramp, and the two effects cancel. The line drivers are larger, about 125 ps from 20 to 80 % at ss_1v62_m40 on the extracted lines. On a PFD testbench run outside CI and not kept in the project, with the extracted pump core as load, the window is 193 to 204 ps at the four corners and UP against UPB within 6 to 23 ps. In the wake bench at tt_1v80_27 (signoff sim on commit ee4c984, merged extracted core) the window is 193 and 186 ps (-5 and +5 MHz), the lock comes at 324.5 and 278.0 ns against 408.7 and 267.2 ns with the old PFD, the VTUNE ripple is 16.5 and 29.0 mV against 65.1 and 41.4 mV, and the supply current is 5.37 mA against 4.92 mA. Most of the added current charges the larger line drivers at 456 MHz.

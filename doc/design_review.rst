@@ -82,7 +82,7 @@ The first whole loop on transistors was reviewed in the same way, from its netli
    * - 12
      - The start-phase record was made at BIAS_WAIT 40 and at tt_1v80_27 alone.
      - low
-     - The sweep records its view and prints the worst phase over every record. Both sweeps were run on the present circuit with the extracted core, and the wake bench runs their worst phase, 0.25.
+     - The sweep records its view and prints the worst phase over every record. Both sweeps were run again with the second PFD and the mended replica amplifier on the extracted core, and the wake bench runs their worst phase, 0.375.
      - runs/phase_sweep_tt_1v80_27.csv and runs/phase_sweep_ff_1v98_85.csv
    * - 13
      - The filter network and its wire loads were written twice, in loop_filter and in the stability testbench.
@@ -94,3 +94,30 @@ The first whole loop on transistors was reviewed in the same way, from its netli
      - low
      - 0.69 and 1.41 um, with the lengths scaled for the same resistance (within 0.7 % at every corner).
      - stability, noise and pump benches at every corner
+
+The second PFD replaced the plan's kit flip-flops and AND reset, so it was reviewed in the same way, from its netlist and from PFD testbench runs with the extracted pump core as load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - With a reset path short enough for 250 ps, the kit flip-flops lose edges at ss_1v62_m40. Their clock-to-output and reset-to-output delays together exceed half a period of FB at twice the reference, so an FB edge falls inside the reset and the loop sees no DN pulse for it.
+     - high
+     - Set stages of the PFD's own, dynamic with weak keepers, cleared by a reset detector on a ramp node that a 20 uA bias leg times. The detector also gates both lines.
+     - wake bench at every corner (lock, reset_ps); the PFD testbench that showed the lost edges is not kept in the project
+   * - 16
+     - On the extracted load the drivers of the first PFD left UP and UPB (and DN and DNB) 59 ps apart at ff_1v98_85 and 101 ps at ss_1v62_m40 against 20 ps, because they had been sized for the estimated load.
+     - medium
+     - Larger line drivers and a transmission gate sized on the extracted lines. Still open: 6 to 18 ps at zero phase error and up to 22.8 ps at a 30 ps phase error at ss_1v62_m40 (signoff/pending).
+     - the PFD testbench, outside CI and not kept in the project; no bench of the project measures the skew
+   * - 17
+     - The charge per period against phase error is 1.0 fC/ps at tt_1v80_27 and 1.55 to 1.6 fC/ps at the slow corners on the PFD testbench (pump gates held at their nominal bias), so the loop gain at the slow corners is about 1.5 times that at tt_1v80_27, and the loop's phase margin has not been computed with it.
+     - medium
+     - None in the circuit yet. The loop bandwidth and phase margin at every corner are the model's rows.
+     - open: model rows loop_bandwidth and loop_phase_margin, pending until the model exists

@@ -1,4 +1,4 @@
-# lock_ns, bias_margin_ns, reset_ps and ripple_mv from the files that benches/wake.sp writes
+# lock_ns, bias_margin_ns, reset_ps, ripple_mv and skew_ps from the files that benches/wake.sp writes
 source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval wake {
@@ -79,6 +79,51 @@ proc wake::reset_ps {table vdd} {
     return [expr {$both / $periods * 1e12}]
 }
 
+# largest mean offset over the locked periods between an edge of a pump line and the opposite edge of its
+# complement, positive where the complement is late
+proc wake::skew_ps {table vdd} {
+    set edges [locked_edges $table $vdd]
+    set first [lindex $edges 0]
+    set last [lindex $edges end]
+    set periods [expr {[llength $edges] - 1}]
+    set times [waveform::column $table time]
+    set half [expr {0.5 * $vdd}]
+    set worst 0.0
+    foreach {line complement} {UP UPB DN DNB} {
+        set values [waveform::column $table v(xdut.[string tolower $line])]
+        set inverse [waveform::column $table v(xdut.[string tolower $complement])]
+        foreach {direction opposite} {rise fall fall rise} {
+            set others [waveform::crossings $times $inverse $half $opposite]
+            if {[llength $others] == 0} {
+                error "wake: $complement never switches to match a $direction of $line"
+            }
+            set sum 0.0
+            set count 0
+            foreach t [waveform::crossings $times $values $half $direction] {
+                if {$t < $first || $t > $last} {
+                    continue
+                }
+                set nearest ""
+                foreach other $others {
+                    if {$nearest eq "" || abs($other - $t) < abs($nearest - $t)} {
+                        set nearest $other
+                    }
+                }
+                set sum [expr {$sum + $nearest - $t}]
+                incr count
+            }
+            if {$count < $periods - 1} {
+                error "wake: $line has $count edges of kind $direction in $periods locked periods"
+            }
+            set mean [expr {$sum / $count * 1e12}]
+            if {abs($mean) > abs($worst)} {
+                set worst $mean
+            }
+        }
+    }
+    return $worst
+}
+
 # vtune peak to peak over the locked periods
 proc wake::ripple_mv {table vdd} {
     set edges [locked_edges $table $vdd]
@@ -123,6 +168,7 @@ proc wake::main {directory vdd} {
     puts [format "bias_margin_ns = %.2f" [bias_margin_ns $start $vdd]]
     puts [format "reset_ps = %.1f" [reset_ps $lock $vdd]]
     puts [format "ripple_mv = %.2f" [ripple_mv $lock $vdd]]
+    puts [format "skew_ps = %.1f" [skew_ps $lock $vdd]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

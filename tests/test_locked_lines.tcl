@@ -18,14 +18,16 @@ proc line_level {tau on off} {
 }
 
 # 500 ns at 20 ps: reference, power-down released at 20 ns, vtune settling onto its target with a 50 mV
-# ripple, and pump lines that switch from the acquisition pulses to the locked pulses at 200 ns
-proc locked_table {locked_up locked_dn} {
+# ripple, and pump lines that switch from the acquisition pulses to the locked pulses at 200 ns, each with
+# its complement delayed by skew
+proc locked_table {locked_up locked_dn {skew 0.0}} {
     set lines {v(xdut.up) v(xdut.dn)}
+    set complements {v(xdut.upb) v(xdut.dnb)}
     set fref 461.25e6
     set pi [expr {acos(-1)}]
     set target [waveform::tune_target $fref]
     set table [dict create time {} v(ref) {} v(pd) {} v(vtune) {}]
-    foreach name $lines {
+    foreach name [concat $lines $complements] {
         dict set table $name {}
     }
     for {set k 0} {$k <= 25000} {incr k} {
@@ -44,8 +46,10 @@ proc locked_table {locked_up locked_dn} {
             set up $locked_up
             set dn $locked_dn
         }
-        foreach name $lines pulse [list $up $dn] {
-            dict lappend table $name [line_level $tau {*}$pulse]
+        foreach name $lines complement $complements pulse [list $up $dn] {
+            lassign $pulse on off
+            dict lappend table $name [line_level $tau $on $off]
+            dict lappend table $complement [expr {1.8 - [line_level $tau [expr {$on + $skew}] [expr {$off + $skew}]]}]
         }
     }
     return $table
@@ -88,6 +92,28 @@ test reset-flat-line {a pump line that never rises in lock fails} -body {
 test reset-missing-line {a record without the DN line fails} -body {
     wake::reset_ps [dict remove $base v(xdut.dn)] 1.8
 } -returnCodes error -match glob -result {*no column v(xdut.dn)*}
+
+test skew-aligned {complements that switch with their lines read no skew} -body {
+    near [wake::skew_ps $base 1.8] 0 0.5
+} -result 1
+
+test skew-late {complements 15 ps late read 15 ps} -body {
+    near [wake::skew_ps [locked_table {0.1e-9 0.5e-9} {0.25e-9 0.5e-9} 15e-12] 1.8] 15 0.5
+} -result 1
+
+test skew-early {complements 20 ps early read -20 ps} -body {
+    near [wake::skew_ps [locked_table {0.1e-9 0.5e-9} {0.25e-9 0.5e-9} -20e-12] 1.8] -20 0.5
+} -result 1
+
+test skew-stuck-complement {a complement that never switches fails} -body {
+    set table $base
+    dict set table v(xdut.dnb) [lrepeat [llength [dict get $base time]] 1.8]
+    wake::skew_ps $table 1.8
+} -returnCodes error -match glob -result {*DNB never switches*}
+
+test skew-missing-complement {a record without UPB fails} -body {
+    wake::skew_ps [dict remove $base v(xdut.upb)] 1.8
+} -returnCodes error -match glob -result {*no column v(xdut.upb)*}
 
 # the locked periods start at 226.5 ns, where the settling term is 2 mV
 test ripple-locked {50 mV of ripple in lock reads 100 mV peak to peak plus the last 2 mV of settling} -body {
