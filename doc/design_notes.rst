@@ -112,3 +112,5 @@ PFD reset without the delay cell
 The reset of the first PFD passed through a kit delay cell, and the reset window was 433 ps at tt_1v80_27 against the planned 150 to 250 ps. With the delay cell gone the flip-flops' own reset path set the window: 281 to 296 ps at tt_1v80_27, 442 to 500 ps at the slow corners and 190 to 202 ps at ff_1v98_85 on the extracted core, because the NAND gate, the AND gate and the flip-flops' reset-to-output delay all slow down at the slow corners. A shorter reset path around the kit flip-flops could not be used. At ss_1v62_m40 their clock-to-output and reset-to-output delays together exceeded half a period of FB at twice the reference, and edges were lost. The same runs showed UP and UPB 59 to 101 ps apart on the extracted load, against 20 ps, because the line drivers were sized for the estimated load.
 
 The PFD now has set stages of its own. Each is a dynamic stage with a weak keeper, set by its clock edge and cleared by a reset detector. The detector watches a small ramp node that is precharged while either state is clear and discharged by about 0.5 mA once both are set, so the window is the gate delays plus a ramp time set by a 20 uA bias leg and a 20 fF capacitor. The detector also gates both lines through a NOR gate, so the lines fall without waiting for the state nodes. The NOR gate slows down more at the slow corners than the inverters that start the ramp, and the two effects cancel. The line drivers are larger, about 125 ps from 20 to 80 % at ss_1v62_m40 on the extracted lines. On a PFD testbench run outside CI and not kept in the project, with the extracted pump core as load, the window is 193 to 204 ps at the four corners and UP against UPB within 6 to 23 ps. In the wake bench at tt_1v80_27 (signoff sim on commit ee4c984, merged extracted core) the window is 193 and 186 ps (-5 and +5 MHz), the lock comes at 324.5 and 278.0 ns against 408.7 and 267.2 ns with the old PFD, the VTUNE ripple is 16.5 and 29.0 mV against 65.1 and 41.4 mV, and the supply current is 5.37 mA against 4.92 mA. Most of the added current charges the larger line drivers at 456 MHz.
+
+In the CI run on commit dcbb3ac, with the mended replica amplifier and the wake bench at start phase 0.375, the window is 186 to 203 ps at the four corners, the supply current 5.37 mA at tt_1v80_27, and the power-down current 3.0 uA at ff_1v98_85 against 0.94 uA with the first PFD. Where the added leakage flows has not been looked into. The line skew in lock, which the wake bench now prints, is 4.6 to 15.0 ps except at ss_1v62_m40, where it is 21.2 and 24.4 ps against 20 ps, and it stands in signoff/pending. The start-phase sweeps were run again on this circuit, and the slowest lock moved from tt_1v80_27 at phase 0.25 (408.7 ns) to ff_1v98_85 at phase 0.375 (379.9 ns).

@@ -67,12 +67,12 @@ The first whole loop on transistors was reviewed in the same way, from its netli
    * - 9
      - One wake run cost 15 CPU-minutes at tt_1v80_27 (a 1 us record at a forced 10 ps step), and the eight wake runs of CI about 200 CPU-minutes, while a machine may have 2 cores and CI must end within 120 minutes.
      - high
-     - The loop runs the extracted pump core with each device's fingers merged, at a 10 ps step over a 680 ns record, from the state that a long power-down leaves. The pump bench became one slow transient. Still open: a wake run costs about 13 to 14 CPU-minutes against 6, because larger steps and device bypass lost the lock accuracy (signoff/pending).
-     - benchmark table in the README; lock-time comparison in doc/design_notes.rst
+     - The loop runs the extracted pump core with each device's fingers merged, at a 10 ps step over a 680 ns record, from the state that a long power-down leaves. The pump bench became one slow transient. Still open: a wake run costs about 13.5 CPU-minutes against 6, because larger steps and device bypass lost the lock accuracy (signoff/pending).
+     - benchmark table in the README; lock-time comparison in the Design notes, "Wake run cost"
    * - 10
      - The PFD reset pulse was 433 ps at tt_1v80_27 against 150 to 250 ps, so both pumps conducted for a fifth of every period and the locked ripple was 87 mV peak to peak on FILT and 22 mV on VTUNE.
      - medium
-     - The reset no longer passes through the kit delay cell. Still open: the window is 281 to 296 ps at tt_1v80_27 and up to 500 ps at the slow corners, within the plan only at ff_1v98_85 (signoff/pending).
+     - A PFD with set stages of its own and a timed reset that gates the lines (finding 15). The window is 186 to 203 ps at every corner in CI, and the locked VTUNE ripple 9.6 and 28.8 mV at tt_1v80_27.
      - reset_ps and ripple_mv printed by the wake bench at every corner (README)
    * - 11
      - Active supply current 5.89 mA at tt_1v80_27 against 6 mA, because the tuning buffer drew 2.25 mA against 1.8 mA, with a buffer phase margin of 49.4 deg at ff_1v98_85.
@@ -114,8 +114,8 @@ The second PFD replaced the plan's kit flip-flops and AND reset, so it was revie
    * - 16
      - On the extracted load the drivers of the first PFD left UP and UPB (and DN and DNB) 59 ps apart at ff_1v98_85 and 101 ps at ss_1v62_m40 against 20 ps, because they had been sized for the estimated load.
      - medium
-     - Larger line drivers and a transmission gate sized on the extracted lines. Still open: 6 to 18 ps at zero phase error and up to 22.8 ps at a 30 ps phase error at ss_1v62_m40 (signoff/pending).
-     - the PFD testbench, outside CI and not kept in the project; no bench of the project measures the skew
+     - Larger line drivers and a transmission gate sized on the extracted lines. Still open: 21.2 and 24.4 ps in lock at ss_1v62_m40, 4.6 to 15.0 ps at the other corners (signoff/pending).
+     - skew_ps printed by the wake bench at every corner (README)
    * - 17
      - The charge per period against phase error is 1.0 fC/ps at tt_1v80_27 and 1.55 to 1.6 fC/ps at the slow corners on the PFD testbench (pump gates held at their nominal bias), so the loop gain at the slow corners is about 1.5 times that at tt_1v80_27, and the loop's phase margin has not been computed with it.
      - medium

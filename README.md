@@ -26,39 +26,39 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-The figures below come from the last run of CI (`bash .ci/run` on a clean clone of commit 55cd4b7, on 2026-12-20; runs on 23e4f34 and a3be02c gave the same figures), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The real-number model is not built yet, so no figure here comes from the model.
+The figures below come from the last run of CI (`bash .ci/run` on a clean clone of commit dcbb3ac, on 2026-12-20), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The real-number model is not built yet, so no figure here comes from the model.
 
 | Row | Limit | tt_1v80_27 | Worst of the four corners |
 |---|---|---|---|
-| lock_typical | at most 600 ns | 408.7 ns (-5 MHz), 267.2 ns (+5 MHz) | (typical only) |
-| lock | at most 600 ns | 408.7 ns | 408.7 ns at tt_1v80_27, -5 MHz |
-| bias_startup_margin | at least 0 ns | 15.3 ns | 5.6 ns at ss_1v62_m40, +5 MHz |
-| supply_current | at most 6 mA | 4.92 mA | (typical only) |
-| powerdown_current | at most 10 uA | (fast corner only) | 0.94 uA at ff_1v98_85 |
-| pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 32.2 uA | 98.8 uA at ss_1v62_m40 (missed) |
+| lock_typical | at most 600 ns | 313.4 ns (-5 MHz), 295.4 ns (+5 MHz) | (typical only) |
+| lock | at most 600 ns | 313.4 ns | 379.9 ns at ff_1v98_85, -5 MHz |
+| bias_startup_margin | at least 0 ns | 12.9 ns | 4.1 ns at ss_1v62_85, +5 MHz |
+| supply_current | at most 6 mA | 5.37 mA | (typical only) |
+| powerdown_current | at most 10 uA | (fast corner only) | 3.00 uA at ff_1v98_85 |
+| pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 28.5 uA | 32.6 uA at ss_1v62_m40 |
 | input_noise at 100 kHz | at most 40 nV/rtHz | 25.0 | 29.0 at ff_1v98_85 |
-| ota_phase_margin | at least 45 deg | 60.7 | 59.6 at ss_1v62_85 |
-| buffer_phase_margin | at least 45 deg | 69.4 | 57.7 at ff_1v98_85 |
-| replica_phase_margin | at least 45 deg | 67.7 | 51.5 at ff_1v98_85 |
-| dump_phase_margin | at least 45 deg | 52.9 | 50.7 at ff_1v98_85 |
-| core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 27.5 uA | (CI samples tt_1v80_27 alone; 41.5 uA at ss_1v62_m40 from signoff sim in an earlier run) |
+| ota_phase_margin | at least 45 deg | 62.4 | 61.2 at ss_1v62_85 |
+| buffer_phase_margin | at least 45 deg | 69.3 | 57.6 at ff_1v98_85 |
+| replica_phase_margin | at least 45 deg | 64.8 | 55.9 at ff_1v98_85 |
+| dump_phase_margin | at least 45 deg | 53.3 | 51.2 at ff_1v98_85 |
+| core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 30.6 uA | (CI samples tt_1v80_27 alone) |
 
-Every transistor row but pump_net_current is met at every corner on the extracted core. pump_net_current at ss_1v62_m40 (56.4 uA at ss_1v62_85, 28.5 uA at ff_1v98_85) is carried by two of the 30 samples, in which the replica amplifiers hold their replica nodes 50 to 160 mV off target, because the source degeneration of their input pairs refers every current mismatch behind the pairs to the input (doc/design_notes.rst, "Net pump current with other mismatch draws"). The same row on Magic's finger-by-finger netlist, whose draws differ, gave 41.5 uA in the CI run before. It stands in signoff/pending with the parts not built yet, and CI prints that list.
+Every transistor row is met at every corner on the extracted core. The rows still open are those of the model, the sequencer's bench and its flow, which are not built yet. They stand in signoff/pending, and CI prints that list.
 
-The wake runs are made at the divider start phase 0.25, the worst of the sweeps at tt_1v80_27 and ff_1v98_85 (see Testbenches). signoff's own table calls these figures "on the schematic" because every block but the pump core is a schematic; the netlists of the runs hold the core as extracted.
+The wake runs are made at the divider start phase 0.375, the worst of the sweeps at tt_1v80_27 and ff_1v98_85 (see Testbenches). signoff's own table calls these figures "on the schematic" because every block but the pump core is a schematic. The netlists of the runs hold the core as extracted.
 
-The wake bench also prints, for information, the PFD reset width (the mean time per locked period during which UP and DN are both high) and the peak-to-peak VTUNE ripple over the locked periods. No row holds them. The reset width is still above the planned 150 to 250 ps except at ff_1v98_85, and it stands in signoff/pending. The ripple is larger than the 22 mV that the first circuit showed at tt_1v80_27 and -5 MHz on the schematic core, and its cause has not been looked into yet.
+The wake bench also prints, for information, the PFD reset width (the mean time per locked period during which UP and DN are both high), the peak-to-peak VTUNE ripple over the locked periods and the line skew. No row holds them. The reset width is within the planned 150 to 250 ps at every corner. The line skew exceeds the planned 20 ps at ss_1v62_m40 and stands in signoff/pending. The ripple at the slow corners at -5 MHz (53 to 56 mV) is larger than elsewhere, and its cause has not been looked into.
 
-| Corner | Reference offset | Reset width | VTUNE ripple | Supply current |
-|---|---|---|---|---|
-| tt_1v80_27 | -5 MHz | 296 ps | 65.1 mV | 4.92 mA |
-| tt_1v80_27 | +5 MHz | 281 ps | 41.4 mV | 4.92 mA |
-| ss_1v62_m40 | -5 MHz | 461 ps | 103.0 mV | 4.52 mA |
-| ss_1v62_m40 | +5 MHz | 442 ps | 21.5 mV | 4.48 mA |
-| ss_1v62_85 | -5 MHz | 500 ps | 26.0 mV | 4.74 mA |
-| ss_1v62_85 | +5 MHz | 478 ps | 24.4 mV | 4.72 mA |
-| ff_1v98_85 | -5 MHz | 202 ps | 45.1 mV | 5.14 mA |
-| ff_1v98_85 | +5 MHz | 190 ps | 7.4 mV | 5.14 mA |
+| Corner | Reference offset | Reset width | VTUNE ripple | Line skew | Supply current |
+|---|---|---|---|---|---|
+| tt_1v80_27 | -5 MHz | 192.9 ps | 9.6 mV | 9.3 ps | 5.37 mA |
+| tt_1v80_27 | +5 MHz | 186.3 ps | 28.8 mV | 4.6 ps | 5.37 mA |
+| ss_1v62_m40 | -5 MHz | 195.1 ps | 55.5 mV | 21.2 ps | 4.87 mA |
+| ss_1v62_m40 | +5 MHz | 188.0 ps | 40.4 mV | 24.4 ps | 4.82 mA |
+| ss_1v62_85 | -5 MHz | 198.9 ps | 53.3 mV | 15.0 ps | 5.08 mA |
+| ss_1v62_85 | +5 MHz | 189.0 ps | 21.3 mV | -10.3 ps | 5.04 mA |
+| ff_1v98_85 | -5 MHz | 203.3 ps | 18.8 mV | -10.9 ps | 5.72 mA |
+| ff_1v98_85 | +5 MHz | 196.5 ps | 25.2 mV | -6.4 ps | 5.74 mA |
 
 ## Simulation cost
 
@@ -66,15 +66,15 @@ CPU time of one run of each bench, and of the whole CI on this machine (8 cores)
 
 | Item | Runs in CI | CPU each | How it was measured |
 |---|---|---|---|
-| wake, merged extracted core, 680 ns at a 10 ps step | 8 | 12 to 13 min | 11.8 to 13.1 min of wall time each in the CI run on 55cd4b7, eight simulations on eight cores and nothing else on the machine |
+| wake, merged extracted core, 680 ns at a 10 ps step | 8 | about 13.5 min | 1614 CPU-s for the two runs at tt_1v80_27 on dcbb3ac, run alone (`signoff sim ... wake --corner tt_1v80_27 -j 2`); 14.7 to 15.6 min of wall time each in the CI run, eight simulations on eight cores |
 | pump, 30 samples | 4 on the merged core (pump_net_current), 1 on the finger-by-finger core (core_net_current) | about 4 s a sample on the merged core, 8 s on the other | `signoff sim ... --samples 30 -j 2` at tt_1v80_27 (117 CPU-s) |
-| stability, merged core | 4 | 20 to 44 s | wall time of each ngspice run in the two CI runs |
-| noise | 4 | 2 to 3 s | wall time of each ngspice run in CI |
-| standby, merged core | 1, and 1 for the clock-gate fault | 2.6 min | wall time of the ngspice run in CI, ff_1v98_85 |
+| stability, merged core | 4 | 26 to 43 s | wall time of each ngspice run in CI |
+| noise | 4 | 1 to 2 s | wall time of each ngspice run in CI |
+| standby, merged core | 1, and 1 for the clock-gate fault | 1.9 min | wall time of the ngspice run in CI, ff_1v98_85 |
 | drc, lvs and pex of the pump core, extraction and finger merge | 1, and 1 for the layout fault | about 0.5 min | signoff's run of signoff/pump_pair.toml |
-| whole CI (`bash .ci/run` on a clean clone) | | 114.9 CPU-minutes, 17.8 min wall | /usr/bin/time on 55cd4b7 with nothing else on the machine; 125.1 and 135.5 CPU-minutes on a3be02c and 23e4f34 with one and two other simulations running |
+| whole CI (`bash .ci/run` on a clean clone) | | 135.6 CPU-minutes, 20.0 min wall | /usr/bin/time on dcbb3ac with nothing else on the machine |
 
-On a machine with 2 cores the whole CI would take about 60 minutes. The wake run misses its 6 CPU-minute target. A 10 ps step is needed because larger steps and ngspice's device bypass lost the lock, and that step itself places the lock at tt_1v80_27 and -5 MHz about 50 ns later than a 5 ps step (doc/design_notes.rst, "Wake run cost" and "Lock decided by spikes at the band edge"). The miss stands in signoff/pending.
+On a machine with 2 cores the whole CI would take about 70 minutes. The wake run misses its 6 CPU-minute target. A 10 ps step is needed because larger steps and ngspice's device bypass lost the lock, and that step itself placed the lock at tt_1v80_27 and -5 MHz about 50 ns later than a 5 ps step with the first PFD (Design notes, "Wake run cost" and "Lock decided by spikes at the band edge"). The miss stands in signoff/pending.
 
 ## Ports
 
@@ -106,7 +106,7 @@ One subcircuit a file in spice/. The top level spice/loop_filter.spice holds the
 
 Four ports differ from the plan. The PFD has a second enable, INEN, because BIAS_EN ungates its inputs while PUMP_EN releases only its reset. The tuning buffer and the dump follower bring out their inverting input (INN), which the top level ties to the output, so that the stability testbench can break each loop at a gate. The replica amplifier brings out COMP, the far end of its compensation capacitor, which the top level ties to the replica node for the same reason.
 
-The preset also differs from the plan. In power-down X and VTUNE are tied to VMID and FILT to X. Once BIAS_EN rises only the FILT to X switch stays closed until PRESET falls, so the enabled OTA holds FILT and X at VMID as a follower and the buffer drives VTUNE, and neither drives current into VMID (see doc/design_notes.rst).
+The preset also differs from the plan. In power-down X and VTUNE are tied to VMID and FILT to X. Once BIAS_EN rises only the FILT to X switch stays closed until PRESET falls, so the enabled OTA holds FILT and X at VMID as a follower and the buffer drives VTUNE, and neither drives current into VMID (see Design notes).
 
 ## Layout
 
@@ -134,7 +134,7 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 | stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
 | standby | 200 ns with PD high, REF running at 462.5 MHz and IBIAS fed from a PMOS mirror | pd_ua |
 
-Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). A lock that leaves less than 100 ns of locked record gives no figure, so a lock later than 560 ns after the release fails the row although the limit is 600 ns. The run starts from the state that a long power-down leaves, with FILT at the VMID level and C1 discharged (doc/design_notes.rst, "Wake start from a floating FILT"). tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width, ripple and line skew, after each wake run. The line skew is the largest mean offset, over the locked periods, between an edge of UP or DN and the opposite edge of its complement, positive where the complement is late. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
+Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). A lock that leaves less than 100 ns of locked record gives no figure, so a lock later than 560 ns after the release fails the row although the limit is 600 ns. The run starts from the state that a long power-down leaves, with FILT at the VMID level and C1 discharged (Design notes, "Wake start from a floating FILT"). tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width, ripple and line skew, after each wake run. The line skew is the largest mean offset, over the locked periods, between an edge of UP or DN and the opposite edge of its complement, positive where the complement is late. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
 
 The pump bench ramps FILT slowly in one transient rather than sweeping it at DC, because in the HSPICE compatibility mode of the sign-off runs every DC point starts cold and needs gmin stepping. The 27 points lie on the PWL corners of the ramp, at every 0.1 V, and match the DC sweep within 0.01 uA.
 
@@ -153,7 +153,7 @@ The lock time depends on the phase of the divider at release. `make phase-sweep 
 | sf_1v62_m40 | sf | 1.62 V | -40 C | typical | 32.7 uA | 28.1 nV/rtHz | 54.0 deg (dump) | -0.07 uA |
 | fs_1v62_m40 | fs | 1.62 V | -40 C | typical | 36.0 uA | 23.5 nV/rtHz | 55.1 deg (dump) | -0.07 uA |
 
-Every row is met at every crossing in the run of `make crossed` on commit a179cff (31 CPU-minutes, with the wake sweeps sharing the machine). The first run, on the schematic of every block, met every row but the input noise at sf, 1.62 V and -40 C, 53.1 nV/rtHz, where the OTA's input pair fell into triode because the slow PMOS diode loads took up its headroom (doc/design_notes.rst). The buffer's noise at ff, 1.62 V, 85 C with high resistors and capacitors was mended on the way (42.3 nV/rtHz in total before). The power-down figures at -40 C are a few tens of nA below zero. They do not change with the bench's IBIAS mirror fed from VDD, and the cause has not been found. The row is specified at ff_1v98_85 only. The OTA's DC gain at 1.3 V output falls to 33 to 41 dB at the 1.62 V corners and crossings against the 45 dB of the plan, which stands in signoff/pending.
+Every row is met at every crossing in the run of `make crossed` on commit a179cff (31 CPU-minutes, with the wake sweeps sharing the machine). The first run, on the schematic of every block, met every row but the input noise at sf, 1.62 V and -40 C, 53.1 nV/rtHz, where the OTA's input pair fell into triode because the slow PMOS diode loads took up its headroom (Design notes). The buffer's noise at ff, 1.62 V, 85 C with high resistors and capacitors was mended on the way (42.3 nV/rtHz in total before). The power-down figures at -40 C are a few tens of nA below zero. They do not change with the bench's IBIAS mirror fed from VDD, and the cause has not been found. The row is specified at ff_1v98_85 only. The OTA's DC gain at 1.3 V output falls to 33 to 41 dB at the 1.62 V corners and crossings against the 45 dB of the plan, which stands in signoff/pending.
 
 ## Use
 
