@@ -53,12 +53,15 @@ proc wake::locked_edges {table vdd} {
     return $edges
 }
 
+# first and last reference edge of the locked record, and the whole periods between them
+proc wake::locked_window {table vdd} {
+    set edges [locked_edges $table $vdd]
+    return [list [lindex $edges 0] [lindex $edges end] [expr {[llength $edges] - 1}]]
+}
+
 # mean time per locked period during which both pump lines are high
 proc wake::reset_ps {table vdd} {
-    set edges [locked_edges $table $vdd]
-    set first [lindex $edges 0]
-    set last [lindex $edges end]
-    set periods [expr {[llength $edges] - 1}]
+    lassign [locked_window $table $vdd] first last periods
     set times [waveform::column $table time]
     set half [expr {0.5 * $vdd}]
     set lines [dict create UP [waveform::column $table v(xdut.up)] DN [waveform::column $table v(xdut.dn)]]
@@ -82,10 +85,7 @@ proc wake::reset_ps {table vdd} {
 # largest mean offset over the locked periods between an edge of a pump line and the opposite edge of its
 # complement, positive where the complement is late
 proc wake::skew_ps {table vdd} {
-    set edges [locked_edges $table $vdd]
-    set first [lindex $edges 0]
-    set last [lindex $edges end]
-    set periods [expr {[llength $edges] - 1}]
+    lassign [locked_window $table $vdd] first last periods
     set times [waveform::column $table time]
     set half [expr {0.5 * $vdd}]
     set worst 0.0
