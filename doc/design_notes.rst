@@ -104,7 +104,7 @@ With the merged pump core the mismatch samples draw one value a device instead o
 Replica amplifier with less degeneration
 ----------------------------------------
 
-The degeneration is now 10 kOhm in each source, so a microampere of mirror error reads as about 20 mV at the input (R plus 1/gm) instead of 60 to 80 mV. The 0.3 V that the old resistors dropped had also left both tails in triode at a 0.9 V input at ss_1v62_m40, and with that drop gone 10 uA tails would have drawn about 13 uA more in each amplifier at tt_1v80_27, so the tails are 7.5 uA. The NMOS pair is 8/1 (threshold spread 2.7 mV against 5.5 mV), the folded mirrors are 4/1 regular NMOS and 8/1 lvt PMOS, and the NMOS half of the output mirror is regular rather than lvt, because the kit gives regular devices about 1.6 times less threshold spread. The Miller capacitor is 0.81 pF (0.25 pF before) and the zero resistor 4.8 kOhm. On the same 30 samples the row reads 38.4 uA at ss_1v62_m40 (98.8 before), 30.2 at ss_1v62_85, 33.4 at tt_1v80_27 and 30.1 at ff_1v98_85, and samples 2 and 8 fall below 25 uA. An ideal amplifier in place of both gives 36.5 uA at ss_1v62_m40 on the same samples, so what is left is the pump core's own mismatch. The replica phase margin is 55.9 deg at worst (ff_1v98_85, 51.5 before), and the bias start-up margin at ss_1v62_m40 is 6.7 and 8.8 ns (+5 and -5 MHz). These figures come from signoff sim on the merged extracted core with the previous PFD. Three other variants were dropped. With every mirror enlarged, the output mirror at L = 1 um included, the mirror pole cost about 11 deg of replica margin at ff_1v98_85. A PMOS bias branch at half its current slowed the start-up by about 17 ns. With 15 to 20 kOhm of degeneration and a scaled capacitor the margin was only 45 to 50 deg.
+The degeneration is now 10 kOhm in each source, so a microampere of mirror error reads as about 20 mV at the input (R plus 1/gm) instead of 60 to 80 mV. The 0.3 V that the old resistors dropped had also left both tails in triode at a 0.9 V input at ss_1v62_m40, and with that drop gone 10 uA tails would have drawn about 13 uA more in each amplifier at tt_1v80_27, so the tails are 7.5 uA. The NMOS pair is 8/1 (threshold spread 2.7 mV against 5.5 mV by the kit's mismatch parameters), the folded mirrors are 4/1 regular NMOS and 8/1 lvt PMOS, and the NMOS half of the output mirror is regular rather than lvt, because the kit gives regular devices about 1.6 times less threshold spread. The Miller capacitor is 0.81 pF (0.25 pF before) and the zero resistor 4.8 kOhm. On the same 30 samples the row reads 38.4 uA at ss_1v62_m40 (98.8 before), 30.2 at ss_1v62_85, 33.4 at tt_1v80_27 and 30.1 at ff_1v98_85, and samples 2 and 8 fall below 25 uA. In a probe deck run outside CI and not kept in the project, an ideal amplifier in place of both gave 36.5 uA at ss_1v62_m40 on the same samples, so what is left is the pump core's own mismatch. The replica phase margin is 55.9 deg at worst (ff_1v98_85, 51.5 before), and the bias start-up margin at ss_1v62_m40 is 6.7 and 8.8 ns (+5 and -5 MHz). These figures come from signoff sim on the merged extracted core with the previous PFD. Three other variants were dropped. With every mirror enlarged, the output mirror at L = 1 um included, the mirror pole cost about 11 deg of replica margin at ff_1v98_85. A PMOS bias branch at half its current slowed the start-up by about 17 ns. With 15 to 20 kOhm of degeneration and a scaled capacitor the margin was only 45 to 50 deg.
 
 PFD reset without the delay cell
 --------------------------------
@@ -114,3 +114,9 @@ The reset of the first PFD passed through a kit delay cell, and the reset window
 The PFD now has set stages of its own. Each is a dynamic stage with a weak keeper, set by its clock edge and cleared by a reset detector. The detector watches a small ramp node that is precharged while either state is clear and discharged by about 0.5 mA once both are set, so the window is the gate delays plus a ramp time set by a 20 uA bias leg and a 20 fF capacitor. The detector also gates both lines through a NOR gate, so the lines fall without waiting for the state nodes. The NOR gate slows down more at the slow corners than the inverters that start the ramp, and the two effects cancel. The line drivers are larger, about 125 ps from 20 to 80 % at ss_1v62_m40 on the extracted lines. On a PFD testbench run outside CI and not kept in the project, with the extracted pump core as load, the window is 193 to 204 ps at the four corners and UP against UPB within 6 to 23 ps. In the wake bench at tt_1v80_27 (signoff sim on commit ee4c984, merged extracted core) the window is 193 and 186 ps (-5 and +5 MHz), the lock comes at 324.5 and 278.0 ns against 408.7 and 267.2 ns with the old PFD, the VTUNE ripple is 16.5 and 29.0 mV against 65.1 and 41.4 mV, and the supply current is 5.37 mA against 4.92 mA. Most of the added current charges the larger line drivers at 456 MHz.
 
 In the CI run on commit dcbb3ac, with the mended replica amplifier and the wake bench at start phase 0.375, the window is 186 to 203 ps at the four corners, the supply current 5.37 mA at tt_1v80_27, and the power-down current 3.0 uA at ff_1v98_85 against 0.94 uA with the first PFD. Where the added leakage flows has not been looked into. The line skew in lock, which the wake bench now prints, is 4.6 to 15.0 ps except at ss_1v62_m40, where it is 21.2 and 24.4 ps against 20 ps, and it stands in signoff/pending. The start-phase sweeps were run again on this circuit, and the slowest lock moved from tt_1v80_27 at phase 0.25 (408.7 ns) to ff_1v98_85 at phase 0.375 (379.9 ns).
+
+PFD line skew
+-------------
+
+The wake bench now prints the skew between each pump line and its complement in lock. In the CI run on commit dcbb3ac it is 4.6 to 15.0 ps at tt_1v80_27, ss_1v62_85 and ff_1v98_85, but 21.2 and 24.4 ps at ss_1v62_m40 against the planned 20 ps. The true line passes an inverter and the complement a transmission gate, and the two paths do not track over temperature. On the PFD testbench outside CI, at zero phase error, the complement's rising edge after a falling UP is 13.5 ps late at ss, 1.62 V, -40 C and 11 ps early at ss, 1.62 V, 85 C, so resizing the transmission gate moves one corner out as the other comes in. The loop's static phase error at the cold corner adds a few picoseconds more. A complement path that tracks the true one, for example a second inverter stage on both sides with the crossing pair doing the alignment, has not been tried, and the skew stands in signoff/pending.
+

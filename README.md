@@ -74,7 +74,7 @@ CPU time of one run of each bench, and of the whole CI on this machine (8 cores)
 | drc, lvs and pex of the pump core, extraction and finger merge | 1, and 1 for the layout fault | about 0.5 min | signoff's run of signoff/pump_pair.toml |
 | whole CI (`bash .ci/run` on a clean clone) | | 135.6 CPU-minutes, 20.0 min wall | /usr/bin/time on dcbb3ac with nothing else on the machine |
 
-On a machine with 2 cores the whole CI would take about 70 minutes. The wake run misses its 6 CPU-minute target. A 10 ps step is needed because larger steps and ngspice's device bypass lost the lock, and that step itself placed the lock at tt_1v80_27 and -5 MHz about 50 ns later than a 5 ps step with the first PFD (Design notes, "Wake run cost" and "Lock decided by spikes at the band edge"). The miss stands in signoff/pending.
+On a machine with 2 cores the whole CI would take about 70 minutes, an estimate from its CPU time that has not been run. The wake run misses its 6 CPU-minute target. A 10 ps step is needed because larger steps and ngspice's device bypass lost the lock, and that step itself placed the lock at tt_1v80_27 and -5 MHz about 50 ns later than a 5 ps step with the first PFD (Design notes, "Wake run cost" and "Lock decided by spikes at the band edge"). The miss stands in signoff/pending.
 
 ## Ports
 
