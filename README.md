@@ -26,7 +26,7 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-The figures below come from the last run of CI (`bash .ci/run` on a clean clone of commit dcbb3ac, on 2026-12-20), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The real-number model is not built yet, so no figure here comes from the model.
+The figures below come from the last runs of CI (`bash .ci/run` on clean clones of commits dcbb3ac and ab1b2d5, on 2026-12-20, which gave the same figures), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The real-number model is not built yet, so no figure here comes from the model.
 
 | Row | Limit | tt_1v80_27 | Worst of the four corners |
 |---|---|---|---|
@@ -72,7 +72,7 @@ CPU time of one run of each bench, and of the whole CI on this machine (8 cores)
 | noise | 4 | 1 to 2 s | wall time of each ngspice run in CI |
 | standby, merged core | 1, and 1 for the clock-gate fault | 1.9 min | wall time of the ngspice run in CI, ff_1v98_85 |
 | drc, lvs and pex of the pump core, extraction and finger merge | 1, and 1 for the layout fault | about 0.5 min | signoff's run of signoff/pump_pair.toml |
-| whole CI (`bash .ci/run` on a clean clone) | | 135.6 CPU-minutes, 20.0 min wall | /usr/bin/time on dcbb3ac with nothing else on the machine |
+| whole CI (`bash .ci/run` on a clean clone) | | 120 to 136 CPU-minutes, 18.1 to 20.0 min wall | /usr/bin/time on ab1b2d5 (119.9 CPU-minutes, 18.1 min) and dcbb3ac (135.6, 20.0), nothing else on the machine; both gave the same figures |
 
 On a machine with 2 cores the whole CI would take about 70 minutes, an estimate from its CPU time that has not been run. The wake run misses its 6 CPU-minute target. A 10 ps step is needed because larger steps and ngspice's device bypass lost the lock, and that step itself placed the lock at tt_1v80_27 and -5 MHz about 50 ns later than a 5 ps step with the first PFD (Design notes, "Wake run cost" and "Lock decided by spikes at the band edge"). The miss stands in signoff/pending.
 
