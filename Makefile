@@ -6,6 +6,9 @@ MC ?= 0
 SAMPLES ?= 30
 PHASES ?= 0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875
 JOBS ?= 4
+# name, reltol and step cap of each wake setting in the convergence record
+STEP_SETTINGS ?= {cap_10ps 1e-3 10e-12} {reltol_1e-4 1e-4 50e-12} {reltol_5e-5 5e-5 50e-12} {reltol_3e-4 3e-4 50e-12}
+STEP_CORNERS ?= tt_1v80_27 ss_1v62_m40
 
 SEQUENCER := build/rtl/wake_sequencer.vvp
 VCO := build/va/vco_divider.osdi
@@ -55,6 +58,10 @@ test: tcl-test signoff
 phase-sweep: build
 	tclsh tcl/phase_sweep.tcl $(CONFIG) $(CORNER) runs/phase_sweep_$(CORNER).csv $(VIEW) $(JOBS) $(PHASES)
 	tclsh tcl/phase_sweep.tcl worst $(wildcard runs/phase_sweep_*.csv)
+
+.PHONY: wake-step
+wake-step: build
+	tclsh tcl/wake_step.tcl $(CONFIG) runs/wake_step.csv $(JOBS) "$(STEP_SETTINGS)" "$(STEP_CORNERS)" "-5e6 5e6"
 
 .PHONY: crossed
 crossed: build

@@ -42,17 +42,25 @@ XIB IBIAS ibias_source
 RDC FILT X 1g
 IDC 0 X {(0.9 - level) * 1e-9}
 
-* series injection at each loop's input gate
+* injection at each loop's input gate: a series voltage source and a shunt current source, for the
+* combined (middlebrook) loop gain, which holds whatever the impedances on either side of the break
 VIO OIN X dc 0 ac 0
 VIB BIN VTUNE dc 0 ac 0
 VIRM RIN_M REP_M dc 0 ac 0
 VIRA RIN_A REP_A dc 0 ac 0
 VIFM FIN_M DMP_M dc 0 ac 0
 VIFA FIN_A DMP_A dc 0 ac 0
+IIO 0 OIN dc 0 ac 0
+IIB 0 BIN dc 0 ac 0
+IIRM 0 RIN_M dc 0 ac 0
+IIRA 0 RIN_A dc 0 ac 0
+IIFM 0 FIN_M dc 0 ac 0
+IIFA 0 FIN_A dc 0 ac 0
 
 .control
-* each loop: injection source, drive-side node, gate-side node, figure
+* each loop: voltage source, current source, drive-side node, gate-side node, figure
 set sources = ( vio vib virm vira vifm vifa )
+set currents = ( iio iib iirm iira iifm iifa )
 set drives = ( x vtune rep_m rep_a dmp_m dmp_a )
 set gates = ( oin bin rin_m rin_a fin_m fin_a )
 set figures = ( ota buffer replica replica dump dump )
@@ -66,25 +74,43 @@ foreach level 0.5 1.3
   let k = 1
   while k <= 6
     set source = $sources[$&k]
+    set current = $currents[$&k]
     set drive = $drives[$&k]
     set gate = $gates[$&k]
     set figure = $figures[$&k]
+
+    * voltage injection
     alter $source ac = 1
     ac dec 40 1k 10g
-    let gain = -v($drive) / v($gate)
+    let tv = -v($drive) / v($gate)
+    let tv_db = db(tv)
+    let tv_phase = 180 / pi * cph(tv)
+    meas ac tv_crossing when tv_db=0 fall=1
+    meas ac tv_phase_at find tv_phase at=tv_crossing
+    let tv_margin = 180 + tv_phase_at
+    set voltage_plot = $curplot
+    alter $source ac = 0
+
+    * current injection; the source's branch current flows from the gate side to the drive side
+    alter $current ac = 1
+    ac dec 40 1k 10g
+    let ti = i($source) / (1 - i($source))
+    let tv = {$voltage_plot}.tv
+    let gain = (tv * ti - 1) / (tv + ti + 2)
     let gain_db = db(gain)
     let phase = 180 / pi * cph(gain)
     meas ac crossing when gain_db=0 fall=1
     meas ac phase_at find phase at=crossing
     let margin = 180 + phase_at
     let crossing_mhz = crossing / 1e6
-    echo "filt $level: $figure loop through $drive crosses at $&crossing_mhz MHz with $&margin deg"
+    let voltage_margin = {$voltage_plot}.tv_margin
+    echo "filt $level: $figure loop through $drive crosses at $&crossing_mhz MHz with $&margin deg (voltage injection alone $&voltage_margin deg)"
+    alter $current ac = 0
     if margin < const.$figure
       let const.$figure = margin
     end
-    alter $source ac = 0
     setplot const
-    destroy ac1
+    destroy all
     let k = k + 1
   end
 end

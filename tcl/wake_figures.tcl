@@ -33,7 +33,7 @@ proc wake::lock_state {table vdd} {
     if {$held < $locked_record} {
         error [format "wake: locked for only %.1f ns at the end of the record" [expr {$held * 1e9}]]
     }
-    return [dict create edges $edges release [lindex $release 0] locked $locked]
+    return [dict create edges $edges release [lindex $release 0] locked $locked averages $averages target $target]
 }
 
 proc wake::lock_ns {table vdd} {
@@ -124,6 +124,28 @@ proc wake::skew_ps {table vdd} {
     return $worst
 }
 
+# rms and largest deviation of the per-period averages from their target after lock, in mV
+proc wake::wander_mv {table vdd} {
+    set state [lock_state $table $vdd]
+    set sum 0.0
+    set largest 0.0
+    set count 0
+    foreach pair [dict get $state averages] {
+        lassign $pair end value
+        if {$end <= [dict get $state locked]} {
+            continue
+        }
+        set deviation [expr {$value - [dict get $state target]}]
+        set sum [expr {$sum + $deviation * $deviation}]
+        set largest [expr {max($largest, abs($deviation))}]
+        incr count
+    }
+    if {$count == 0} {
+        error "wake: no period averages after lock"
+    }
+    return [list [expr {sqrt($sum / $count) * 1e3}] [expr {$largest * 1e3}]]
+}
+
 # vtune peak to peak over the locked periods
 proc wake::ripple_mv {table vdd} {
     set edges [locked_edges $table $vdd]
@@ -169,6 +191,9 @@ proc wake::main {directory vdd} {
     puts [format "reset_ps = %.1f" [reset_ps $lock $vdd]]
     puts [format "ripple_mv = %.2f" [ripple_mv $lock $vdd]]
     puts [format "skew_ps = %.1f" [skew_ps $lock $vdd]]
+    lassign [wander_mv $lock $vdd] rms largest
+    puts [format "wander_rms_mv = %.3f" $rms]
+    puts [format "wander_max_mv = %.3f" $largest]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

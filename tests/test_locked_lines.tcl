@@ -133,4 +133,31 @@ test lock-late {a lock less than 100 ns before the end of the record fails} -bod
     wake::lock_ns $table 1.8
 } -returnCodes error -match glob -result {*locked for only*}
 
+# vtune 10 mV off its target until 150 ns, then offset from it, with the 50 mV ripple throughout
+proc offset_table {offset} {
+    set times [dict get $::base time]
+    set target [waveform::tune_target 461.25e6]
+    set pi [expr {acos(-1)}]
+    set table $::base
+    dict set table v(vtune) [lmap t $times {
+        expr {$target + ($t < 150e-9 ? 0.01 : $offset) + 0.05 * sin(2 * $pi * 461.25e6 * $t)}
+    }]
+    return $table
+}
+
+test wander-offset {a 1.5 mV offset after lock reads 1.5 mV rms and largest} -body {
+    lassign [wake::wander_mv [offset_table 1.5e-3] 1.8] rms largest
+    list [near $rms 1.5 0.05] [near $largest 1.5 0.05]
+} -result {1 1}
+
+test wander-below {the same offset below the target reads the same} -body {
+    lassign [wake::wander_mv [offset_table -1.5e-3] 1.8] rms largest
+    list [near $rms 1.5 0.05] [near $largest 1.5 0.05]
+} -result {1 1}
+
+test wander-settling {the settling tail after lock reads its largest at the lock, 2 mV, and less in rms} -body {
+    lassign [wake::wander_mv $base 1.8] rms largest
+    list [near $largest 2.0 0.1] [expr {$rms > 0.3 && $rms < 1.0}]
+} -result {1 1}
+
 cleanupTests

@@ -1,0 +1,146 @@
+# lock time of the wake bench against its time-step setting
+namespace eval step {
+    variable header "setting,reltol,cap_ps,corner,ref_offset_hz,lock_ns,from_reference_ns,wander_rms_mv,wander_max_mv,data_rows,record_ns,cpu_s"
+    variable reference reltol_1e-4
+}
+
+# figures of one run's output line: {lock_ns wander_rms_mv wander_max_mv data_rows record_ns}, "none" where missing
+proc step::parse {text corner offset} {
+    foreach line [split $text \n] {
+        if {![regexp "^wake $corner (\[^:\]*): (.*)\$" $line -> where figures]} {
+            continue
+        }
+        if {![regexp {(^| )ref_offset=([-0-9.eE+]+)} $where -> - value] || $value != $offset} {
+            continue
+        }
+        set result {}
+        foreach name {lock_ns wander_rms_mv wander_max_mv data_rows record_ns} {
+            set found none
+            if {[regexp "(^|, )$name=(\[^,\]*)" $figures -> - value]} {
+                if {![string is double -strict $value]} {
+                    error "step: '$value' is not a number in '$line'"
+                }
+                set found $value
+            }
+            lappend result $found
+        }
+        return $result
+    }
+    error "step: no wake run at $corner and $offset Hz in the output"
+}
+
+# user and system seconds that GNU time wrote
+proc step::read_cpu {path} {
+    if {![file readable $path]} {
+        error "step: cannot read $path"
+    }
+    set channel [open $path r]
+    set fields [split [string trim [read $channel]]]
+    close $channel
+    set fields [lrange $fields end-1 end]
+    if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] || ![string is double -strict [lindex $fields 1]]} {
+        error "step: $path holds no cpu time"
+    }
+    return [expr {[lindex $fields 0] + [lindex $fields 1]}]
+}
+
+# records are {setting reltol cap corner offset lock rms largest rows record cpu}; adds the lock's
+# distance from the reference setting's run at the same corner and offset
+proc step::against_reference {records} {
+    variable reference
+    set result {}
+    foreach record $records {
+        lassign $record setting reltol cap corner offset lock
+        set distance none
+        foreach other $records {
+            lassign $other name - - where at value
+            if {$name eq $reference && $where eq $corner && $at == $offset && $value ne "none" && $lock ne "none"} {
+                set distance [format %.2f [expr {$lock - $value}]]
+            }
+        }
+        lappend result [linsert $record 6 $distance]
+    }
+    return $result
+}
+
+proc step::write {path records} {
+    variable header
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# written by tcl/wake_step.tcl (make wake-step) from wake runs on the extracted core"
+    puts $channel $header
+    foreach record [against_reference $records] {
+        puts $channel [join $record ,]
+    }
+    close $channel
+}
+
+# one wake run a job: {setting reltol cap corner offset}
+proc step::main {config path jobs settings corners offsets} {
+    set queue {}
+    foreach setting $settings {
+        lassign $setting name reltol cap
+        foreach corner $corners {
+            foreach offset $offsets {
+                lappend queue [list $name $reltol $cap $corner $offset]
+            }
+        }
+    }
+    set ::step::running 0
+    set ::step::records {}
+    while {[llength $queue] > 0 || $::step::running > 0} {
+        while {[llength $queue] > 0 && $::step::running < $jobs} {
+            set job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            lassign $job name reltol cap corner offset
+            set folder build/wake_step/${name}_${corner}_$offset
+            file delete -force $folder
+            file mkdir $folder
+            set command [list /usr/bin/time -o $folder/cpu.txt -f "%U %S" signoff sim $config wake --corner $corner \
+                --at ref_offset=$offset --at wake_reltol=$reltol --at wake_cap=$cap --out $folder/sim]
+            set channel [open "|$command 2>@1" r]
+            fconfigure $channel -blocking 0
+            set ::step::output($channel) ""
+            fileevent $channel readable [list step::collect $channel $job $folder]
+            incr ::step::running
+        }
+        vwait ::step::running
+    }
+    if {[info exists ::step::failure]} {
+        error $::step::failure
+    }
+    write $path $::step::records
+}
+
+proc step::collect {channel job folder} {
+    append ::step::output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    # a run that gave no lock figure still has its line, and is recorded as such
+    catch {close $channel}
+    set text $::step::output($channel)
+    unset ::step::output($channel)
+    lassign $job name reltol cap corner offset
+    puts $text
+    if {[catch {
+        set figures [parse $text $corner $offset]
+        set cpu [format %.0f [read_cpu $folder/cpu.txt]]
+        lappend ::step::records [list $name $reltol [expr {round($cap * 1e12)}] $corner $offset {*}$figures $cpu]
+    } message]} {
+        set ::step::failure $message
+    }
+    incr ::step::running -1
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 6} {
+        puts stderr "usage: tclsh wake_step.tcl CONFIG CSV JOBS SETTINGS CORNERS OFFSETS"
+        exit 1
+    }
+    if {[catch {step::main {*}$argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

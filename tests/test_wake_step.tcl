@@ -1,0 +1,68 @@
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl wake_step.tcl]
+
+proc read_case {name} {
+    set channel [open [file join $::root tests cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set output [read_case step_output.txt]
+
+test parse-locked {the -5 MHz run's lock, wander, rows and record} -body {
+    step::parse $output tt_1v80_27 -5e6
+} -result {324.49 0.817 1.983 41002 460.05}
+
+test parse-no-lock {the +5 MHz run that gave no lock figure reads none for its missing figures} -body {
+    step::parse $output tt_1v80_27 5e6
+} -result {none none none 59092 680.0}
+
+test parse-other-corner {a corner that did not run fails} -body {
+    step::parse $output ss_1v62_m40 -5e6
+} -returnCodes error -match glob -result {*no wake run at ss_1v62_m40*}
+
+test parse-garbled {a garbled figure fails} -body {
+    step::parse [string map {lock_ns=324.49 lock_ns=3x4} $output] tt_1v80_27 -5e6
+} -returnCodes error -match glob -result {*'3x4' is not a number*}
+
+test cpu-sum {user and system seconds add up} -body {
+    set path [file join [temporaryDirectory] cpu.txt]
+    set channel [open $path w]
+    puts $channel "412.50 7.25"
+    close $channel
+    step::read_cpu $path
+} -result 419.75
+
+test cpu-missing {a run without its time file fails} -body {
+    step::read_cpu [file join [temporaryDirectory] none.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test cpu-garbled {a time file that holds an error message fails} -body {
+    set path [file join [temporaryDirectory] cpu_bad.txt]
+    set channel [open $path w]
+    puts $channel "Command exited with non-zero status 1"
+    close $channel
+    step::read_cpu $path
+} -returnCodes error -match glob -result {*holds no cpu time*}
+
+set records {
+    {cap_10ps 1e-3 10 tt_1v80_27 -5e6 313.41 0.9 1.9 75148 680 640}
+    {reltol_1e-4 1e-4 50 tt_1v80_27 -5e6 322.28 0.5 1.2 89580 680 1009}
+    {reltol_3e-4 3e-4 50 tt_1v80_27 -5e6 324.49 0.6 1.5 61550 680 688}
+    {reltol_3e-4 3e-4 50 tt_1v80_27 5e6 295.36 0.6 1.5 61550 680 688}
+}
+
+test reference-distance {each lock against the reference run at its own corner and offset, early negative} -body {
+    lmap record [step::against_reference $records] {lindex $record 6}
+} -result {-8.87 0.00 2.21 none}
+
+test reference-order {the same records in the other order give the same distances} -body {
+    lmap record [step::against_reference [lreverse $records]] {lindex $record 6}
+} -result {none 2.21 0.00 -8.87}
+
+cleanupTests
