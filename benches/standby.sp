@@ -31,10 +31,15 @@ NVCO VTUNE FB VDD 0 vcodiv
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
 .model seq_preset dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=50p t_fall=50p)
 
+.csparam fref={fref}
+
 .control
 save i(vdd) v(xdut.sck) v(ready)
 tran 10p 200n 0 20p
-meas tran idd avg i(vdd) from=100n to=200n
+* a whole number of reference periods, so every rising edge's charge has its falling one
+let from = 100n
+let to = from + 46 / fref
+meas tran idd avg i(vdd) from=$&from to=$&to
 let pd_ua = -idd * 1e6
 echo "pd_ua = $&pd_ua"
 .endc

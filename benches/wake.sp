@@ -28,6 +28,11 @@ RMID VMIDS VMID 1k
 
 XLOAD VTUNE vtune_load
 
+* clock power of the co-simulated sequencer, which draws no supply current: twelve dfrtp clock pins at
+* 0.041 pJ a cycle each in the kit's tt_025C_1v80 liberty, about 12.5 fF of switched capacitance, scaled
+* with the supply
+ISEQ VDD 0 {12 * 12.5f * vdd * (fnom + ref_offset)}
+
 * vco array and divide-by-16
 .model vcodiv vco_divider fcenter={fnom + ref_offset} phase0={start_phase}
 NVCO VTUNE FB VDD 0 vcodiv
@@ -46,18 +51,68 @@ NVCO VTUNE FB VDD 0 vcodiv
 * start at 0, so without this the preset is open in the operating point and FILT floats.
 .ic v(xdut.filt)=0.9
 
+* time-step setting: reltol and step cap; runs/wake_step.csv holds the convergence record
+.param wake_reltol=3e-4
+.param wake_cap=50p
+.csparam wake_reltol={wake_reltol}
+.csparam wake_cap={wake_cap}
+.csparam fref={fnom + ref_offset}
+.csparam tpd={tpd}
+
 .control
 save v(vtune) v(ref) v(pd) v(xdut.up) v(xdut.dn) v(xdut.upb) v(xdut.dnb) v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
+option reltol=$&wake_reltol
 
-* 1 ps of timing error moves the per-period average of VTUNE by 2.8 mV, and that average crosses the 2 mV
-* bound at about 0.05 mV/ns, so the step stays at 10 ps. At 15 ps the steps no longer repeat from period to
-* period, and the average wanders by 2 mV after lock.
-tran 5p 680n 0 10p
+* the run is stopped every 20 ns and ends once every per-period average of vtune has stayed within 2 mV of
+* its target for 110 ns, 10 ns more than tcl/wake_figures.tcl asks, because the periods here come from the
+* source's own edges rather than the crossings of REF
+let period = 1 / fref
+let target = 0.5 + (16 * fref - 7.2e9) / 250e6
+let first_edge = 1n + 25p
+let index = ceil((tpd - first_edge) / period)
+let outside = tpd
+let stop_at = tpd + 120n
+let tstop = 680n
+stop when time > $&stop_at
+tran 5p $&tstop 0 $&wake_cap
+let running = 1
+while running
+  let last = time[length(time) - 1]
+  let to = first_edge + (index + 1) * period
+  while to <= last
+    let from = to - period
+    meas tran period_avg avg v(vtune) from=$&from to=$&to
+    if abs(period_avg - target) > 2m
+      let outside = to
+    end
+    let index = index + 1
+    let to = to + period
+  end
+  if last - outside >= 110n
+    let running = 0
+  else
+    if last >= tstop - 1p
+      let running = 0
+    else
+      delete all
+      let stop_at = last + 20n
+      stop when time > $&stop_at
+      resume
+    end
+  end
+end
 
-* a lock up to 560 ns after the release still leaves 100 ns of locked record
-meas tran idd avg i(vdd) from=580n to=680n
+* supply over the last 46 whole periods, all locked
+let supply_to = first_edge + index * period
+let supply_from = supply_to - 46 * period
+meas tran idd avg i(vdd) from=$&supply_from to=$&supply_to
 let supply_ma = -idd * 1000
 echo "supply_ma = $&supply_ma"
+let record_ns = last * 1e9
+echo "record_ns = $&record_ns"
+let data_rows = length(time)
+echo "data_rows = $&data_rows"
+rusage totcputime
 set wr_singlescale
 set wr_vecnames
 wrdata wake_lock.txt v(ref) v(pd) v(vtune) v(xdut.up) v(xdut.dn) v(xdut.upb) v(xdut.dnb)

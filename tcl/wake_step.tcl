@@ -1,6 +1,6 @@
 # lock time of the wake bench against its time-step setting
 namespace eval step {
-    variable header "setting,reltol,cap_ps,corner,ref_offset_hz,lock_ns,from_reference_ns,wander_rms_mv,wander_max_mv,data_rows,record_ns,cpu_s"
+    variable header "commit,setting,reltol,cap_ps,corner,ref_offset_hz,lock_ns,from_reference_ns,wander_rms_mv,wander_max_mv,data_rows,record_ns,cpu_s"
     variable reference reltol_1e-4
 }
 
@@ -44,23 +44,65 @@ proc step::read_cpu {path} {
     return [expr {[lindex $fields 0] + [lindex $fields 1]}]
 }
 
-# records are {setting reltol cap corner offset lock rms largest rows record cpu}; adds the lock's
-# distance from the reference setting's run at the same corner and offset
+# records are {commit setting reltol cap corner offset lock rms largest rows record cpu}; adds the lock's
+# distance from the reference setting's run on the same commit at the same corner and offset
 proc step::against_reference {records} {
     variable reference
     set result {}
     foreach record $records {
-        lassign $record setting reltol cap corner offset lock
+        lassign $record commit setting reltol cap corner offset lock
         set distance none
         foreach other $records {
-            lassign $other name - - where at value
-            if {$name eq $reference && $where eq $corner && $at == $offset && $value ne "none" && $lock ne "none"} {
+            lassign $other made name - - where at value
+            if {$made eq $commit && $name eq $reference && $where eq $corner && $at == $offset
+                    && $value ne "none" && $lock ne "none"} {
                 set distance [format %.2f [expr {$lock - $value}]]
             }
         }
-        lappend result [linsert $record 6 $distance]
+        lappend result [linsert $record 7 $distance]
     }
     return $result
+}
+
+# records of a file that write made, without their distance column
+proc step::read_csv {path} {
+    variable header
+    if {![file exists $path]} {
+        return {}
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 1] ne $header} {
+        error "step: $path has no record header"
+    }
+    set records {}
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 13} {
+            error "step: $path: '$line' has [llength $fields] fields"
+        }
+        lappend records [lreplace $fields 7 7]
+    }
+    return $records
+}
+
+# new records replace old ones of the same commit, setting, corner and offset
+proc step::merge {old new} {
+    set result {}
+    foreach record $old {
+        set replaced 0
+        foreach fresh $new {
+            if {[lrange $fresh 0 1] eq [lrange $record 0 1] && [lindex $fresh 4] eq [lindex $record 4]
+                    && [lindex $fresh 5] == [lindex $record 5]} {
+                set replaced 1
+            }
+        }
+        if {!$replaced} {
+            lappend result $record
+        }
+    }
+    return [concat $result $new]
 }
 
 proc step::write {path records} {
@@ -77,6 +119,11 @@ proc step::write {path records} {
 
 # one wake run a job: {setting reltol cap corner offset}
 proc step::main {config path jobs settings corners offsets} {
+    if {[catch {exec git status --porcelain --untracked-files=no} changes] || $changes ne ""} {
+        error "step: the work tree differs from its commit, so the record could not name the circuit"
+    }
+    set ::step::commit [exec git rev-parse --short=7 HEAD]
+    set old [read_csv $path]
     set queue {}
     foreach setting $settings {
         lassign $setting name reltol cap
@@ -109,7 +156,7 @@ proc step::main {config path jobs settings corners offsets} {
     if {[info exists ::step::failure]} {
         error $::step::failure
     }
-    write $path $::step::records
+    write $path [merge $old $::step::records]
 }
 
 proc step::collect {channel job folder} {
@@ -127,7 +174,7 @@ proc step::collect {channel job folder} {
     if {[catch {
         set figures [parse $text $corner $offset]
         set cpu [format %.0f [read_cpu $folder/cpu.txt]]
-        lappend ::step::records [list $name $reltol [expr {round($cap * 1e12)}] $corner $offset {*}$figures $cpu]
+        lappend ::step::records [list $::step::commit $name $reltol [expr {round($cap * 1e12)}] $corner $offset {*}$figures $cpu]
     } message]} {
         set ::step::failure $message
     }

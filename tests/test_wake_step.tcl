@@ -51,18 +51,40 @@ test cpu-garbled {a time file that holds an error message fails} -body {
 } -returnCodes error -match glob -result {*holds no cpu time*}
 
 set records {
-    {cap_10ps 1e-3 10 tt_1v80_27 -5e6 313.41 0.9 1.9 75148 680 640}
-    {reltol_1e-4 1e-4 50 tt_1v80_27 -5e6 322.28 0.5 1.2 89580 680 1009}
-    {reltol_3e-4 3e-4 50 tt_1v80_27 -5e6 324.49 0.6 1.5 61550 680 688}
-    {reltol_3e-4 3e-4 50 tt_1v80_27 5e6 295.36 0.6 1.5 61550 680 688}
+    {aaaaaaa cap_10ps 1e-3 10 tt_1v80_27 -5e6 313.41 0.9 1.9 75148 680 640}
+    {aaaaaaa reltol_1e-4 1e-4 50 tt_1v80_27 -5e6 322.28 0.5 1.2 89580 680 1009}
+    {aaaaaaa reltol_3e-4 3e-4 50 tt_1v80_27 -5e6 324.49 0.6 1.5 61550 680 688}
+    {aaaaaaa reltol_3e-4 3e-4 50 tt_1v80_27 5e6 295.36 0.6 1.5 61550 680 688}
+    {bbbbbbb reltol_3e-4 3e-4 50 tt_1v80_27 -5e6 330.00 0.6 1.5 61550 680 688}
 }
 
-test reference-distance {each lock against the reference run at its own corner and offset, early negative} -body {
-    lmap record [step::against_reference $records] {lindex $record 6}
-} -result {-8.87 0.00 2.21 none}
+test reference-distance {each lock against the reference run of its own commit, corner and offset, early negative} -body {
+    lmap record [step::against_reference $records] {lindex $record 7}
+} -result {-8.87 0.00 2.21 none none}
 
 test reference-order {the same records in the other order give the same distances} -body {
-    lmap record [step::against_reference [lreverse $records]] {lindex $record 6}
-} -result {none 2.21 0.00 -8.87}
+    lmap record [step::against_reference [lreverse $records]] {lindex $record 7}
+} -result {none none 2.21 0.00 -8.87}
+
+test merge-replaces {a new run replaces the old one of its commit, setting, corner and offset only} -body {
+    set fresh {{aaaaaaa reltol_3e-4 3e-4 50 tt_1v80_27 -5000000.0 325.00 0.6 1.5 61000 680 700}}
+    lmap record [step::merge $records $fresh] {lindex $record 6}
+} -result {313.41 322.28 295.36 330.00 325.00}
+
+test csv-round-trip {a written record reads back without its distance column} -body {
+    set path [file join [temporaryDirectory] step.csv]
+    step::write $path $records
+    expr {[step::read_csv $path] eq [lrange $records 0 end]}
+} -result 1
+
+test csv-garbled {a record with a missing field fails} -body {
+    set path [file join [temporaryDirectory] step_bad.csv]
+    set channel [open $path w]
+    puts $channel "# comment"
+    puts $channel $step::header
+    puts $channel "aaaaaaa,reltol_1e-4,1e-4,50,tt_1v80_27,-5e6,322.28"
+    close $channel
+    step::read_csv $path
+} -returnCodes error -match glob -result {*has 7 fields*}
 
 cleanupTests
