@@ -60,10 +60,10 @@ XPVN VCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 XNVN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * miller capacitor across the replica source: COMP is tied to the replica node outside, so a loop break at INP sees one loop
-* 0.81 pF for the crossing with 10 kohm of degeneration
-XCC COMP CZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* zero resistor, about 4.8 kohm, turns the right-half-plane zero into phase lead
-XRZ CZ OUT VSS sky130_fd_pr__res_high_po w=0.69 l=9
+* 1.17 pF: the lvt replica switches load the replica node, and 0.81 pF left the main loop at 35 deg
+XCC COMP CZ sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* zero resistor, about 3.2 kohm; at 4.8 kohm the path through the capacitor crossed the loop at 110 MHz
+XRZ CZ OUT VSS sky130_fd_pr__res_high_po w=0.69 l=6
 
 * power-down clamps, minimum size
 XCIB IB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
