@@ -49,12 +49,12 @@ proc finger_pitch {l nf} {
 # device cells, one generated cell for each size: model, finger width, l, fingers
 array set kind {
     source      {pfet_01v8     15   0.5  2}
-    pmid        {pfet_01v8_lvt 12   0.35 8}
-    pmid_rep    {pfet_01v8_lvt 12   0.35 2}
+    pmid        {pfet_01v8_lvt 12   0.35 4}
+    pmid_rep    {pfet_01v8_lvt 12   0.35 1}
     prail       {pfet_01v8     12.5 0.15 4}
     prail_rep   {pfet_01v8     12.5 0.15 1}
-    nmid        {nfet_01v8_lvt 12   0.15 12}
-    nmid_rep    {nfet_01v8_lvt 12   0.15 3}
+    nmid        {nfet_01v8_lvt 12   0.15 8}
+    nmid_rep    {nfet_01v8_lvt 12   0.15 2}
     nrail       {nfet_01v8     12   0.15 1}
     nrail_rep   {nfet_01v8     3    0.15 1}
     cascode     {nfet_01v8     6.25 0.3  2}
@@ -368,10 +368,11 @@ proc strap {x width ids} {
 
 # each pump's source current comes down to its switches over each source switch, and its sink
 # current goes down from over each sink switch; the replica branch has one strap a side
+set sp_strap [expr {min(4.0, [width_of pmid] - 0.5)}]
 foreach pump {M A} {
-    strap $slot_x(pswitches,SP_$pump,OUT_$pump) 4.0 \
+    strap $slot_x(pswitches,SP_$pump,OUT_$pump) $sp_strap \
         [list sources.SP_$pump pswitches.SP_$pump nswitches.SP_$pump]
-    strap $slot_x(pswitches,SP_$pump,DMP_$pump) 4.0 \
+    strap $slot_x(pswitches,SP_$pump,DMP_$pump) $sp_strap \
         [list sources.SP_$pump pswitches.SP_$pump nswitches.SP_$pump]
     strap $slot_x(pswitches,SN_$pump,OUT_$pump) 2.0 \
         [list pswitches.SN_$pump nswitches.SN_$pump cascodes.SN_$pump]
