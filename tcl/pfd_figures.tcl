@@ -204,6 +204,28 @@ proc pfd::held {table vdd} {
     return $result
 }
 
+# slope of the difference between the UP and DN high times per period against offset: 1 for a detector whose
+# lines follow its inputs
+proc pfd::width_gain {table vdd} {
+    set times [waveform::column $table time]
+    set half [expr {0.5 * $vdd}]
+    set up [waveform::column $table v(up)]
+    set dn [waveform::column $table v(dn)]
+    set offsets {}
+    set differences {}
+    foreach window [settled $table $vdd] {
+        lassign $window kind offset start stop count
+        if {$kind ne "offset"} {
+            continue
+        }
+        set up_time [waveform::both_high_time $times $up $up $half $start $stop]
+        set dn_time [waveform::both_high_time $times $dn $dn $half $start $stop]
+        lappend offsets $offset
+        lappend differences [expr {($up_time - $dn_time) / $count}]
+    }
+    return [lindex [fit $offsets $differences] 0]
+}
+
 # mean time per period during which UP and DN are both high, over every settled offset window
 proc pfd::reset_ps {table vdd} {
     set times [waveform::column $table time]
@@ -289,6 +311,7 @@ proc pfd::main {directory vdd} {
     puts [format "gain_to_current = %.3f" [expr {$gain / ($current * 1e3)}]]
     puts [format "balance_ps = %.2f" $balance]
     puts [format "balance_filt_ps = %.2f" $balance_filt]
+    puts [format "width_gain = %.3f" [width_gain $table $vdd]]
     puts [format "reset_ps = %.1f" [reset_ps $table $vdd]]
     puts [format "skew_ps = %.1f" [skew_ps $table $vdd]]
 }

@@ -41,8 +41,8 @@ proc shifted {edges delay} {
 # an ideal detector: each line rises 100 ps after its input edge and both fall 190 ps after the later rise.
 # The main pump sources 550 uA on DN and sinks 450 uA on UP; the assist pump sources 300 uA into FILT on
 # UP and sinks 260 uA on DN. UPB switches 5 ps after UP and DNB 10 ps before DN. Every edge lies on the
-# 5 ps grid, so the integrals are exact.
-proc detector {windows} {
+# 5 ps grid, so the integrals are exact. A gain other than 1 moves the DN edges by that many times the offset.
+proc detector {windows {gain 1.0}} {
     set vdd 1.8
     set period 2.2e-9
     set delay 100e-12
@@ -57,7 +57,7 @@ proc detector {windows} {
                 lappend inputs [list $start ref]
             }
             if {$kind ne "up"} {
-                lappend inputs [list [expr {$start + $offset}] fb]
+                lappend inputs [list [expr {$start + $offset}] fb [expr {($gain - 1.0) * $offset}]]
             }
             incr k
         }
@@ -72,7 +72,7 @@ proc detector {windows} {
     set dn_high 0
     set reset ""
     foreach input $inputs {
-        lassign $input t which
+        lassign $input t which shift
         if {$reset ne "" && $reset <= $t + $delay} {
             lappend up [list $reset fall]
             lappend dn [list $reset fall]
@@ -85,11 +85,12 @@ proc detector {windows} {
             set up_high 1
         }
         if {$which eq "fb" && !$dn_high} {
+            set t [expr {$t + $shift}]
             lappend dn [list [expr {$t + $delay}] rise]
             set dn_high 1
         }
         if {$up_high && $dn_high && $reset eq ""} {
-            set reset [expr {$t + $delay + $width}]
+            set reset [expr {max([lindex $up end 0], [lindex $dn end 0]) + $width}]
         }
     }
     if {$reset ne ""} {
@@ -168,6 +169,15 @@ test held-currents {the held states give the sink and source currents} -body {
         [format %.1f [expr {[dict get $held up i(vf)] * 1e6}]] [format %.1f [expr {[dict get $held dn i(vf)] * 1e6}]]
 } -result {-450.0 550.0 300.0 -260.0}
 
+test width-gain {the difference of the line widths follows the offset one to one} -body {
+    near [pfd::width_gain $bench 1.8] 1.0 0.002
+} -result 1
+
+test width-gain-doubled {lines that move twice as far as the inputs give 2 and twice the charge} -body {
+    set doubled [detector $schedule 2.0]
+    list [near [pfd::width_gain $doubled 1.8] 2.0 0.002] [near [lindex [pfd::gains $doubled 1.8] 0] 1.0 0.004]
+} -result {1 1}
+
 test reset-width {both lines are high 190 ps a period} -body {
     near [pfd::reset_ps $bench 1.8] 190 0.1
 } -result 1
@@ -204,7 +214,7 @@ test main-figures {the post script prints every figure} -setup {
 } -cleanup {
     unset env(SIGNOFF_DIR) env(SIGNOFF_VDD)
     removeDirectory pfd_run
-} -result {{gain_fc_per_ps gain_filt_fc_per_ps gain_ratio pump_sink_ua pump_source_ua gain_to_current balance_ps balance_filt_ps reset_ps skew_ps} 0.5000 1.000 450.0 550.0 1.000 190.0 -10.0}
+} -result {{gain_fc_per_ps gain_filt_fc_per_ps gain_ratio pump_sink_ua pump_source_ua gain_to_current balance_ps balance_filt_ps width_gain reset_ps skew_ps} 0.5000 1.000 450.0 550.0 1.000 190.0 -10.0}
 
 test main-missing-file {a run that wrote no table fails} -body {
     pfd::main [file join [temporaryDirectory] no_such_run] 1.8
