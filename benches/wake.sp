@@ -52,7 +52,7 @@ NVCO VTUNE FB VDD 0 vcodiv
 .ic v(xdut.filt)=0.9
 
 * time-step setting: reltol and step cap; runs/wake_step.csv holds the convergence record
-.param wake_reltol=3e-4
+.param wake_reltol=1e-4
 .param wake_cap=50p
 .csparam wake_reltol={wake_reltol}
 .csparam wake_cap={wake_cap}
