@@ -95,7 +95,7 @@ XDD VDD VSS GDB DN DNB pfd_driver
 * a change in that ratio over corners moves both alike. The complement chain starts one inversion later;
 * the true pre-driver is made slower to absorb it.
 
-* split
+* split: drives the true pre-driver and the complement split at a fanout of about 2.5
 XSP SPLIT INB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XSN SPLIT INB VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 * complement split: fanout under one, so the extra inversion costs about 30 ps at ss, 1.62 V
