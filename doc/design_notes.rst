@@ -120,3 +120,40 @@ PFD line skew
 
 The wake bench now prints the skew between each pump line and its complement in lock. In the CI run on commit dcbb3ac it is 4.6 to 15.0 ps at tt_1v80_27, ss_1v62_85 and ff_1v98_85, but 21.2 and 24.4 ps at ss_1v62_m40 against the planned 20 ps. The true line passes an inverter and the complement a transmission gate, and the two paths do not track over temperature. On the PFD testbench outside CI, at zero phase error, the complement's rising edge after a falling UP is 13.5 ps late at ss, 1.62 V, -40 C and 11 ps early at ss, 1.62 V, 85 C, so resizing the transmission gate moves one corner out as the other comes in. The loop's static phase error at the cold corner adds a few picoseconds more. A complement path that tracks the true one, for example a second inverter stage on both sides with the crossing pair doing the alignment, has not been tried, and the skew stands in signoff/pending.
 
+
+OTA margin read high by voltage injection
+-----------------------------------------
+
+The stability bench broke each loop with a series voltage source at an amplifier's input gate. At the OTA's inverting input this is not a high-impedance break, because X carries about 0.3 pF (route, pump output, switch junctions, the replica amplifier's input and C2 towards FILT) against the 70 fF at the gate, so the measured gain was T(1 + k) + k with k near 0.23 and the margin read 8 to 12 deg high. Each loop is now measured twice, with the series source and with a shunt current source at the same gate, and the two are combined by Middlebrook's formula, which holds for any impedances on either side of the break. On commit 4b78584 the OTA's margin is 50.7 deg at tt_1v80_27 and 50.3 deg at ss_1v62_85 against 62.4 and 61.2 deg by voltage injection. The buffer and dump follower breaks sit at low-impedance nodes and move by less than 2 deg. The bench prints both figures for every loop.
+
+Steering switches at mid-rail
+-----------------------------
+
+At ss_1v62_m40 with the pump output at 0.9 V each steering gate passed its 500 uA through one device with 0.33 V across it, because both halves of a gate of regular 1.8 V devices sit at threshold there. Seven times the old widths still dropped 0.20 V. The half that conducts at mid-rail is now lvt: the source-side PMOS at 0.35 um, the least length of the lvt PMOS, and the sink-side NMOS, each with a replica switch of a quarter of its width. At 96 um (PMOS) and 144 um (NMOS) the drop was 91 and 88 mV on the schematic core, but the switch gates tripled the load of each PFD line, from about 80 to 260 fF at tt_1v80_27. With the old line drivers the per-period averages of VTUNE then swung through about 350 mV in a limit cycle at +5 MHz and tt_1v80_27, and with the drivers three times larger it locked (293.2 ns) but drew 6.60 mA against the 6 mA row. The switches are now 48 um (PMOS) and 96 um (NMOS). On the merged extracted core at ss_1v62_m40 and 0.9 V the drop is 154 mV across the source gate and 103 mV across the sink gate (the pump bench with the switch nodes saved, run outside CI), so the 0.1 V aim is missed and stands in signoff/pending.
+
+Replica loop after the lvt switches
+-----------------------------------
+
+The lvt replica switches add capacitance at the replica node, and the main replica loop kept only 35.3 deg at tt_1v80_27 (combined injection, 40.9 deg by voltage injection alone). A larger Miller capacitor alone raised it slowly (46.1 deg at 1.57 pF, 48.0 deg at 2.3 pF), and the loop kept crossing at about 110 MHz. The 4.8 kOhm zero resistor was the cause. With the larger capacitor it placed the zero low enough that the path through the capacitor set the crossing, and a 6.9 kOhm resistor left no margin at all. With 1.17 pF and 3.2 kOhm the loop crosses at 55 MHz with 80.7 deg at tt_1v80_27 and 66.2 deg at ff_1v98_85 on the full-width switches, and 81.9 and 67.9 deg on the switches as built.
+
+Redrawn switch rows
+-------------------
+
+The switch rows are now mirrored per pump, so each pump's switches sit beside its own buses. Separate cascode-to-sink tracks for each column first split SC into eight nets and failed LVS, so SC and RC now run along the sink row with a short strap from each cascode column. Via2 arrays on 0.2 um tracks first drew no cut, which left the VDD and VSS buses open. Every array now has at least one cut. The first redraw had 5.6 to 7.4 Ohm in the sink paths, mostly from the output's detour through the side bus and single cuts on the cascode straps, and the output now has a metal3 strap beside the switches. When the lvt switches were halved, the 4 um metal3 straps over the source switches came within 0.3 um of their neighbours, and their width now follows the device width.
+
+Lock figure and the time grid
+-----------------------------
+
+The lock criterion sits at the scale of the simulator's timing error, because 1 ps of pump timing moves a per-period average of VTUNE by about 2.8 mV. The wake bench now takes its time-step setting as two parameters, reltol and a step cap, and `make wake-step` runs it at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting and writes runs/wake_step.csv. Each run is stopped once every per-period average has stayed within 2 mV for 110 ns, which ends the record 120 to 240 ns earlier than the old 680 ns and gave the same lock figures as the full record in the runs compared. On commit 08297fb, against reltol 1e-4, the old 10 ps cap (with the default reltol of 1e-3) was within 6.7 ns, and reltol 3e-4 was 4.3 to 15.5 ns off at three of the four cases and 158 ns late at ss_1v62_m40 and +5 MHz. At reltol 3e-4 the per-period averages jump by 1 to 2 mV from one period to the next, while at 1e-4 they approach smoothly.
+
+reltol 1e-4 is not a converged reference everywhere either. In runs outside the make target, at BIAS_WAIT 44, halving it to 5e-5 left the lock at ss_1v62_m40 and -5 MHz unchanged (291.25 ns) but moved it at +5 MHz from 282.36 to 269.35 ns. There the loop rings about its final value, and one ringing peak reads 2.02 mV at 1e-4 and 1.77 mV at 5e-5, so the lock jumps by half a ringing period. The figure is decided by a few hundredths of a millivolt wherever a ringing peak or a slow approach sits near the bound, and no setting tried removes that. Changing reltol within a run, loose until the pumps start and tight after, was tried and has no effect, because ngspice takes its tolerances when the transient starts and keeps them across a resume. CI runs the wake bench at reltol 1e-4, and the miss stands in signoff/pending.
+
+PFD lines from matched inverter chains
+--------------------------------------
+
+Each pump line and its complement now come from inverter chains of equal depth after a split, with one PMOS to NMOS ratio, in place of an inverter against a transmission gate. Chains fed from GU and its inverse left the complement a whole stage late, 30 to 90 ps at the slow corners, and its set and reset edges disagreed by up to 45 ps at ss_1v62_m40, because the extra inversion is an NMOS edge for one and a PMOS edge for the other. The complement now splits off through a fast inverter at a fanout below one, and the true pre-driver is made smaller to absorb that stage. A cross-coupled latch near the line drivers' size stopped the lines switching at the slow corners inside a 200 ps pulse, and weaker ones did not reduce the rise and fall asymmetry, so the latch is gone. The drive ratio of PMOS to NMOS moves by about 0.3 between ss_1v62 and ff_1v98 and acts on the line drivers' delay (about 100 ps at ss), and it only cancels where the pre-drivers are as slow as the line drivers. Pre-drivers that slow swallowed the pulses at ss_1v62_85 (reset width 67 to 73 ps). On the pfd bench with the previous core the new driver leaves -10.2 to -14.0 ps of skew at the four corners against 5.7 to 20.9 ps before, so the 10 ps aim is not met. Its complement pulses are about 20 ps wider than the true ones at ss_1v62_85, which moved the charge balance of the main pump there from -1 to 26 ps. With 0.18 um PMOS edges about 25 % slower at ss_1v62_m40, the reset width there rose from 245 to 295 ps until the QU and QD inverters were widened, and the ramp capacitor is 3.3 um square for the narrowest window at ss_1v62_85.
+
+Power-down current of the second PFD
+------------------------------------
+
+An operating point of a copy of the standby deck at ff_1v98_85, with the PFD on its own supply and every device current saved, gave the same 3.0 uA as the bench, so the current is static leakage. Of it 2.77 uA flowed through the PFD's PMOS devices that power-down leaves off: 0.63 uA through each UP and DN line-driver PMOS (20 um at L = 0.15 um), 0.47 uA through each buffer PMOS before them, 0.14 uA through each QU and QD inverter PMOS and 0.10 uA through each PMOS of the cross-coupled pair. At ff, 1.98 V, 85 C a PMOS of the kit leaks about 45 nA per um of width at L = 0.15 um and 0.2 to 1.5 nA per um at 0.18 um. Every PMOS of the PFD that power-down leaves off is now at L = 0.18 um, and the PFD then leaks 20 nA. The standby bench reads 0.25 uA on the previous core.

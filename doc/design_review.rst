@@ -121,3 +121,65 @@ The second PFD replaced the plan's kit flip-flops and AND reset, so it was revie
      - medium
      - None in the circuit yet. The loop bandwidth and phase margin at every corner are the model's rows.
      - open: model rows loop_bandwidth and loop_phase_margin, pending until the model exists
+
+The drawn core and the second PFD were reviewed from their netlists, the layout script, wake runs at tt_1v80_27, the pump bench at ss_1v62_m40 with estimated route resistance, and loop gains at ff_1v98_85 with the pumps held in UP and DN. The main replica loop kept 55.5 to 56.9 deg at ff_1v98_85 in both states, and the extracted core reproduced the lock figures of CI at tt_1v80_27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The lock figure was not converged in time step. The same netlist locked at 410.9 ns with a 10 ps step and 360.0 ns with 5 ps, and 9 to 30 ns early at a 20 ps cap, while the model's agreement row allows about 50 ns.
+     - high
+     - The wake bench takes reltol and a step cap as parameters, and `make wake-step` records the lock at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting. CI runs reltol 1e-4. Still open: halving it to 5e-5 moved one case (ss_1v62_m40, +5 MHz) by 13 ns, because a ringing peak of the per-period average sits within a few hundredths of a millivolt of the 2 mV bound (signoff/pending).
+     - runs/wake_step.csv; Design notes, "Lock figure and the time grid"
+   * - 19
+     - The CI budget once the model lands: eight wake runs take about 108 CPU-minutes, and the model adds a transistor wake run a corner and a planted fault that reruns its bench at every corner.
+     - high
+     - Each wake run ends once the lock has held for 110 ns. Still open: a run at reltol 1e-4 costs more than the 8 CPU-minute aim (signoff/pending), and the README gives the estimate with the model's runs.
+     - benchmark table in the README
+   * - 20
+     - The steering gates conducted through one device at mid-rail, 0.33 V across the source gate at ss_1v62_m40 and 0.9 V, which stores charge on SP and SN at every break and is the likely cause of finding 17.
+     - medium
+     - lvt halves at mid-rail, 48 um PMOS and 96 um NMOS, with quarter-size replica switches: 154 and 103 mV. Twice the width met 0.1 V but took the supply to 6.60 mA through the PFD lines. The pfd bench prints the detector gain at every corner. Still open: the 0.1 V aim (signoff/pending).
+     - pfd bench; pump bench; Design notes, "Steering switches at mid-rail"
+   * - 21
+     - The assist pump's switches sat at the far side of its buses, about 30 and 46 Ohm of metal2 on SP_A and OUT_A, and the line wiring inside the core was unequal (UPB 60.6 fF, DN 40.6 fF).
+     - medium
+     - Switch rows mirrored per pump, metal3 straps for SP, SN and OUT beside the switches, wider rails with pins at both edges, four line tracks of equal length. Each pump path is 2.4 to 4.3 Ohm of metal and vias at the kit's nominal sheet resistances.
+     - pump_pair drc, lvs and faults; pump bench; Design notes, "Redrawn switch rows"
+   * - 22
+     - Locked VTUNE ripple of 53 to 56 mV at the slow corners at -5 MHz, with a line skew of 21 to 24 ps at ss_1v62_m40.
+     - medium
+     - Both lines of each driver come from inverter chains of equal depth. The ripple and skew at every corner are in the README, and what stays above 20 mV or 10 ps is in signoff/pending with its traced cause.
+     - wake bench (ripple_mv, skew_ps); pfd bench (skew_ps)
+   * - 23
+     - Bias start-up margin of 4.1 ns at ss_1v62_85, with the dump followers settling last.
+     - medium
+     - BIAS_WAIT is 52 cycles, which moves every lock 17.6 ns later.
+     - wake bench (bias_startup_margin)
+   * - 24
+     - The OTA loop was broken by voltage injection at a gate whose node is not high-impedance, so its margin read 8 to 12 deg high.
+     - low
+     - Every loop is measured by combined voltage and current injection. The old and new margins are in the README.
+     - stability bench
+   * - 25
+     - The standby average held 47 rising and 46 falling REF edges.
+     - low
+     - The average runs over 46 whole REF periods.
+     - standby bench (powerdown_current)
+   * - 26
+     - The supply figure left out the clock power of the co-simulated flip-flops, about 0.1 mA.
+     - low
+     - The wake bench carries it as a load of twelve clock pins at 0.041 pJ a cycle each (the kit's tt_025C_1v80 Liberty), scaled with the supply, about 0.12 mA.
+     - wake bench (supply_current)
+   * - 27
+     - The power-down current rose from 0.94 to 3.0 uA at ff_1v98_85 with the second PFD, untraced.
+     - low
+     - Traced per device in a probe copy of the standby bench (Design notes, "Power-down current of the second PFD").
+     - standby bench (powerdown_current)

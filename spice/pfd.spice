@@ -58,10 +58,9 @@ XRD RAMP2 QD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=
 * precharge within about 0.1 ns
 XPU RAMP QU VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPD RAMP QD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 24 ff with junctions and the detector gate. The window is wider than the 20 ff one gave, because the
-* complement chain loses pulse width at ss, 1.62 V, 85 C where the window is narrowest; ss, 1.62 V, -40 C
-* bounds it at 250 ps.
-XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+* about 32 ff with junctions and the detector gate. On the redrawn core a 24 ff ramp left 138 ps at ss, 1.62 V,
+* 85 C, where the lines' width then moved 2.4 ps per ps of phase error and the loop oscillated near 57 MHz.
+XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * reset detector, held high while EN is low
 XDP DET RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -108,7 +107,7 @@ XTN1 PRE SPLIT VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.6
 XCP1 PREB SPLITB VDD VDD sky130_fd_pr__pfet_01v8 w=10.2 l=0.18 nf=2 ad=1.479 as=2.958 pd=10.78 ps=21.56
 XCN1 PREB SPLITB VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
-* line drivers: about 290 ff each with the switch gates and wiring of the core; the pmos is 3.1 times the
+* line drivers: about 250 ff each of switch gates, core wiring and route; the pmos is 3.1 times the
 * nmos, which centres the skew of the reset edges between ss, 1.62 V and ff, 1.98 V
 XTP2 OUT PRE VDD VDD sky130_fd_pr__pfet_01v8 w=31 l=0.18 nf=6 ad=4.495 as=5.9933 pd=32.74 ps=43.6533
 XTN2 OUT PRE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16

@@ -110,31 +110,38 @@ The preset also differs from the plan. In power-down X and VTUNE are tied to VMI
 
 ## Layout
 
-The pump core is drawn by layout/pump_pair.tcl in Magic from the kit's device generators, and `make layout` writes it to build/layout/pump_pair.gds. It is 88.2 by 63.9 um and uses metal1 to metal3, so metal4 and above are free over it.
+The pump core is drawn by layout/pump_pair.tcl in Magic from the kit's device generators, and `make layout` writes it to build/layout/pump_pair.gds. It is 81.4 by 71.9 um and uses metal1 to metal3, so metal4 and above are free over it.
 
 ![pump core](doc/pump_pair_layout.png)
 
-Five rows are placed from top to bottom: PMOS sources, PMOS steering switches, NMOS steering switches, NMOS cascodes and NMOS sinks. Sources, cascodes and sinks are drawn as half units, and each row is a sequence followed by its mirror image, so main, assist and each replica branch share the row's centroid. The switch rows mirror each pump's four switches and each replica's pair about the centre. Each row has dummies at both ends and its own guard ring. Metal2 tracks run along the rows and metal3 buses run at the sides, the main pump on the left and the assist pump on the right. Every port is a labelled metal2 pin at the left or right edge.
+Five rows are placed from top to bottom: PMOS sources, PMOS steering switches, NMOS steering switches, NMOS cascodes and NMOS sinks. Sources, cascodes and sinks are drawn as half units on one column pitch, and each row is a sequence followed by its mirror image, so main, assist and each replica branch share the row's centroid. Each cascode column drops straight to its sink. The switch rows are mirrored per pump: the main pump's switches sit on the left beside its buses and the assist pump's on the right. Each row has dummies at both ends and its own guard ring. Metal2 tracks run along the rows. Metal3 straps inside the core join SP, SN, OUT and the replica nets over their switches, and metal3 buses run at the sides. The four PFD line tracks run to the same points, so each line carries 55.0 fF of extracted wire. Every port is a labelled metal2 pin at the left or right edge, and VDD and VSS have a pin at both edges, which the top level must both connect.
 
-The core's own wiring comes from its extraction (about 1.1 pF in all, 17 to 50 fF on each port). The top level keeps only the loads of the routes outside the core: about 25 fF on each PFD line, which reaches one pin on each side, and 3 to 4 fF on PG, REP, DMP, NB and NC, whose blocks sit against the core.
+Each pump path carries 2.4 to 4.3 Ohm of metal and vias from its rail to its output pin, with the conducting switch taken as a short, at the kit's nominal sheet resistances (metal1 and metal2 0.125 Ohm/sq, metal3 0.047 Ohm/sq, 4.5 Ohm a via1 cut, 3.41 Ohm a via2 cut, from sky130A.tech), and up to 7.8 Ohm at the high ends of those figures. These figures were computed from the drawn geometry of the full-width switch rows by a script that is not kept in the project. The core as built has lvt switches of half that width, and its metal3 straps over the source switches are 2.35 um wide instead of 4 um. Scaling that strap's share of the source path by the width ratio gives at most about 4.4 Ohm, an estimate. The script was not run again on the core as built.
 
-The loop's configuration simulates the same extraction with each device's fingers merged into one transistor and the shorted dummies dropped (tcl/merge_fingers.tcl, run by `make build` on the netlist of `signoff extract`), which signoff compares with the schematic and with the capacitance that Magic finds. It holds 36 transistors instead of 232 and makes a wake run about 40 % cheaper. signoff/pump_pair.toml judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and the row core_net_current, the pump bench on the extracted core with 30 mismatch samples. The planted layout fault (tests/faults/assist_sink_finger.patch) draws one assist-pump sink unit at L = 0.8 um and must fail LVS.
+The core's own wiring comes from its extraction (about 1.3 pF in all). The top level keeps only the loads of the routes outside the core: about 25 fF on each PFD line, which reaches one pin on each side, and 3 to 4 fF on PG, REP, DMP, NB and NC, whose blocks sit against the core.
+
+The loop's configuration simulates the same extraction with each device's fingers merged into one transistor and the shorted dummies dropped (tcl/merge_fingers.tcl, run by `make build` on the netlist of `signoff extract`), which signoff compares with the schematic and with the capacitance that Magic finds. It holds 36 transistors instead of 214. signoff/pump_pair.toml judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and the row core_net_current, the pump bench on the extracted core with 30 mismatch samples. The planted layout fault (tests/faults/assist_sink_finger.patch) draws one assist-pump sink unit at L = 0.8 um and must fail LVS.
 
 ## Sequence
 
-PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN and READY low, PRESET high. Its clock is REF gated by PD in a kit and2b cell, so it does not toggle in power-down. PD falling is synchronised to REF in two flip-flops. BIAS_EN then rises, starts the bias and every amplifier and ungates the PFD inputs. BIAS_WAIT cycles later (44) PRESET falls, RELEASE_WAIT cycles later (4) PUMP_EN releases the PFD reset, and READY follows one cycle later. In the testbenches the sequencer runs in Icarus through ngspice's d_cosim, with its clock, input and output bridges given explicit delays.
+PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN and READY low, PRESET high. Its clock is REF gated by PD in a kit and2b cell, so it does not toggle in power-down. PD falling is synchronised to REF in two flip-flops. BIAS_EN then rises, starts the bias and every amplifier and ungates the PFD inputs. BIAS_WAIT cycles later (52) PRESET falls, RELEASE_WAIT cycles later (4) PUMP_EN releases the PFD reset, and READY follows one cycle later. In the testbenches the sequencer runs in Icarus through ngspice's d_cosim, with its clock, input and output bridges given explicit delays.
 
 ## Testbenches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | 680 ns transient of the whole macro from power-down release at a 10 ps step, REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps |
+| wake | transient of the whole macro from power-down release at reltol 1e-4 and a 50 ps step cap, stopped once locked for 110 ns (680 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv |
 | pump | FILT ramped 0.5 to 1.3 V at 0.1 V/ms in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua |
 | noise | .noise of the OTA and of the buffer as followers at 0.5, 0.9 and 1.3 V | input_nv (ota_nv and buffer_nv) |
-| stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
-| standby | 200 ns with PD high, REF running at 462.5 MHz and IBIAS fed from a PMOS mirror | pd_ua |
+| stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V, each by combined voltage and current injection at the amplifier's input gate | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
+| standby | 200 ns with PD high, REF running at 462.5 MHz and IBIAS fed from a PMOS mirror, averaged over 46 whole REF periods | pd_ua |
+| pfd | the PFD driving the extracted core at 456.25 MHz, replica loops and dump followers closed, X and FILT held at 0.9 V, FB offset by -40, -20, 0, 20 and 40 ps, then each input stopped in turn | gain_fc_per_ps, gain_ratio, pump_sink_ua, pump_source_ua, reset_ps, skew_ps (no row) |
 
-Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). A lock that leaves less than 100 ns of locked record gives no figure, so a lock later than 560 ns after the release fails the row although the limit is 600 ns. The run starts from the state that a long power-down leaves, with FILT at the VMID level and C1 discharged (Design notes, "Wake start from a floating FILT"). tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width, ripple and line skew, after each wake run. The line skew is the largest mean offset, over the locked periods, between an edge of UP or DN and the opposite edge of its complement, positive where the complement is late. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
+Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). The deck checks the same averages every 20 ns of simulated time and stops once they have stayed within the bound for 110 ns. A lock that leaves less than 100 ns of locked record gives no figure, so a lock later than 560 ns after the release fails the row although the limit is 600 ns. The wander figures are the rms and the largest deviation of the averages from their target after lock. The supply current is averaged over the last 46 locked reference periods, and it carries an estimate of the clock power of the co-simulated sequencer, which draws no supply current of its own: twelve dfrtp clock pins at 0.041 pJ a cycle each from the kit's tt_025C_1v80 Liberty (about 12.5 fF of switched capacitance), scaled with the supply, about 0.12 mA at 1.8 V. The run starts from the state that a long power-down leaves, with FILT at the VMID level and C1 discharged (Design notes, "Wake start from a floating FILT"). tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width, ripple and line skew, after each wake run. The line skew is the largest mean offset, over the locked periods, between an edge of UP or DN and the opposite edge of its complement, positive where the complement is late. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
+
+The time-step setting of the wake bench is recorded in runs/wake_step.csv, which `make wake-step` writes from wake runs at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting in STEP_SETTINGS (name, reltol and step cap), with the lock, its distance from the reltol 1e-4 run on the same commit, the wander, the data rows and the CPU time of each run from GNU time. Runs of other commits stay in the file, so each row names its commit. See Design notes, "Lock figure and the time grid".
+
+The pfd bench runs the PFD into the extracted core with the pump outputs held at 0.9 V. After 8 periods of settling it holds FB at each of five offsets from REF for 6 periods and integrates the charge into X and FILT over 3 of them, then stops FB and REF in turn to measure the sink and source currents. The detector gain is the least-squares slope of the charge per period against the offset, and gain_ratio compares it with the 0.5 fC/ps of a 500 uA pump. The reset width and the line skew are measured as in the wake bench, at zero offset.
 
 The pump bench ramps FILT slowly in one transient rather than sweeping it at DC, because in the HSPICE compatibility mode of the sign-off runs every DC point starts cold and needs gmin stepping. The 27 points lie on the PWL corners of the ramp, at every 0.1 V, and match the DC sweep within 0.01 uA.
 
