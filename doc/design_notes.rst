@@ -146,14 +146,21 @@ Lock figure and the time grid
 
 The lock criterion sits at the scale of the simulator's timing error, because 1 ps of pump timing moves a per-period average of VTUNE by about 2.8 mV. The wake bench now takes its time-step setting as two parameters, reltol and a step cap, and `make wake-step` runs it at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting and writes runs/wake_step.csv. Each run is stopped once every per-period average has stayed within 2 mV for 110 ns, which ends the record 120 to 240 ns earlier than the old 680 ns and gave the same lock figures as the full record in the runs compared. On commit 08297fb, against reltol 1e-4, the old 10 ps cap (with the default reltol of 1e-3) was within 6.7 ns, and reltol 3e-4 was 4.3 to 15.5 ns off at three of the four cases and 158 ns late at ss_1v62_m40 and +5 MHz. At reltol 3e-4 the per-period averages jump by 1 to 2 mV from one period to the next, while at 1e-4 they approach smoothly.
 
-reltol 1e-4 is not a converged reference everywhere either. In runs outside the make target, at BIAS_WAIT 44, halving it to 5e-5 left the lock at ss_1v62_m40 and -5 MHz unchanged (291.25 ns) but moved it at +5 MHz from 282.36 to 269.35 ns. There the loop rings about its final value, and one ringing peak reads 2.02 mV at 1e-4 and 1.77 mV at 5e-5, so the lock jumps by half a ringing period. The figure is decided by a few hundredths of a millivolt wherever a ringing peak or a slow approach sits near the bound, and no setting tried removes that. Changing reltol within a run, loose until the pumps start and tight after, was tried and has no effect, because ngspice takes its tolerances when the transient starts and keeps them across a resume. CI runs the wake bench at reltol 1e-4, and the miss stands in signoff/pending.
+reltol 1e-4 is not a converged reference everywhere either. In runs outside the make target, at BIAS_WAIT 44, halving it to 5e-5 left the lock at ss_1v62_m40 and -5 MHz unchanged (291.25 ns) but moved it at +5 MHz from 282.36 to 269.35 ns. There the loop rings about its final value, and one ringing peak reads 2.02 mV at 1e-4 and 1.77 mV at 5e-5, so the lock jumps by half a ringing period. The figure is decided by a few hundredths of a millivolt wherever a ringing peak or a slow approach sits near the bound, and no setting tried removes that. Changing reltol within a run, loose until the pumps start and tight after, was tried and has no effect, because ngspice takes its tolerances when the transient starts and keeps them across a resume. CI runs the wake bench at reltol 1e-4, and the miss stands in signoff/pending. A second `make wake-step` at reltol 1e-4 and 5e-5 on commit 7acb91b was stopped before it wrote its rows, to leave the machine to CI. Its three finished runs at 1e-4 gave the same lock figures as CI on that commit to the last digit, and no run at 5e-5 had finished, so the halving check has not been made on the present circuit.
 
 PFD lines from matched inverter chains
 --------------------------------------
 
-Each pump line and its complement now come from inverter chains of equal depth after a split, with one PMOS to NMOS ratio, in place of an inverter against a transmission gate. Chains fed from GU and its inverse left the complement a whole stage late, 30 to 90 ps at the slow corners, and its set and reset edges disagreed by up to 45 ps at ss_1v62_m40, because the extra inversion is an NMOS edge for one and a PMOS edge for the other. The complement now splits off through a fast inverter at a fanout below one, and the true pre-driver is made smaller to absorb that stage. A cross-coupled latch near the line drivers' size stopped the lines switching at the slow corners inside a 200 ps pulse, and weaker ones did not reduce the rise and fall asymmetry, so the latch is gone. The drive ratio of PMOS to NMOS moves by about 0.3 between ss_1v62 and ff_1v98 and acts on the line drivers' delay (about 100 ps at ss), and it only cancels where the pre-drivers are as slow as the line drivers. Pre-drivers that slow swallowed the pulses at ss_1v62_85 (reset width 67 to 73 ps). On the pfd bench with the previous core the new driver leaves -10.2 to -14.0 ps of skew at the four corners against 5.7 to 20.9 ps before, so the 10 ps aim is not met. Its complement pulses are about 20 ps wider than the true ones at ss_1v62_85, which moved the charge balance of the main pump there from -1 to 26 ps. With 0.18 um PMOS edges about 25 % slower at ss_1v62_m40, the reset width there rose from 245 to 295 ps until the QU and QD inverters were widened, and the ramp capacitor is 3.3 um square for the narrowest window at ss_1v62_85.
+Each pump line and its complement now come from inverter chains of equal depth after a split, with one PMOS to NMOS ratio, in place of an inverter against a transmission gate. Chains fed from GU and its inverse left the complement a whole stage late, 30 to 90 ps at the slow corners, and its set and reset edges disagreed by up to 45 ps at ss_1v62_m40, because the extra inversion is an NMOS edge for one and a PMOS edge for the other. The complement now splits off through a fast inverter at a fanout below one, and the true pre-driver is made smaller to absorb that stage. A cross-coupled latch near the line drivers' size stopped the lines switching at the slow corners inside a 200 ps pulse, and weaker ones did not reduce the rise and fall asymmetry, so the latch is gone. The drive ratio of PMOS to NMOS moves by about 0.3 between ss_1v62 and ff_1v98 and acts on the line drivers' delay (about 100 ps at ss), and it only cancels where the pre-drivers are as slow as the line drivers. Pre-drivers that slow swallowed the pulses at ss_1v62_85 (reset width 67 to 73 ps). On the pfd bench with the previous core the new driver leaves -10.2 to -14.0 ps of skew at the four corners against 5.7 to 20.9 ps before, so the 10 ps aim is not met. Its complement pulses are about 20 ps wider than the true ones at ss_1v62_85, which moved the charge balance of the main pump there from -1 to 26 ps. With 0.18 um PMOS edges about 25 % slower at ss_1v62_m40, the reset width there rose from 245 to 295 ps until the QU and QD inverters were widened, and the ramp capacitor was made 3.3 um square for the narrowest window at ss_1v62_85.
+
+On the redrawn core, in CI on commit 7acb91b, the loop did not lock at ss_1v62_85 at either offset. The per-period averages of VTUNE swung by up to 0.5 V with a period of eight reference periods, about 57 MHz. On the pfd bench the reset window there was 138 ps, and the difference of the UP and DN high times moved 2.4 ps for each picosecond of phase error, so the detector's gain near lock was far above its average over 40 ps, and the loop was pushed towards the reference rate, where the sampling leaves no phase margin. The ramp capacitor is now 4 um square, about 32 fF. The pfd bench then reads a 202 ps window and a width gain of 1.7 at ss_1v62_85, and 245 ps at ss_1v62_m40.
 
 Power-down current of the second PFD
 ------------------------------------
 
 An operating point of a copy of the standby deck at ff_1v98_85, with the PFD on its own supply and every device current saved, gave the same 3.0 uA as the bench, so the current is static leakage. Of it 2.77 uA flowed through the PFD's PMOS devices that power-down leaves off: 0.63 uA through each UP and DN line-driver PMOS (20 um at L = 0.15 um), 0.47 uA through each buffer PMOS before them, 0.14 uA through each QU and QD inverter PMOS and 0.10 uA through each PMOS of the cross-coupled pair. At ff, 1.98 V, 85 C a PMOS of the kit leaks about 45 nA per um of width at L = 0.15 um and 0.2 to 1.5 nA per um at 0.18 um. Every PMOS of the PFD that power-down leaves off is now at L = 0.18 um, and the PFD then leaks 20 nA. The standby bench reads 0.25 uA on the previous core.
+
+Locked ripple
+-------------
+
+The locked VTUNE ripple did not fall with the redrawn core and the matched PFD lines. In CI on commit 9c0de64 it is 21.7 to 110.0 mV peak to peak against the 20 mV aim, 107.5 mV at ss_1v62_m40 and -5 MHz. The waveforms of that run were read by a script outside the project, over 36 locked periods. UP rises 31.3 ps before DN on average, and the UP pulse is 285 ps wide against 242 ps for DN, so for about 40 ps of every period one pump works alone and puts about 20 fC on FILT. FILT then swings 192 mV peak to peak, and the buffer passes 107 mV of it to VTUNE. At ss_1v62_85 and -5 MHz the offset is the same (31.3 ps, FILT 111 mV, VTUNE 38 mV), and at ff_1v98_85 and +5 MHz DN leads by 65 ps (FILT 142 mV, VTUNE 31 mV). A static offset of this size is what the loop needs to cancel a net charge that the pump core delivers inside the reset window at zero phase error. The pfd bench reads that balance as 32 to 35 ps at the slow corners and -6 to -9 ps at tt_1v80_27 and ff_1v98_85, with the pump outputs at 0.9 V. The line skew adds to it where a complement switches late. The ripple is not mended. It stands in signoff/pending.

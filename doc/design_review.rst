@@ -161,7 +161,7 @@ The drawn core and the second PFD were reviewed from their netlists, the layout 
    * - 23
      - Bias start-up margin of 4.1 ns at ss_1v62_85, with the dump followers settling last.
      - medium
-     - BIAS_WAIT is 52 cycles, which moves every lock 17.6 ns later.
+     - BIAS_WAIT is 52 cycles, which moves every lock 17.6 ns later. Still open: with the slower replica loops of the lvt switches the margin is 9.0 ns at ss_1v62_85 and 13.3 ns at ss_1v62_m40, +5 MHz (signoff/pending).
      - wake bench (bias_startup_margin)
    * - 24
      - The OTA loop was broken by voltage injection at a gate whose node is not high-impedance, so its margin read 8 to 12 deg high.

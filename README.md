@@ -26,39 +26,65 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-The figures below come from the last runs of CI (`bash .ci/run` on clean clones of commits dcbb3ac and ab1b2d5, on 2026-12-20, which gave the same figures), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The real-number model is not built yet, so no figure here comes from the model.
+The figures below come from two runs of CI (`bash .ci/run` on clean clones, on 2026-12-21), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The wake rows come from the run on commit 9c0de64. The other rows come from the run on commit 7acb91b, which differs from it only in the PFD's reset ramp capacitor and in documents, and none of those benches holds the PFD but the standby bench, whose PFD is held in power-down. The real-number model is not built yet, so no figure here comes from the model.
 
 | Row | Limit | tt_1v80_27 | Worst of the four corners |
 |---|---|---|---|
-| lock_typical | at most 600 ns | 313.4 ns (-5 MHz), 295.4 ns (+5 MHz) | (typical only) |
-| lock | at most 600 ns | 313.4 ns | 379.9 ns at ff_1v98_85, -5 MHz |
-| bias_startup_margin | at least 0 ns | 12.9 ns | 4.1 ns at ss_1v62_85, +5 MHz |
-| supply_current | at most 6 mA | 5.37 mA | (typical only) |
-| powerdown_current | at most 10 uA | (fast corner only) | 3.00 uA at ff_1v98_85 |
-| pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 28.5 uA | 32.6 uA at ss_1v62_m40 |
+| lock_typical | at most 600 ns | 348.9 ns (-5 MHz), 323.6 ns (+5 MHz) | (typical only) |
+| lock | at most 600 ns | 348.9 ns | 348.9 ns at tt_1v80_27, -5 MHz |
+| bias_startup_margin | at least 0 ns | 29.1 ns | 9.0 ns at ss_1v62_85, +5 MHz |
+| supply_current | at most 6 mA | 5.90 mA | (typical only) |
+| powerdown_current | at most 10 uA | (fast corner only) | 0.34 uA at ff_1v98_85 |
+| pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 26.5 uA | 30.3 uA at ss_1v62_m40 |
 | input_noise at 100 kHz | at most 40 nV/rtHz | 25.0 | 29.0 at ff_1v98_85 |
-| ota_phase_margin | at least 45 deg | 62.4 | 61.2 at ss_1v62_85 |
-| buffer_phase_margin | at least 45 deg | 69.3 | 57.6 at ff_1v98_85 |
-| replica_phase_margin | at least 45 deg | 64.8 | 55.9 at ff_1v98_85 |
-| dump_phase_margin | at least 45 deg | 53.3 | 51.2 at ff_1v98_85 |
-| core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 30.6 uA | (CI samples tt_1v80_27 alone) |
+| ota_phase_margin | at least 45 deg | 54.9 | 52.2 at ff_1v98_85 |
+| buffer_phase_margin | at least 45 deg | 67.7 | 56.1 at ff_1v98_85 |
+| replica_phase_margin | at least 45 deg | 81.9 | 67.9 at ff_1v98_85 |
+| dump_phase_margin | at least 45 deg | 51.3 | 49.3 at ff_1v98_85 |
+| core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 33.0 uA | (CI samples tt_1v80_27 alone) |
 
 Every transistor row is met at every corner on the extracted core. The rows still open are those of the model, the sequencer's bench and its flow, which are not built yet. They stand in signoff/pending, and CI prints that list.
 
-The wake runs are made at the divider start phase 0.375, the worst of the sweeps at tt_1v80_27 and ff_1v98_85 (see Testbenches). signoff's own table calls these figures "on the schematic" because every block but the pump core is a schematic. The netlists of the runs hold the core as extracted.
+The wake runs are made at the divider start phase 0.375, the worst of the sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit (see Testbenches), and the sweeps have not been run again on this one. signoff's own table calls these figures "on the schematic" because every block but the pump core is a schematic. The netlists of the runs hold the core as extracted.
 
-The wake bench also prints, for information, the PFD reset width (the mean time per locked period during which UP and DN are both high), the peak-to-peak VTUNE ripple over the locked periods and the line skew. No row holds them. The reset width is within the planned 150 to 250 ps at every corner. The line skew exceeds the planned 20 ps at ss_1v62_m40 and stands in signoff/pending. The ripple at the slow corners at -5 MHz (53 to 56 mV) is larger than elsewhere, and its cause has not been looked into.
+The stability bench now measures every loop by combined voltage and current injection (Design notes, "OTA margin read high by voltage injection"). It also prints the margin by voltage injection alone, and the table gives both for the circuit of commit 7acb91b, with the figures of the previous circuit by voltage injection (CI on ab1b2d5). Each entry is the lower of FILT at 0.5 and 1.3 V, and of the two pumps.
 
-| Corner | Reference offset | Reset width | VTUNE ripple | Line skew | Supply current |
-|---|---|---|---|---|---|
-| tt_1v80_27 | -5 MHz | 192.9 ps | 9.6 mV | 9.3 ps | 5.37 mA |
-| tt_1v80_27 | +5 MHz | 186.3 ps | 28.8 mV | 4.6 ps | 5.37 mA |
-| ss_1v62_m40 | -5 MHz | 195.1 ps | 55.5 mV | 21.2 ps | 4.87 mA |
-| ss_1v62_m40 | +5 MHz | 188.0 ps | 40.4 mV | 24.4 ps | 4.82 mA |
-| ss_1v62_85 | -5 MHz | 198.9 ps | 53.3 mV | 15.0 ps | 5.08 mA |
-| ss_1v62_85 | +5 MHz | 189.0 ps | 21.3 mV | -10.3 ps | 5.04 mA |
-| ff_1v98_85 | -5 MHz | 203.3 ps | 18.8 mV | -10.9 ps | 5.72 mA |
-| ff_1v98_85 | +5 MHz | 196.5 ps | 25.2 mV | -6.4 ps | 5.74 mA |
+| Loop | Corner | Previous circuit, voltage injection | This circuit, voltage injection | This circuit, combined |
+|---|---|---|---|---|
+| OTA | tt_1v80_27 | 62.4 | 65.1 | 54.9 |
+| OTA | worst | 61.2 (ss_1v62_85) | 62.9 (ff_1v98_85) | 52.2 (ff_1v98_85) |
+| buffer | tt_1v80_27 | 69.3 | 69.2 | 67.7 |
+| buffer | worst | 57.6 (ff_1v98_85) | 57.3 (ff_1v98_85) | 56.1 (ff_1v98_85) |
+| replica | tt_1v80_27 | 64.8 | 83.4 | 81.9 |
+| replica | worst | 55.9 (ff_1v98_85) | 69.1 (ff_1v98_85) | 67.9 (ff_1v98_85) |
+| dump | tt_1v80_27 | 53.3 | 51.5 | 51.3 |
+| dump | worst | 51.2 (ff_1v98_85) | 49.4 (ff_1v98_85) | 49.3 (ff_1v98_85) |
+
+The wake bench also prints, for information, the PFD reset width (the mean time per locked period during which UP and DN are both high), the peak-to-peak VTUNE ripple over the locked periods and the line skew. No row holds them.
+
+| Corner | Reference offset | Lock | Bias margin | Reset width | VTUNE ripple | Line skew | Supply current | Record | Data rows |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | -5 MHz | 348.87 ns | 31.57 ns | 226.5 ps | 109.98 mV | -12.3 ps | 5.88 mA | 480 ns | 71083 |
+| tt_1v80_27 | +5 MHz | 323.55 ns | 29.11 ns | 209.2 ps | 33.54 mV | -23.9 ps | 5.90 mA | 460 ns | 65493 |
+| ss_1v62_m40 | -5 MHz | 320.06 ns | 15.73 ns | 242.5 ps | 107.52 mV | -20.7 ps | 5.31 mA | 460 ns | 60826 |
+| ss_1v62_m40 | +5 MHz | 280.19 ns | 13.27 ns | 233.0 ps | 25.80 mV | -40.4 ps | 5.31 mA | 420 ns | 56483 |
+| ss_1v62_85 | -5 MHz | 340.00 ns | 11.41 ns | 202.4 ps | 38.68 mV | -17.8 ps | 5.54 mA | 480 ns | 58717 |
+| ss_1v62_85 | +5 MHz | 308.37 ns | 9.02 ns | 188.4 ps | 21.74 mV | -37.7 ps | 5.55 mA | 440 ns | 54700 |
+| ff_1v98_85 | -5 MHz | 346.65 ns | 22.64 ns | 225.0 ps | 92.86 mV | -18.0 ps | 6.31 mA | 480 ns | 74285 |
+| ff_1v98_85 | +5 MHz | 299.70 ns | 20.10 ns | 212.9 ps | 32.16 mV | -11.3 ps | 6.35 mA | 440 ns | 64856 |
+
+The reset width stays within the planned 150 to 250 ps at every corner. The line skew exceeds the 10 ps aim at every corner, the ripple exceeds the 20 mV aim at every corner, and the bias start-up margin falls below the 15 ns aim at the two slow corners. All three stand in signoff/pending, and the ripple's cause is traced in the Design notes ("Locked ripple"). The supply current at tt_1v80_27 includes about 0.12 mA of estimated sequencer clock power (see Testbenches) and leaves 0.10 mA to the limit, against 0.63 mA before the steering switches were widened.
+
+The pfd bench prints the detector gain at each corner (`signoff sim signoff/loopfilter.toml pfd`, commit 9c0de64, run outside CI because no row reads it). The charge per period rises faster with the phase error than a 500 uA pump gives, 1.5 to 2.8 times, and most at the slow corners. Two effects multiply. The line pulses at the slow corners are not much wider than their own edges, so the difference of the UP and DN high times moves by more than 1 ps for each picosecond of phase error (width gain). The rest comes from the pump core, whose charge per picosecond of pulse-width difference grows where the steering gates drop most at mid-rail (finding 20), which is consistent with charge stored on SP and SN at each break. The balance is the phase offset at which the main pump delivers no net charge, where the loop would settle with the pump outputs at 0.9 V.
+
+| Corner | Gain into X | Gain against 0.5 fC/ps | Sink and source current | Width gain | Reset width | Line skew | Balance |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 0.693 fC/ps | 1.39 | 531 and 536 uA | 1.28 | 221.7 ps | -14.3 ps | -9.4 ps |
+| ss_1v62_m40 | 1.135 fC/ps | 2.27 | 505 and 506 uA | 1.49 | 244.9 ps | -25.5 ps | 35.2 ps |
+| ss_1v62_85 | 1.419 fC/ps | 2.84 | 529 and 529 uA | 1.73 | 201.9 ps | -26.3 ps | 32.2 ps |
+| ff_1v98_85 | 0.681 fC/ps | 1.36 | 539 and 543 uA | 1.17 | 224.6 ps | -13.6 ps | -6.0 ps |
+
+The line skew exceeds the 10 ps aim at every corner, and it stands in signoff/pending.
 
 ## Simulation cost
 
@@ -66,15 +92,16 @@ CPU time of one run of each bench, and of the whole CI on this machine (8 cores)
 
 | Item | Runs in CI | CPU each | How it was measured |
 |---|---|---|---|
-| wake, merged extracted core, 680 ns at a 10 ps step | 8 | about 13.5 min | 1614 CPU-s for the two runs at tt_1v80_27 on dcbb3ac, run alone (`signoff sim ... wake --corner tt_1v80_27 -j 2`); 14.7 to 15.6 min of wall time each in the CI run, eight simulations on eight cores |
-| pump, 30 samples | 4 on the merged core (pump_net_current), 1 on the finger-by-finger core (core_net_current) | about 4 s a sample on the merged core, 8 s on the other | `signoff sim ... --samples 30 -j 2` at tt_1v80_27 (117 CPU-s) |
-| stability, merged core | 4 | 26 to 43 s | wall time of each ngspice run in CI |
+| wake, merged extracted core, reltol 1e-4, stopped once locked for 110 ns | 8 | 16 to 19 min with three other wake runs sharing the machine; not measured alone | the cpu_s column of runs/wake_step.csv (GNU time around `signoff sim`), commit 08297fb |
+| pump, 30 samples | 4 on the merged core (pump_net_current), 1 on the finger-by-finger core (core_net_current) | about 4 s a sample on the merged core, 8 s on the other | `signoff sim ... --samples 30 -j 2` at tt_1v80_27 on an earlier circuit (117 CPU-s) |
+| stability, merged core, two AC runs a loop | 4 | about 3 min | wall time of each ngspice run in CI on 7acb91b, with other simulations sharing the machine |
 | noise | 4 | 1 to 2 s | wall time of each ngspice run in CI |
-| standby, merged core | 1, and 1 for the clock-gate fault | 1.9 min | wall time of the ngspice run in CI, ff_1v98_85 |
+| standby, merged core | 1, and 1 for the clock-gate fault | about 2 min | wall time of the ngspice run in CI, ff_1v98_85 |
+| pfd | none, no row reads it | about 2.5 min a corner (591 CPU-s for the four) | GNU time around `signoff sim ... pfd` at the four corners with two jobs, commit 9c0de64 |
 | drc, lvs and pex of the pump core, extraction and finger merge | 1, and 1 for the layout fault | about 0.5 min | signoff's run of signoff/pump_pair.toml |
-| whole CI (`bash .ci/run` on a clean clone) | | 120 to 136 CPU-minutes, 18.1 to 20.0 min wall | /usr/bin/time on ab1b2d5 (119.9 CPU-minutes, 18.1 min) and dcbb3ac (135.6, 20.0), nothing else on the machine; both gave the same figures |
+| whole CI (`bash .ci/run` on a clean clone) | | 189 CPU-minutes, 32.8 min wall on 9c0de64; 200 CPU-minutes and 55 min wall on 7acb91b | GNU time around `bash .ci/run`; on 9c0de64 a pfd bench run of 10 CPU-minutes shared the machine for part of the run, on 7acb91b four wake runs of `make wake-step` shared it throughout and two wake runs at ss_1v62_85 ran their full 680 ns without locking |
 
-On a machine with 2 cores the whole CI would take about 70 minutes, an estimate from its CPU time that has not been run. The wake run misses its 6 CPU-minute target. A 10 ps step is needed because larger steps and ngspice's device bypass lost the lock, and that step itself placed the lock at tt_1v80_27 and -5 MHz about 50 ns later than a 5 ps step with the first PFD (Design notes, "Wake run cost" and "Lock decided by spikes at the band edge"). The miss stands in signoff/pending.
+The wake runs take about 160 of the 189 CPU-minutes, about 20 CPU-minutes each with eight on eight cores, so one wake run misses the 8 CPU-minute aim, and the whole CI is over the 150 CPU-minute goal though within 200. On a machine with 2 cores CI would take about 95 minutes, an estimate from its CPU time that has not been run. Once the model's work adds an agreement bench with one transistor wake run at each corner (about 80 CPU-minutes at today's cost), a model bench of a few CPU-minutes at each corner and a planted fault that reruns it at every corner (about 25 CPU-minutes together, an estimate), the whole CI would be about 295 CPU-minutes, over the 200 CPU-minute limit and over 120 minutes on 2 cores. The wake run's cost stands in signoff/pending (Design notes, "Lock figure and the time grid").
 
 ## Ports
 
@@ -95,8 +122,8 @@ One subcircuit a file in spice/. The top level spice/loop_filter.spice holds the
 
 | Cell | Ports | Notes |
 |---|---|---|
-| pfd | VDD VSS INEN EN REF FB UP UPB DN DNB IB | two dynamic set stages with keepers, cleared by a timed reset (a 0.5 mA ramp from the 20 uA IB leg) that also gates both lines; complementary line drivers |
-| pump_pair | VDD VSS, per pump SRC SRCB SNK SNKB OUT DMP REP PG, shared NB NC | both pumps and both 1:4 replica branches, identical halves; transmission-gate steering; drawn |
+| pfd | VDD VSS INEN EN REF FB UP UPB DN DNB IB | two dynamic set stages with keepers, cleared by a timed reset (a 0.5 mA ramp from the 20 uA IB leg) that also gates both lines; each line and its complement from inverter chains of equal depth |
+| pump_pair | VDD VSS, per pump SRC SRCB SNK SNKB OUT DMP REP PG, shared NB NC | both pumps and both 1:4 replica branches, identical halves; transmission-gate steering with lvt halves for mid-rail; drawn |
 | replica_amp | VDD VSS EN INP INN OUT COMP IB | complementary input; Miller capacitor from COMP to OUT |
 | dump_follower | VDD VSS EN INP INN OUT IB | complementary input, class-AB output |
 | ota | VDD VSS EN INP INN OUT IB | current-mirror OTA, lvt NMOS input pair |
@@ -160,7 +187,7 @@ The lock time depends on the phase of the divider at release. `make phase-sweep 
 | sf_1v62_m40 | sf | 1.62 V | -40 C | typical | 32.7 uA | 28.1 nV/rtHz | 54.0 deg (dump) | -0.07 uA |
 | fs_1v62_m40 | fs | 1.62 V | -40 C | typical | 36.0 uA | 23.5 nV/rtHz | 55.1 deg (dump) | -0.07 uA |
 
-Every row is met at every crossing in the run of `make crossed` on commit a179cff (31 CPU-minutes, with the wake sweeps sharing the machine). The first run, on the schematic of every block, met every row but the input noise at sf, 1.62 V and -40 C, 53.1 nV/rtHz, where the OTA's input pair fell into triode because the slow PMOS diode loads took up its headroom (Design notes). The buffer's noise at ff, 1.62 V, 85 C with high resistors and capacitors was mended on the way (42.3 nV/rtHz in total before). The power-down figures at -40 C are a few tens of nA below zero. They do not change with the bench's IBIAS mirror fed from VDD, and the cause has not been found. The row is specified at ff_1v98_85 only. The OTA's DC gain at 1.3 V output falls to 33 to 41 dB at the 1.62 V corners and crossings against the 45 dB of the plan, which stands in signoff/pending.
+These figures are of an earlier circuit. `make crossed` has not been run on the redrawn core, the present PFD or the present stability method. Every row is met at every crossing in the run of `make crossed` on commit a179cff (31 CPU-minutes, with the wake sweeps sharing the machine). The first run, on the schematic of every block, met every row but the input noise at sf, 1.62 V and -40 C, 53.1 nV/rtHz, where the OTA's input pair fell into triode because the slow PMOS diode loads took up its headroom (Design notes). The buffer's noise at ff, 1.62 V, 85 C with high resistors and capacitors was mended on the way (42.3 nV/rtHz in total before). The power-down figures at -40 C are a few tens of nA below zero. They do not change with the bench's IBIAS mirror fed from VDD, and the cause has not been found. The row is specified at ff_1v98_85 only. The OTA's DC gain at 1.3 V output falls to 33 to 41 dB at the 1.62 V corners and crossings against the 45 dB of the plan, which stands in signoff/pending.
 
 ## Use
 
@@ -178,6 +205,8 @@ The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icar
 | `make layout-png` | the picture doc/pump_pair_layout.png, through KLayout |
 | `make phase-sweep CORNER=tt_1v80_27` | the start-phase sweep |
 | `make crossed` | the crossed corners |
+| `make wake-step JOBS=4` | the time-step record of the wake bench, runs/wake_step.csv (GNU time measures each run) |
+| `signoff sim signoff/loopfilter.toml pfd --corner tt_1v80_27` | the pfd bench at one corner |
 | `make test` | the Tcl tests and the sign-off |
 
 `make model`, `make seq` and `make datasheet` are not built yet and fail with a message.
