@@ -163,4 +163,9 @@ An operating point of a copy of the standby deck at ff_1v98_85, with the PFD on 
 Locked ripple
 -------------
 
-The locked VTUNE ripple did not fall with the redrawn core and the matched PFD lines. In CI on commit 9c0de64 it is 21.7 to 110.0 mV peak to peak against the 20 mV aim, 107.5 mV at ss_1v62_m40 and -5 MHz. The waveforms of that run were read by a script outside the project, over 36 locked periods. UP rises 31.3 ps before DN on average, and the UP pulse is 285 ps wide against 242 ps for DN, so for about 40 ps of every period one pump works alone and puts about 20 fC on FILT. FILT then swings 192 mV peak to peak, and the buffer passes 107 mV of it to VTUNE. At ss_1v62_85 and -5 MHz the offset is the same (31.3 ps, FILT 111 mV, VTUNE 38 mV), and at ff_1v98_85 and +5 MHz DN leads by 65 ps (FILT 142 mV, VTUNE 31 mV). A static offset of this size is what the loop needs to cancel a net charge that the pump core delivers inside the reset window at zero phase error. The pfd bench reads that balance as 32 to 35 ps at the slow corners and -6 to -9 ps at tt_1v80_27 and ff_1v98_85, with the pump outputs at 0.9 V. The line skew adds to it where a complement switches late. The ripple is not mended. It stands in signoff/pending.
+The locked VTUNE ripple did not fall with the redrawn core and the matched PFD lines. In CI on commit 9c0de64 it is 21.7 to 110.0 mV peak to peak against the 20 mV aim, 107.5 mV at ss_1v62_m40 and -5 MHz. The waveforms of that run were read by a script outside the project, over 36 locked periods. UP rises 31.3 ps before DN on average, and the UP pulse is 285 ps wide against 242 ps for DN, so for about 40 ps of every period one pump works alone and puts about 20 fC on FILT. FILT then swings 192 mV peak to peak, and the buffer passes 107 mV of it to VTUNE. At ss_1v62_85 and -5 MHz the offset is the same (31.3 ps, FILT 111 mV, VTUNE 38 mV), at ff_1v98_85 and +5 MHz DN leads by 65 ps (FILT 142 mV, VTUNE 31 mV), and at tt_1v80_27 and -5 MHz, the largest ripple (110.0 mV), DN leads by 49 ps (FILT 228 mV). A static offset of this size is what the loop needs to cancel a net charge that the pump core delivers inside the reset window at zero phase error. The pfd bench reads that balance as 32 to 35 ps at the slow corners and -6 to -9 ps at tt_1v80_27 and ff_1v98_85, with the pump outputs at 0.9 V. The line skew adds to it where a complement switches late. The ripple is not mended. It stands in signoff/pending.
+
+Start-up margin with the slower replica loops
+---------------------------------------------
+
+BIAS_WAIT went from 44 to 52 cycles for the 15 ns aim, which gave 23 to 33 ns of start-up margin on commit 08297fb. The larger Miller capacitor of the replica amplifiers (see "Replica loop after the lvt switches") slows the replica loops, and in CI on commit 9c0de64 the margin is 9.0 and 11.4 ns at ss_1v62_85 and 13.3 ns at ss_1v62_m40 at +5 MHz, 15.7 to 31.6 ns elsewhere. The bias_startup_margin row (at least 0 ns) is met, and the 15 ns aim stands in signoff/pending. A longer wait or a faster replica loop has not been tried.

@@ -107,7 +107,8 @@ XTN1 PRE SPLIT VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.6
 XCP1 PREB SPLITB VDD VDD sky130_fd_pr__pfet_01v8 w=10.2 l=0.18 nf=2 ad=1.479 as=2.958 pd=10.78 ps=21.56
 XCN1 PREB SPLITB VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
-* line drivers: about 250 ff each of switch gates, core wiring and route; the pmos is 3.1 times the
+* line drivers: about 250 ff each of switch gates, 49 ff of core wiring and 25 ff of route (gates estimated from
+* their area); the pmos is 3.1 times the
 * nmos, which centres the skew of the reset edges between ss, 1.62 V and ff, 1.98 V
 XTP2 OUT PRE VDD VDD sky130_fd_pr__pfet_01v8 w=31 l=0.18 nf=6 ad=4.495 as=5.9933 pd=32.74 ps=43.6533
 XTN2 OUT PRE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16

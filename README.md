@@ -92,11 +92,11 @@ CPU time of one run of each bench, and of the whole CI on this machine (8 cores)
 
 | Item | Runs in CI | CPU each | How it was measured |
 |---|---|---|---|
-| wake, merged extracted core, reltol 1e-4, stopped once locked for 110 ns | 8 | 16 to 19 min with three other wake runs sharing the machine; not measured alone | the cpu_s column of runs/wake_step.csv (GNU time around `signoff sim`), commit 08297fb |
+| wake, merged extracted core, reltol 1e-4, stopped once locked for 110 ns | 8 | about 20 min with eight runs on eight cores; 16 to 19 min with four runs sharing the machine; not measured alone | CI on 9c0de64: 189 CPU-minutes in all less about 30 for the other benches, over eight runs (an estimate); the cpu_s column of runs/wake_step.csv (GNU time around `signoff sim`), commit 08297fb |
 | pump, 30 samples | 4 on the merged core (pump_net_current), 1 on the finger-by-finger core (core_net_current) | about 4 s a sample on the merged core, 8 s on the other | `signoff sim ... --samples 30 -j 2` at tt_1v80_27 on an earlier circuit (117 CPU-s) |
-| stability, merged core, two AC runs a loop | 4 | about 3 min | wall time of each ngspice run in CI on 7acb91b, with other simulations sharing the machine |
+| stability, merged core, two AC runs a loop | 4 | 76 s at tt_1v80_27 | GNU time around `signoff sim ... stability --corner tt_1v80_27` on ca3ce8a, with CI sharing the machine |
 | noise | 4 | 1 to 2 s | wall time of each ngspice run in CI |
-| standby, merged core | 1, and 1 for the clock-gate fault | about 2 min | wall time of the ngspice run in CI, ff_1v98_85 |
+| standby, merged core | 1, and 1 for the clock-gate fault | 3.3 min | GNU time around `signoff sim ... standby --corner ff_1v98_85` on ca3ce8a, with CI sharing the machine |
 | pfd | none, no row reads it | about 2.5 min a corner (591 CPU-s for the four) | GNU time around `signoff sim ... pfd` at the four corners with two jobs, commit 9c0de64 |
 | drc, lvs and pex of the pump core, extraction and finger merge | 1, and 1 for the layout fault | about 0.5 min | signoff's run of signoff/pump_pair.toml |
 | whole CI (`bash .ci/run` on a clean clone) | | 189 CPU-minutes, 32.8 min wall on 9c0de64; 200 CPU-minutes and 55 min wall on 7acb91b | GNU time around `bash .ci/run`; on 9c0de64 a pfd bench run of 10 CPU-minutes shared the machine for part of the run, on 7acb91b four wake runs of `make wake-step` shared it throughout and two wake runs at ss_1v62_85 ran their full 680 ns without locking |
@@ -141,7 +141,7 @@ The pump core is drawn by layout/pump_pair.tcl in Magic from the kit's device ge
 
 ![pump core](doc/pump_pair_layout.png)
 
-Five rows are placed from top to bottom: PMOS sources, PMOS steering switches, NMOS steering switches, NMOS cascodes and NMOS sinks. Sources, cascodes and sinks are drawn as half units on one column pitch, and each row is a sequence followed by its mirror image, so main, assist and each replica branch share the row's centroid. Each cascode column drops straight to its sink. The switch rows are mirrored per pump: the main pump's switches sit on the left beside its buses and the assist pump's on the right. Each row has dummies at both ends and its own guard ring. Metal2 tracks run along the rows. Metal3 straps inside the core join SP, SN, OUT and the replica nets over their switches, and metal3 buses run at the sides. The four PFD line tracks run to the same points, so each line carries 55.0 fF of extracted wire. Every port is a labelled metal2 pin at the left or right edge, and VDD and VSS have a pin at both edges, which the top level must both connect.
+Five rows are placed from top to bottom: PMOS sources, PMOS steering switches, NMOS steering switches, NMOS cascodes and NMOS sinks. Sources, cascodes and sinks are drawn as half units on one column pitch, and each row is a sequence followed by its mirror image, so main, assist and each replica branch share the row's centroid. Each cascode column drops straight to its sink. The switch rows are mirrored per pump: the main pump's switches sit on the left beside its buses and the assist pump's on the right. Each row has dummies at both ends and its own guard ring. Metal2 tracks run along the rows. Metal3 straps inside the core join SP, SN, OUT and the replica nets over their switches, and metal3 buses run at the sides. The four PFD line tracks run to the same points, so each line carries 48.9 to 49.0 fF of extracted wire. Every port is a labelled metal2 pin at the left or right edge, and VDD and VSS have a pin at both edges, which the top level must both connect.
 
 Each pump path carries 2.4 to 4.3 Ohm of metal and vias from its rail to its output pin, with the conducting switch taken as a short, at the kit's nominal sheet resistances (metal1 and metal2 0.125 Ohm/sq, metal3 0.047 Ohm/sq, 4.5 Ohm a via1 cut, 3.41 Ohm a via2 cut, from sky130A.tech), and up to 7.8 Ohm at the high ends of those figures. These figures were computed from the drawn geometry of the full-width switch rows by a script that is not kept in the project. The core as built has lvt switches of half that width, and its metal3 straps over the source switches are 2.35 um wide instead of 4 um. Scaling that strap's share of the source path by the width ratio gives at most about 4.4 Ohm, an estimate. The script was not run again on the core as built.
 
