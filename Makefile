@@ -6,8 +6,8 @@ MC ?= 0
 SAMPLES ?= 30
 PHASES ?= 0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875
 JOBS ?= 4
-# name, reltol and step cap of each wake setting in the convergence record
-STEP_SETTINGS ?= {cap_10ps 1e-3 10e-12} {reltol_1e-4 1e-4 50e-12} {reltol_5e-5 5e-5 50e-12} {reltol_3e-4 3e-4 50e-12}
+# name, reltol, step cap and other deck parameters of each wake setting in the convergence record
+STEP_SETTINGS ?= {reltol_1e-4 1e-4 50e-12} {reltol_5e-5 5e-5 50e-12} {bypass_1e-4 1e-4 50e-12 wake_bypass=1} {bypass_2e-4 2e-4 50e-12 wake_bypass=1}
 STEP_CORNERS ?= tt_1v80_27 ss_1v62_m40
 
 SEQUENCER := build/rtl/wake_sequencer.vvp

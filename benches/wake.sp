@@ -51,9 +51,11 @@ NVCO VTUNE FB VDD 0 vcodiv
 * start at 0, so without this the preset is open in the operating point and FILT floats.
 .ic v(xdut.filt)=0.9
 
-* time-step setting: reltol and step cap; runs/wake_step.csv holds the convergence record
+* time-step setting: reltol, step cap and device bypass; runs/wake_step.csv holds the convergence record
 .param wake_reltol=1e-4
 .param wake_cap=50p
+.param wake_bypass=0
+.csparam wake_bypass={wake_bypass}
 .csparam wake_reltol={wake_reltol}
 .csparam wake_cap={wake_cap}
 .csparam fref={fnom + ref_offset}
@@ -62,6 +64,9 @@ NVCO VTUNE FB VDD 0 vcodiv
 .control
 save v(vtune) v(ref) v(pd) v(xdut.up) v(xdut.dn) v(xdut.upb) v(xdut.dnb) v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
 option reltol=$&wake_reltol
+if wake_bypass > 0
+  option bypass=1
+end
 
 * the run is stopped every 20 ns and ends once every per-period average of vtune has stayed within 2 mV of
 * its target for 110 ns, 10 ns more than tcl/wake_figures.tcl asks, because the periods here come from the

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module wake_sequencer #(
-  parameter int BIAS_WAIT = 52,
+  parameter int BIAS_WAIT = 56,
   parameter int RELEASE_WAIT = 4
 ) (
   input  logic clk,

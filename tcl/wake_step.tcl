@@ -117,7 +117,7 @@ proc step::write {path records} {
     close $channel
 }
 
-# one wake run a job: {setting reltol cap corner offset}
+# one wake run a job: {setting reltol cap corner offset extra}, extra being NAME=V deck parameters of the setting
 proc step::main {config path jobs settings corners offsets} {
     if {[catch {exec git status --porcelain --untracked-files=no} changes] || $changes ne ""} {
         error "step: the work tree differs from its commit, so the record could not name the circuit"
@@ -126,10 +126,10 @@ proc step::main {config path jobs settings corners offsets} {
     set old [read_csv $path]
     set queue {}
     foreach setting $settings {
-        lassign $setting name reltol cap
+        lassign $setting name reltol cap extra
         foreach corner $corners {
             foreach offset $offsets {
-                lappend queue [list $name $reltol $cap $corner $offset]
+                lappend queue [list $name $reltol $cap $corner $offset $extra]
             }
         }
     }
@@ -139,12 +139,15 @@ proc step::main {config path jobs settings corners offsets} {
         while {[llength $queue] > 0 && $::step::running < $jobs} {
             set job [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            lassign $job name reltol cap corner offset
+            lassign $job name reltol cap corner offset extra
             set folder build/wake_step/${name}_${corner}_$offset
             file delete -force $folder
             file mkdir $folder
             set command [list /usr/bin/time -o $folder/cpu.txt -f "%U %S" signoff sim $config wake --corner $corner \
                 --at ref_offset=$offset --at wake_reltol=$reltol --at wake_cap=$cap --out $folder/sim]
+            foreach assignment $extra {
+                set command [linsert $command end-2 --at $assignment]
+            }
             set channel [open "|$command 2>@1" r]
             fconfigure $channel -blocking 0
             set ::step::output($channel) ""
