@@ -261,28 +261,21 @@ proc pfd::skew_ps {table vdd} {
         foreach {direction opposite} {rise fall fall rise} {
             set edges [waveform::crossings $times $values $half $direction]
             set others [waveform::crossings $times $inverse $half $opposite]
-            set sum 0.0
-            set count 0
+            set lags {}
             set expected 0
             foreach window $windows {
                 lassign $window kind offset start stop periods
                 incr expected $periods
-                foreach t $edges {
-                    if {$t < $start || $t >= $stop} {
-                        continue
-                    }
-                    set other [nearest $others $t [expr {($stop - $start) / $periods / 4}]]
-                    if {$other eq ""} {
-                        error [format "pfd: %s does not follow a %s of %s at %.4g s" $complement $direction $line $t]
-                    }
-                    set sum [expr {$sum + $other - $t}]
-                    incr count
+                if {[catch {waveform::edge_lags $edges $others $start $stop [expr {($stop - $start) / $periods / 4}]} found]} {
+                    error "pfd: $complement does not follow every $direction of $line: $found"
                 }
+                lappend lags {*}$found
             }
+            set count [llength $lags]
             if {$count != $expected} {
                 error "pfd: $line has $count edges of kind $direction in $expected settled periods"
             }
-            set mean [expr {$sum / $count * 1e12}]
+            set mean [expr {[tcl::mathop::+ {*}$lags] / $count * 1e12}]
             if {abs($mean) > abs($worst)} {
                 set worst $mean
             }
@@ -317,12 +310,5 @@ proc pfd::main {directory vdd} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
-        puts stderr "pfd: SIGNOFF_DIR and SIGNOFF_VDD must be set"
-        exit 1
-    }
-    if {[catch {pfd::main $env(SIGNOFF_DIR) $env(SIGNOFF_VDD)} message]} {
-        puts stderr $message
-        exit 1
-    }
+    waveform::post pfd pfd::main
 }

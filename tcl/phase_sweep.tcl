@@ -1,4 +1,5 @@
 # lock time of the wake bench at each divider start phase, at one corner
+source [file join [file dirname [info script]] csv.tcl]
 namespace eval sweep {}
 
 # one record a run: {phase offset lock_ns}, lock_ns "none" where the run gave no figure
@@ -65,21 +66,8 @@ proc sweep::write {path corner view records} {
 
 # records of a file that write made, each {phase offset lock_ns}
 proc sweep::read_csv {path} {
-    if {![file readable $path]} {
-        error "sweep: cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 1] ne "corner,start_phase,ref_offset_hz,lock_ns"} {
-        error "sweep: $path has no sweep header"
-    }
     set records {}
-    foreach line [lrange $lines 2 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 4} {
-            error "sweep: $path: '$line' has [llength $fields] fields"
-        }
+    foreach fields [csv::records $path corner,start_phase,ref_offset_hz,lock_ns] {
         lassign $fields corner phase offset lock
         foreach value [list $phase $offset] {
             if {![string is double -strict $value]} {

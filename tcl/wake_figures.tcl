@@ -97,24 +97,14 @@ proc wake::skew_ps {table vdd} {
             if {[llength $others] == 0} {
                 error "wake: $complement never switches to match a $direction of $line"
             }
-            set sum 0.0
-            set count 0
-            foreach t [waveform::crossings $times $values $half $direction] {
-                if {$t < $first || $t > $last} {
-                    continue
-                }
-                set nearest ""
-                foreach other $others {
-                    if {$nearest eq "" || abs($other - $t) < abs($nearest - $t)} {
-                        set nearest $other
-                    }
-                }
-                set sum [expr {$sum + $nearest - $t}]
-                incr count
-            }
+            set edges [waveform::crossings $times $values $half $direction]
+            set reach [expr {($last - $first) / $periods / 4}]
+            set lags [waveform::edge_lags $edges $others $first $last $reach]
+            set count [llength $lags]
             if {$count < $periods - 1} {
                 error "wake: $line has $count edges of kind $direction in $periods locked periods"
             }
+            set sum [tcl::mathop::+ {*}$lags]
             set mean [expr {$sum / $count * 1e12}]
             if {abs($mean) > abs($worst)} {
                 set worst $mean
@@ -197,12 +187,5 @@ proc wake::main {directory vdd} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_VDD)]} {
-        puts stderr "wake: SIGNOFF_DIR and SIGNOFF_VDD must be set"
-        exit 1
-    }
-    if {[catch {wake::main $env(SIGNOFF_DIR) $env(SIGNOFF_VDD)} message]} {
-        puts stderr $message
-        exit 1
-    }
+    waveform::post wake wake::main
 }

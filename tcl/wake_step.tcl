@@ -1,4 +1,5 @@
 # lock time of the wake bench against its time-step setting
+source [file join [file dirname [info script]] csv.tcl]
 namespace eval step {
     variable header "commit,setting,reltol,cap_ps,corner,ref_offset_hz,lock_ns,from_reference_ns,wander_rms_mv,wander_max_mv,data_rows,record_ns,cpu_s"
     variable reference reltol_1e-4
@@ -70,18 +71,8 @@ proc step::read_csv {path} {
     if {![file exists $path]} {
         return {}
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 1] ne $header} {
-        error "step: $path has no record header"
-    }
     set records {}
-    foreach line [lrange $lines 2 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 13} {
-            error "step: $path: '$line' has [llength $fields] fields"
-        }
+    foreach fields [csv::records $path $header] {
         lappend records [lreplace $fields 7 7]
     }
     return $records

@@ -1,5 +1,5 @@
 namespace eval waveform {
-    namespace export read_table crossings period_averages lock_time settle_time tune_target both_high_time peak_to_peak
+    namespace export read_table crossings edge_lags period_averages lock_time settle_time tune_target both_high_time peak_to_peak
 }
 
 # columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
@@ -62,6 +62,27 @@ proc waveform::crossings {times values level direction} {
         set previous_v $v
     }
     return $result
+}
+
+# time from each edge in [start, stop) to the nearest of others, which must lie within reach
+proc waveform::edge_lags {edges others start stop reach} {
+    set lags {}
+    foreach t $edges {
+        if {$t < $start || $t >= $stop} {
+            continue
+        }
+        set best ""
+        foreach other $others {
+            if {abs($other - $t) <= $reach && ($best eq "" || abs($other - $t) < abs($best - $t))} {
+                set best $other
+            }
+        }
+        if {$best eq ""} {
+            error [format "waveform: no edge within %.3g s of the edge at %.4g s" $reach $t]
+        }
+        lappend lags [expr {$best - $t}]
+    }
+    return $lags
 }
 
 # trapezoidal mean of v between consecutive edges: a list of {end_time mean}
@@ -212,4 +233,16 @@ proc waveform::peak_to_peak {times values start stop} {
         error "waveform: no samples from [format %.4g $start] to [format %.4g $stop] s"
     }
     return [expr {$high - $low}]
+}
+
+# entry of a post script: main runs on the run folder and supply that signoff gives, and any error fails the run
+proc waveform::post {name main} {
+    if {![info exists ::env(SIGNOFF_DIR)] || ![info exists ::env(SIGNOFF_VDD)]} {
+        puts stderr "$name: SIGNOFF_DIR and SIGNOFF_VDD must be set"
+        exit 1
+    }
+    if {[catch {$main $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD)} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

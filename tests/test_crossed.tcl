@@ -1,17 +1,5 @@
-package require tcltest 2
-namespace import tcltest::*
-configure {*}$argv
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root tcl crossed.tcl]
-set cases [file join $root tests cases]
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 test parse-records {every row line of a run gives its value, limit and status} -body {
     crossed::parse [slurp [file join $cases crossed_output.txt]] sf_1v62_m40

@@ -1,13 +1,5 @@
-package require tcltest 2
-namespace import tcltest::*
-configure {*}$argv
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root tcl wake_figures.tcl]
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
 
 # level of a pump line at time tau within a period: high from on to off, 40 ps ramps centred on both
 proc line_level {tau on off} {

@@ -1,8 +1,4 @@
-package require tcltest 2
-namespace import tcltest::*
-configure {*}$argv
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root tcl merge_fingers.tcl]
 set channel [open [file join $root tests cases extracted_fingers.spice]]
 set netlist [read $channel]

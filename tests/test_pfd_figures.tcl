@@ -1,13 +1,5 @@
-package require tcltest 2
-namespace import tcltest::*
-configure {*}$argv
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root tcl pfd_figures.tcl]
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
 
 # piecewise-linear levels with a 50 ps ramp centred on each edge, edges as {time rise|fall}
 proc levels {times edges vdd} {

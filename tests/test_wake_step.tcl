@@ -1,18 +1,7 @@
-package require tcltest 2
-namespace import tcltest::*
-configure {*}$argv
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root tcl wake_step.tcl]
 
-proc read_case {name} {
-    set channel [open [file join $::root tests cases $name] r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-set output [read_case step_output.txt]
+set output [slurp [file join $cases step_output.txt]]
 
 test parse-locked {the -5 MHz run's lock, wander, rows and record} -body {
     step::parse $output tt_1v80_27 -5e6

@@ -1,14 +1,5 @@
-package require tcltest 2
-namespace import tcltest::*
-configure {*}$argv
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root tcl wake_figures.tcl]
-set cases [file join $root tests cases]
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
 
 # reference, power-down and vtune sampled every 20 ps for 1 us
 proc wake_table {fref release shape} {
@@ -152,5 +143,13 @@ test read-missing-column {a missing column fails} -body {
 test main-missing-start {the post script fails when the start-up file is missing} -body {
     wake::main $cases 1.8
 } -returnCodes error -match glob -result {*cannot read*}
+
+test edge-lags {each edge in the window against its nearest neighbour, late positive} -body {
+    lmap lag [waveform::edge_lags {1.0 2.0 3.0 4.0} {1.1 1.95 3.2 9.0} 1.5 3.5 0.25] {format %.2f $lag}
+} -result {-0.05 0.20}
+
+test edge-lags-out-of-reach {an edge with no neighbour within reach fails} -body {
+    waveform::edge_lags {1.0 2.0} {1.1 2.5} 0.0 3.0 0.25
+} -returnCodes error -match glob -result {*no edge within 0.25 s of the edge at 2 s*}
 
 cleanupTests
