@@ -60,6 +60,7 @@ NVCO VTUNE FB VDD 0 vcodiv
 .csparam wake_cap={wake_cap}
 .csparam fref={fnom + ref_offset}
 .csparam tpd={tpd}
+.csparam vdd={vdd}
 
 .control
 save v(vtune) v(ref) v(pd) v(xdut.up) v(xdut.dn) v(xdut.upb) v(xdut.dnb) v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
@@ -68,13 +69,14 @@ if wake_bypass > 0
   option bypass=1
 end
 
-* the run is stopped every 20 ns and ends once every per-period average of vtune has stayed within 2 mV of
-* its target for 110 ns, 10 ns more than tcl/wake_figures.tcl asks, because the periods here come from the
-* source's own edges rather than the crossings of REF
+* the run is stopped every 20 ns and ends once every average of vtune over a period between rising crossings of
+* ref, the periods of tcl/wake_figures.tcl, has stayed within 1.7 mV of its target for 101 ns. The script asks
+* 2 mV for 100 ns of the whole record. Averages taken here while the run is stopped differ from its averages of
+* the finished record by up to 0.25 mV, hence the tighter bound.
 let period = 1 / fref
 let target = 0.5 + (16 * fref - 7.2e9) / 250e6
-let first_edge = 1n + 25p
-let index = ceil((tpd - first_edge) / period)
+let half = vdd / 2
+let edge = 0
 let outside = tpd
 let stop_at = tpd + 120n
 let tstop = 680n
@@ -83,17 +85,26 @@ tran 5p $&tstop 0 $&wake_cap
 let running = 1
 while running
   let last = time[length(time) - 1]
-  let to = first_edge + (index + 1) * period
-  while to <= last
-    let from = to - period
-    meas tran period_avg avg v(vtune) from=$&from to=$&to
-    if abs(period_avg - target) > 2m
-      let outside = to
-    end
-    let index = index + 1
-    let to = to + period
+  let area = integ(v(vtune))
+
+  * only where a whole period is in the record, so that no crossing is searched for in vain
+  if edge = 0
+    meas tran edge when v(ref)=$&half rise=1 from=$&tpd
   end
-  if last - outside >= 110n
+  meas tran area_edge find area at=$&edge
+  while edge + 1.5 * period < last
+    let from = edge + 0.5 * period
+    meas tran next_edge when v(ref)=$&half rise=1 from=$&from
+    meas tran area_next find area at=$&next_edge
+    let period_avg = (area_next - area_edge) / (next_edge - edge)
+    if abs(period_avg - target) > 1.7m
+      let outside = next_edge
+    end
+    let edge = next_edge
+    let area_edge = area_next
+  end
+
+  if edge - outside >= 101n
     let running = 0
   else
     if last >= tstop - 1p
@@ -108,7 +119,7 @@ while running
 end
 
 * supply over the last 46 whole periods, all locked
-let supply_to = first_edge + index * period
+let supply_to = edge
 let supply_from = supply_to - 46 * period
 meas tran idd avg i(vdd) from=$&supply_from to=$&supply_to
 let supply_ma = -idd * 1000

@@ -146,7 +146,14 @@ Lock figure and the time grid
 
 The lock criterion sits at the scale of the simulator's timing error, because 1 ps of pump timing moves a per-period average of VTUNE by about 2.8 mV. The wake bench now takes its time-step setting as two parameters, reltol and a step cap, and `make wake-step` runs it at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting and writes runs/wake_step.csv. Each run is stopped once every per-period average has stayed within 2 mV for 110 ns, which ends the record 120 to 240 ns earlier than the old 680 ns and gave the same lock figures as the full record in the runs compared. On commit 08297fb, against reltol 1e-4, the old 10 ps cap (with the default reltol of 1e-3) was within 6.7 ns, and reltol 3e-4 was 4.3 to 15.5 ns off at three of the four cases and 158 ns late at ss_1v62_m40 and +5 MHz. At reltol 3e-4 the per-period averages jump by 1 to 2 mV from one period to the next, while at 1e-4 they approach smoothly.
 
-reltol 1e-4 is not a converged reference everywhere either. In runs outside the make target, at BIAS_WAIT 44, halving it to 5e-5 left the lock at ss_1v62_m40 and -5 MHz unchanged (291.25 ns) but moved it at +5 MHz from 282.36 to 269.35 ns. There the loop rings about its final value, and one ringing peak reads 2.02 mV at 1e-4 and 1.77 mV at 5e-5, so the lock jumps by half a ringing period. The figure is decided by a few hundredths of a millivolt wherever a ringing peak or a slow approach sits near the bound, and no setting tried removes that. Changing reltol within a run, loose until the pumps start and tight after, was tried and has no effect, because ngspice takes its tolerances when the transient starts and keeps them across a resume. CI runs the wake bench at reltol 1e-4, and the miss stands in signoff/pending. A second `make wake-step` at reltol 1e-4 and 5e-5 on commit 7acb91b was stopped before it wrote its rows, to leave the machine to CI. Its three finished runs at 1e-4 gave the same lock figures as CI on that commit to the last digit, and no run at 5e-5 had finished, so the halving check has not been made on the present circuit.
+reltol 1e-4 is not a converged reference everywhere either. `make wake-step` on commit ed82f09 (BIAS_WAIT 56) ran reltol 1e-4, 5e-5 and 2.5e-5 at tt_1v80_27 and ss_1v62_m40, both offsets. At tt_1v80_27 and -5 MHz all three gave 353.30 ns. At +5 MHz 1e-4 and 5e-5 agree (327.88 ns) and 2.5e-5 is one reference period earlier (325.72 ns). At ss_1v62_m40 each halving moves the lock by one or two periods: 280.19, 275.85 and 278.02 ns at +5 MHz, and 326.71, 322.28 and 317.84 ns at -5 MHz, so no setting tried there is a reference in the sense of a halving that moves the lock by under 2 ns, and reltol 1e-4 is 8.9 ns (2.8 %) from the finest run at ss_1v62_m40 and -5 MHz and within 2.2 ns elsewhere. The per-period averages there approach the 2 mV bound slowly and the wander after lock reaches 1.8 to 2.0 mV, so a few hundredths of a millivolt decide which period is the last outside the bound. In the record of commit 4b78584 a ringing peak read 2.02 mV at 1e-4 and 1.77 mV at 5e-5 at +5 MHz. Changing reltol within a run, loose until the pumps start and tight after, has no effect, because ngspice takes its tolerances when the transient starts and keeps them across a resume.
+
+Device bypass (ngspice's bypass option, which skips a device's evaluation when its terminal voltages have not moved) saved 15 to 20 % of CPU time at reltol 1e-4, but moved the lock by one or two periods against the same reltol without it (284.52 against 280.19 ns at ss_1v62_m40 and +5 MHz), and with reltol 2e-4 it was 41 ns late at ss_1v62_m40 and +5 MHz. CI keeps reltol 1e-4 without bypass, one wake run of which costs 17.4 CPU-minutes at tt_1v80_27 and -5 MHz with two other ngspice runs on the machine (GNU time around `signoff sim`, commit 495075a). The 8 CPU-minute aim and the 1 % agreement with a converged reference both stand in signoff/pending.
+
+Wake run stopped before its lock had held
+-----------------------------------------
+
+In the bypass run at ss_1v62_m40 and -5 MHz on commit ed82f09 the deck ended its record while the post script found the lock held for only 73.1 ns of the 100 ns it asks, so the run gave no lock figure. The deck took its periods from the reference source's own edges and averaged with meas avg, while the post script takes the crossings of REF at the pin, about 50 ps later, and a trapezoidal mean of the finished record. Near the 2 mV bound the two disagreed on one period by 0.13 mV. The deck now finds each rising crossing of REF at half the supply, as the post script does, and takes each period's mean from the trapezoidal integral of VTUNE. Averages taken this way while the run is stopped still differed from those of the finished record by up to 0.25 mV in a test deck with a large ripple, for a reason not found, so the deck stops once every average has stayed within 1.7 mV for 101 ns.
 
 PFD lines from matched inverter chains
 --------------------------------------
@@ -168,4 +175,4 @@ The locked VTUNE ripple did not fall with the redrawn core and the matched PFD l
 Start-up margin with the slower replica loops
 ---------------------------------------------
 
-BIAS_WAIT went from 44 to 52 cycles for the 15 ns aim, which gave 23 to 33 ns of start-up margin on commit 08297fb. The larger Miller capacitor of the replica amplifiers (see "Replica loop after the lvt switches") slows the replica loops, and in CI on commit 9c0de64 the margin is 9.0 and 11.4 ns at ss_1v62_85 and 13.3 ns at ss_1v62_m40 at +5 MHz, 15.7 to 31.6 ns elsewhere. The bias_startup_margin row (at least 0 ns) is met, and the 15 ns aim stands in signoff/pending. A longer wait or a faster replica loop has not been tried.
+BIAS_WAIT went from 44 to 52 cycles for the 15 ns aim, which gave 23 to 33 ns of start-up margin on commit 08297fb. The larger Miller capacitor of the replica amplifiers (see "Replica loop after the lvt switches") slows the replica loops, and in CI on commit 9c0de64 the margin is 9.0 and 11.4 ns at ss_1v62_85 and 13.3 ns at ss_1v62_m40 at +5 MHz, 15.7 to 31.6 ns elsewhere. BIAS_WAIT is now 56 cycles, which the lock budget allows, and starts the pumps 8.8 ns later. On commit ed82f09 the margin is 21.9 and 24.6 ns at ss_1v62_m40 and 37.8 and 40.4 ns at tt_1v80_27 (`make wake-step`, reltol 1e-4).

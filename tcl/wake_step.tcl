@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] csv.tcl]
 namespace eval step {
     variable header "commit,setting,reltol,cap_ps,corner,ref_offset_hz,lock_ns,from_reference_ns,wander_rms_mv,wander_max_mv,data_rows,record_ns,cpu_s"
-    variable reference reltol_1e-4
+    variable references {reltol_2.5e-5 reltol_5e-5 reltol_1e-4}
 }
 
 # figures of one run's output line: {lock_ns wander_rms_mv wander_max_mv data_rows record_ns}, "none" where missing
@@ -46,18 +46,26 @@ proc step::read_cpu {path} {
 }
 
 # records are {commit setting reltol cap corner offset lock rms largest rows record cpu}; adds the lock's
-# distance from the reference setting's run on the same commit at the same corner and offset
+# distance from the run of the same commit, corner and offset at the first of the reference settings that has one
 proc step::against_reference {records} {
-    variable reference
+    variable references
     set result {}
     foreach record $records {
         lassign $record commit setting reltol cap corner offset lock
         set distance none
-        foreach other $records {
-            lassign $other made name - - where at value
-            if {$made eq $commit && $name eq $reference && $where eq $corner && $at == $offset
-                    && $value ne "none" && $lock ne "none"} {
-                set distance [format %.2f [expr {$lock - $value}]]
+        foreach reference $references {
+            set value none
+            foreach other $records {
+                lassign $other made name - - where at found
+                if {$made eq $commit && $name eq $reference && $where eq $corner && $at == $offset && $found ne "none"} {
+                    set value $found
+                }
+            }
+            if {$value ne "none"} {
+                if {$lock ne "none"} {
+                    set distance [format %.2f [expr {$lock - $value}]]
+                }
+                break
             }
         }
         lappend result [linsert $record 7 $distance]
@@ -100,7 +108,7 @@ proc step::write {path records} {
     variable header
     file mkdir [file dirname $path]
     set channel [open $path w]
-    puts $channel "# written by tcl/wake_step.tcl (make wake-step) from wake runs on the extracted core"
+    puts $channel "# written by tcl/wake_step.tcl (make wake-step) from wake runs on the extracted core; from_reference_ns is the lock less that of the finest of [join $::step::references {, }] run on the same commit, corner and offset"
     puts $channel $header
     foreach record [against_reference $records] {
         puts $channel [join $record ,]

@@ -55,6 +55,17 @@ test reference-order {the same records in the other order give the same distance
     lmap record [step::against_reference [lreverse $records]] {lindex $record 7}
 } -result {none none 2.21 0.00 -8.87}
 
+test reference-finest {the finest reference setting of a commit, corner and offset wins, in either order} -body {
+    set finer [concat $records {{aaaaaaa reltol_5e-5 5e-5 50 tt_1v80_27 -5e6 320.00 0.5 1.2 99000 680 1500}}]
+    list [lmap record [step::against_reference $finer] {lindex $record 7}] \
+        [lmap record [step::against_reference [lreverse $finer]] {lindex $record 7}]
+} -result {{-6.59 2.28 4.49 none none 0.00} {0.00 none none 4.49 2.28 -6.59}}
+
+test reference-no-figure {a reference run without a lock figure gives way to the next reference} -body {
+    set finer [concat $records {{aaaaaaa reltol_5e-5 5e-5 50 tt_1v80_27 -5e6 none none none 99000 680 1500}}]
+    lmap record [step::against_reference $finer] {lindex $record 7}
+} -result {-8.87 0.00 2.21 none none none}
+
 test merge-replaces {a new run replaces the old one of its commit, setting, corner and offset only} -body {
     set fresh {{aaaaaaa reltol_3e-4 3e-4 50 tt_1v80_27 -5000000.0 325.00 0.6 1.5 61000 680 700}}
     lmap record [step::merge $records $fresh] {lindex $record 6}
