@@ -11,6 +11,13 @@ STEP_SETTINGS ?= {reltol_1e-4 1e-4 50e-12} {reltol_5e-5 5e-5 50e-12} {bypass_1e-
 STEP_CORNERS ?= tt_1v80_27 ss_1v62_m40
 
 SEQUENCER := build/rtl/wake_sequencer.vvp
+SEQUENCER_BENCH := build/tb/wake_sequencer_tb.vvp
+SEQUENCER_RESET := build/tb/wake_sequencer_reset_tb.vvp
+MODEL_PARAMS ?= model/params_tt_1v80_27.txt
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_CELLS := -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
+FLOW_WORK := build/flow
+FLOW_RUN := sky130hd/wake_sequencer/base
 VCO := build/va/vco_divider.osdi
 LAYOUT := build/layout/pump_pair.gds
 EXTRACTED := build/extracted/pump_pair.spice
@@ -18,7 +25,7 @@ MERGED := build/extracted/pump_pair_merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build sim test tcl-test signoff phase-sweep layout lvs layout-png model seq datasheet clean
+.PHONY: all build sim test tcl-test signoff phase-sweep layout lvs layout-png model seq seq-bench flow datasheet clean
 
 all: build
 
@@ -89,7 +96,30 @@ lvs: $(LAYOUT)
 layout-png: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/pump_pair_layout.png $@
 
-model seq datasheet:
+$(SEQUENCER_BENCH): tb/wake_sequencer_tb.sv rtl/wake_sequencer.sv model/loop_model.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s wake_sequencer_tb -o $@ $^ $(KIT_CELLS)
+
+$(SEQUENCER_RESET): tb/wake_sequencer_reset_tb.sv rtl/wake_sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s wake_sequencer_reset_tb -o $@ $^ $(KIT_CELLS)
+
+seq-bench: $(SEQUENCER_BENCH) $(SEQUENCER_RESET)
+	vvp -n $(SEQUENCER_BENCH) +params=$(MODEL_PARAMS)
+	vvp -n $(SEQUENCER_RESET)
+
+# the stock flow on one thread from a clean folder; its log stays in build/flow/flow.log
+flow:
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=1 > $(FLOW_WORK)/flow.log 2>&1 \
+		|| { tail -n 20 $(FLOW_WORK)/flow.log >&2; exit 1; }
+	tclsh tcl/flow_figures.tcl $(FLOW_WORK)/reports/$(FLOW_RUN) $(FLOW_WORK)/logs/$(FLOW_RUN)
+
+seq: seq-bench flow
+
+model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 
