@@ -89,7 +89,24 @@ lvs: $(LAYOUT)
 layout-png: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/pump_pair_layout.png $@
 
-model seq datasheet:
+# the model alone from a committed parameter file: BENCH=lock, chirp, gain or phases
+OFFSET ?= -5e6
+PHASE ?= 0.375
+model: $(SEQUENCER)
+ifeq ($(BENCH),lock)
+	tclsh tcl/model_bench.tcl lock build/model/$(CORNER) model/params_$(CORNER).txt $(OFFSET) $(PHASE)
+else ifeq ($(BENCH),chirp)
+	tclsh tcl/model_bench.tcl chirp build/model/$(CORNER) model/params_$(CORNER).txt
+else ifeq ($(BENCH),gain)
+	tclsh tcl/model_bench.tcl gain build/model/$(CORNER) model/params_$(CORNER).txt
+else ifeq ($(BENCH),phases)
+	tclsh tcl/model_bench.tcl phases build/model/phases runs/model_phases.csv $(wildcard model/params_*.txt)
+else
+	@echo "make model: BENCH is lock, chirp, gain or phases" >&2
+	@exit 1
+endif
+
+seq datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

@@ -1,0 +1,53 @@
+`timescale 1ns / 1fs
+
+module lock_bench;
+
+  // sequencer clock-to-output and enable buffers, as in the wake deck
+  localparam real SEQUENCE_DELAY = 0.9;
+
+  real fref, stop_ns, release_ns, half_ns;
+  logic ref_clk, pd;
+  logic bias_en, preset, pump_en, ready;
+  logic bias_en_late, preset_late, pump_en_late;
+  logic fb;
+  real vtune, filt, x;
+
+  wake_sequencer sequencer (.clk(ref_clk & ~pd), .pd(pd), .bias_en(bias_en), .preset(preset), .pump_en(pump_en),
+                            .ready(ready));
+
+  assign #(SEQUENCE_DELAY) bias_en_late = bias_en;
+  assign #(SEQUENCE_DELAY) preset_late = preset;
+  assign #(SEQUENCE_DELAY) pump_en_late = pump_en;
+
+  loop_model loop (.ref_clk(ref_clk), .bias_en(bias_en_late), .preset(preset_late), .pump_en(pump_en_late),
+                   .fb(fb), .vtune(vtune), .filt(filt), .x(x));
+
+  // reference: first rising edge at 1.025 ns, the mid-point of the deck's 50 ps edge
+  initial begin
+    if (!$value$plusargs("fref=%f", fref)) $fatal(1, "lock_bench: no +fref=HZ");
+    if (!$value$plusargs("stop_ns=%f", stop_ns)) $fatal(1, "lock_bench: no +stop_ns=NS");
+    half_ns = 0.5e9 / fref;
+    ref_clk = 0;
+    #(1.025);
+    forever begin
+      ref_clk = 1;
+      #(half_ns);
+      ref_clk = 0;
+      #(half_ns);
+    end
+  end
+
+  // power-down raised after time zero, released at 20 ns
+  initial begin
+    release_ns = 20.025;
+    pd = 0;
+    #(1.025);
+    pd = 1;
+    #(release_ns - 1.025);
+    pd = 0;
+    $display("release_ns = %.3f", release_ns);
+    #(stop_ns - release_ns);
+    $finish;
+  end
+
+endmodule
