@@ -18,7 +18,7 @@ MERGED := build/extracted/pump_pair_merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build sim test tcl-test signoff phase-sweep layout lvs layout-png model seq datasheet clean
+.PHONY: all build sim test tcl-test signoff phase-sweep layout lvs layout-png model model-params seq datasheet clean
 
 all: build
 
@@ -66,6 +66,12 @@ wake-step: build
 .PHONY: crossed
 crossed: build
 	tclsh tcl/crossed.tcl $(CONFIG) runs/crossed_corners.csv 2
+
+# block runs that give the loop model its parameters at one corner, through a configuration of their own
+model-params: build
+	tclsh tcl/model_params.tcl config $(CONFIG) build/model/params.toml
+	signoff sim build/model/params.toml blocks --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	test -s model/params_$(CORNER).txt
 
 $(LAYOUT): layout/pump_pair.tcl
 	mkdir -p $(dir $@)
