@@ -69,8 +69,8 @@ crossed: build
 
 # block runs that give the loop model its parameters at one corner, through a configuration of their own
 model-params: build
-	tclsh tcl/model_params.tcl config $(CONFIG) build/model/params.toml
-	signoff sim build/model/params.toml blocks --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	tclsh tcl/model_params.tcl config $(CONFIG) build/model/params_$(CORNER).toml
+	signoff sim build/model/params_$(CORNER).toml blocks --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
 	test -s model/params_$(CORNER).txt
 
 $(LAYOUT): layout/pump_pair.tcl

@@ -15,6 +15,7 @@ namespace eval blocks {
         pfd benches/pfd.sp
     }
 
+    # each run folder gets its own start-up file, so that a run outside signoff has the same settings
     variable init {
         "set num_threads=1"
         "set ngbehavior=hsa"
@@ -66,6 +67,7 @@ proc blocks::log_errors {text} {
         {timestep too small}
         {no such command}
         {no such vector}
+        {is not available}
         {is not a valid}
         {undefined parameter}
         {unable to open}
@@ -516,6 +518,24 @@ proc blocks::buffer {ac_table step_table vdd} {
         vtune_max [settled $times $inputs $outputs $vdd $range_span]]
 }
 
+# time per period during which UP and DN are both high, in the settled window at zero phase offset
+proc blocks::pfd_reset {table vdd} {
+    set times [waveform::column $table time]
+    set half [expr {0.5 * $vdd}]
+    foreach window [pfd::settled $table $vdd] {
+        lassign $window kind offset start stop count
+        if {$kind eq "offset" && abs($offset) <= $pfd::offset_tolerance} {
+            set high [waveform::both_high_time $times [waveform::column $table v(up)] [waveform::column $table v(dn)] \
+                $half $start $stop]
+            if {$high <= 0} {
+                error "blocks: UP and DN are never high together at zero offset"
+            }
+            return [expr {$high / $count}]
+        }
+    }
+    error "blocks: no settled window at zero phase offset"
+}
+
 # values printed as "name = number", the last of each name
 proc blocks::printed {text names} {
     set result [dict create]
@@ -550,7 +570,7 @@ proc blocks::write_params {path corner entries} {
             set numbers [lrange $values [expr {$name eq "pump" ? 2 : 1}] end]
         }
         foreach value $numbers {
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            if {![string is double -strict $value] || [regexp -nocase {^[-+]?(inf|nan)} $value]} {
                 error "blocks: $name has '$value', not a finite number"
             }
         }
@@ -643,7 +663,7 @@ proc blocks::characterise {directory header netlist vdd corner path} {
     foreach name {buffer_bw buffer_slew vtune_min vtune_max} {
         lappend entries [list $name [dict get $buffer $name]]
     }
-    lappend entries [list pfd_reset [expr {[pfd::reset_ps $lines $vdd] * 1e-12}]]
+    lappend entries [list pfd_reset [pfd_reset $lines $vdd]]
     foreach record [pfd::charges $lines $vdd] {
         lappend entries [list pfd_charge [lindex $record 0] [lindex $record 1]]
     }
