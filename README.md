@@ -98,6 +98,7 @@ CPU time of one run of each bench, and of the whole CI on this machine (8 cores)
 | noise | 4 | 1 to 2 s | wall time of each ngspice run in CI |
 | standby, merged core | 1, and 1 for the clock-gate fault | 3.3 min | GNU time around `signoff sim ... standby --corner ff_1v98_85` on ca3ce8a, with CI sharing the machine |
 | pfd | none, no row reads it | about 2.5 min a corner (591 CPU-s for the four) | GNU time around `signoff sim ... pfd` at the four corners with two jobs, commit 9c0de64 |
+| model parameters (block runs and the pfd deck) | none yet; the model and agreement benches will run them at every corner | 1.6 to 2.4 min a corner (127, 143 and 98 CPU-s at tt_1v80_27, ss_1v62_m40 and ff_1v98_85), of which the pfd deck is about three quarters | GNU time around `make model-params` on b6f68e5, tt_1v80_27 and ss_1v62_m40 together, then ff_1v98_85, with other work sharing the machine |
 | drc, lvs and pex of the pump core, extraction and finger merge | 1, and 1 for the layout fault | about 0.5 min | signoff's run of signoff/pump_pair.toml |
 | whole CI (`bash .ci/run` on a clean clone) | | 189 CPU-minutes, 32.8 min wall on 9c0de64; 200 CPU-minutes and 55 min wall on 7acb91b | GNU time around `bash .ci/run`; on 9c0de64 a pfd bench run of 10 CPU-minutes shared the machine for part of the run, on 7acb91b four wake runs of `make wake-step` shared it throughout and two wake runs at ss_1v62_85 ran their full 680 ns without locking |
 
@@ -189,6 +190,43 @@ The lock time depends on the phase of the divider at release. `make phase-sweep 
 
 These figures are of an earlier circuit. `make crossed` has not been run on the redrawn core, the present PFD or the present stability method. Every row is met at every crossing in the run of `make crossed` on commit a179cff (31 CPU-minutes, with the wake sweeps sharing the machine). The first run, on the schematic of every block, met every row but the input noise at sf, 1.62 V and -40 C, 53.1 nV/rtHz, where the OTA's input pair fell into triode because the slow PMOS diode loads took up its headroom (Design notes). The buffer's noise at ff, 1.62 V, 85 C with high resistors and capacitors was mended on the way (42.3 nV/rtHz in total before). The power-down figures at -40 C are a few tens of nA below zero. They do not change with the bench's IBIAS mirror fed from VDD, and the cause has not been found. The row is specified at ff_1v98_85 only. The OTA's DC gain at 1.3 V output falls to 33 to 41 dB at the 1.62 V corners and crossings against the 45 dB of the plan, which stands in signoff/pending.
 
+## Model parameters
+
+The real-number model takes its parameters from block runs at the corner that it models. `blocks::characterise` in tcl/model_blocks.tcl writes each deck of the table below into a folder, with the corner's header and netlist included after its title line, runs it in ngspice on one thread and writes the parameter file (one entry a line, tables as repeated names). The pump core is the merged extraction and every other block is its schematic, as in the sign-off benches. A failed run, an error in a log, a missing column or figure and a number that does not parse each stop it with an error. `make model-params CORNER=...` runs it once through a configuration of its own, build/model/params_CORNER.toml, which copies the include, library, cells and spice settings of signoff/loopfilter.toml and adds one command bench that no row reads. It writes model/params_CORNER.txt.
+
+| Run | Deck | Parameters |
+|---|---|---|
+| filter network alone, ac from X and from FILT | benches/model/network.sp | r1, c1, c2, and the network's share of cx and cfilt |
+| every block at X and FILT as in the loop, pumps idle, preset switches open, network left out, X and FILT held at 0.9 V, ac from each | benches/model/nodes.sp | the blocks' share of cx and cfilt, ota_gm, ota_pole, ota_pole2 |
+| both pumps with their replica loops and dump followers, X and FILT ramped together at 50 mV per ms from 0 V to vdd in up, back to 0 V in dn and up again in both | benches/model/pump_sweep.sp | pump |
+| OTA with the network, the buffer and the bias, in unity feedback at dc only, and 0.4 V steps at its input | benches/model/ota.sp | ota_gain, ota_isource, ota_isink, filt_min, filt_max |
+| buffer as a follower into its load, ac and 0.8 V steps, then each rail | benches/model/buffer.sp | buffer_bw, buffer_slew, vtune_min, vtune_max |
+| the noise bench | benches/noise.sp | noise_ota, noise_buffer |
+| the pfd bench | benches/pfd.sp | pfd_reset, pfd_charge |
+
+Capacitances are read at 1 MHz. R1 and C1 are separated exactly from the admittance between X and FILT at 3.16 MHz, near their own corner, once C1 + C2 is known from 10 Hz. The pump samples fall on breakpoints of the ramp, and of the samples held at a rail the latest is kept. The OTA's DC gain is taken at 10 Hz with FILT at 0.5, 0.9 and 1.3 V, and with the feedback set for 0 and 2 V, so that the table ends at the OTA's own output limits. Its poles are those of the gain from X to FILT with X as an ideal virtual ground: the transconductance from X into FILT held at 0.9 V, over the admittance at FILT of every block there and of the network. ota_pole is the -3 dB frequency of that gain, and ota_pole2 is the single pole that gives the transconductance's own phase lag at the frequency where the gain falls to 1 (714 MHz at tt_1v80_27). A direct ac run of the same circuit driven at X gave the same figures within 0.6 % in the pole and 0.2 % in the unity-gain frequency (tt_1v80_27, run once outside the characterisation). The current limits are the mean current into FILT held at 0.9 V over the last 50 ns of each 500 ns input step, both counted positive, and filt_min and filt_max are FILT over the same windows with FILT free. pfd_reset is the time per period during which UP and DN are both high in the settled window at zero offset, which is 3 to 4 % longer than the mean over the five offsets that the pfd bench prints. The buffer's slew rate is the lower of its rising and falling rates between 20 and 80 % of the step. The noise entries are the largest of the three levels of the noise bench.
+
+ota.sp leaves out the pumps, replica amplifiers and dump followers, which draw no DC current at FILT while the pumps idle, because with them each operating point there cost 1.5 to 4 CPU-s. Their admittance at FILT comes from nodes.sp.
+
+The figures below are from `make model-params` on commit b6f68e5. The pump currents are at 0.9 V. The slope and the balance of pfd_charge are its least-squares fit against the phase offset and the offset at which the fit gives no charge, and they agree with the pfd bench (Results).
+
+| Parameter | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
+|---|---|---|---|
+| r1 | 12.05 kOhm | 13.12 kOhm | 10.79 kOhm |
+| c1, c2 | 4.195, 0.134 pF | 4.717, 0.153 pF | 3.703, 0.117 pF |
+| cx, cfilt | 306, 411 fF | 320, 466 fF | 292, 389 fF |
+| main pump sink (up) and source (dn) | 526.7, 526.8 uA | 502.1, 501.2 uA | 533.1, 533.3 uA |
+| ota_gm | 3.65 mS | 4.31 mS | 2.82 mS |
+| ota_gain at 0.5, 0.9, 1.3 V | 333, 305, 228 | 355, 306, 180 | 267, 268, 219 |
+| ota_pole, ota_pole2 | 361 kHz, 461 MHz | 371 kHz, 486 MHz | 365 kHz, 498 MHz |
+| ota_isource, ota_isink | 381, 341 uA | 271, 315 uA | 379, 342 uA |
+| filt_min, filt_max | 0.00, 1.800 V | 0.00, 1.620 V | 0.00, 1.980 V |
+| buffer_bw, buffer_slew | 454 MHz, 90 V/us | 532 MHz, 70 V/us | 336 MHz, 109 V/us |
+| vtune_min, vtune_max | 10 mV, 1.796 V | 8 mV, 1.619 V | 24 mV, 1.958 V |
+| pfd_reset | 229.2 ps | 255.2 ps | 231.5 ps |
+| pfd_charge slope, balance | 0.693 fC/ps, -9.4 ps | 1.135 fC/ps, 35.2 ps | 0.681 fC/ps, -6.0 ps |
+| noise_ota, noise_buffer | 18.3, 17.0 nV/rtHz | 17.2, 14.9 nV/rtHz | 21.4, 19.6 nV/rtHz |
+
 ## Use
 
 The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icarus support, OpenVAF, Icarus Verilog, Magic, netgen, KLayout, Tcl with tcllib, and signoff, the sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
@@ -205,6 +243,7 @@ The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icar
 | `make layout-png` | the picture doc/pump_pair_layout.png, through KLayout |
 | `make phase-sweep CORNER=tt_1v80_27` | the start-phase sweep |
 | `make crossed` | the crossed corners |
+| `make model-params CORNER=tt_1v80_27` | the block runs of the loop model at one corner, model/params_CORNER.txt |
 | `make wake-step JOBS=4` | the time-step record of the wake bench, runs/wake_step.csv (GNU time measures each run) |
 | `signoff sim signoff/loopfilter.toml pfd --corner tt_1v80_27` | the pfd bench at one corner |
 | `make test` | the Tcl tests and the sign-off |
