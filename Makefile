@@ -97,6 +97,7 @@ layout-png: $(LAYOUT)
 
 # the model alone from a committed parameter file: BENCH=lock, chirp, gain or phases
 OFFSET ?= -5e6
+AGREEMENT_CORNERS ?= tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_85
 PHASE ?= 0.375
 model: $(SEQUENCER)
 ifeq ($(BENCH),lock)
@@ -107,8 +108,10 @@ else ifeq ($(BENCH),gain)
 	tclsh tcl/model_bench.tcl gain build/model/$(CORNER) model/params_$(CORNER).txt
 else ifeq ($(BENCH),phases)
 	tclsh tcl/model_bench.tcl phases build/model/phases runs/model_phases.csv $(wildcard model/params_*.txt)
+else ifeq ($(BENCH),agreement)
+	tclsh tcl/model_bench.tcl agreement build/agreement $(CONFIG) runs/agreement.csv $(AGREEMENT_CORNERS)
 else
-	@echo "make model: BENCH is lock, chirp, gain or phases" >&2
+	@echo "make model: BENCH is lock, chirp, gain, phases or agreement" >&2
 	@exit 1
 endif
 

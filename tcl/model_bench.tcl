@@ -118,9 +118,15 @@ proc bench::phases {directory files out} {
         foreach offset {-5e6 5e6} {
             foreach phase {0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875} {
                 set start_phase $phase
-                set lock [model_lock $directory $params [expr {$fnom + $offset}]]
-                lappend records [list $corner $phase $offset [format %.2f $lock]]
-                puts [format "%s phase %.3f offset %+.0f MHz: lock %.2f ns" $corner $phase [expr {$offset * 1e-6}] $lock]
+                # a run that does not lock is recorded as such, and is the worst of all
+                if {[catch {model_lock $directory $params [expr {$fnom + $offset}]} lock]} {
+                    puts "$corner phase $phase offset $offset: $lock"
+                    set lock none
+                } else {
+                    set lock [format %.2f $lock]
+                }
+                lappend records [list $corner $phase $offset $lock]
+                puts [format "%s phase %.3f offset %+.0f MHz: lock %s ns" $corner $phase [expr {$offset * 1e-6}] $lock]
             }
         }
     }
@@ -131,7 +137,9 @@ proc bench::phases {directory files out} {
         puts $channel [join $record ,]
     }
     close $channel
-    set worst [lindex [lsort -real -decreasing -index 3 $records] 0]
+    set worst [lindex [lsort -real -decreasing -index 3 [lmap record $records {
+        lreplace $record 3 3 [expr {[lindex $record 3] eq "none" ? 1e9 : [lindex $record 3]}]
+    }]] 0]
     puts "worst: [lindex $worst 0], start phase [lindex $worst 1], offset [lindex $worst 2] Hz, [lindex $worst 3] ns"
 }
 
@@ -167,6 +175,78 @@ proc bench::main {kind} {
     }
 }
 
+# the project's configuration cut to its include, library, cells and spice settings, with the agreement bench,
+# which CI does not run (see the README's simulation cost)
+proc bench::config {source target} {
+    set channel [open $source r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept {}
+    set keep 1
+    foreach line $lines {
+        if {[regexp {^\s*\[\[?\s*([A-Za-z_.]+)\s*\]\]?\s*$} $line -> table]} {
+            set keep [expr {$table in {library cell spice}}]
+        }
+        if {$keep} {
+            lappend kept $line
+        }
+    }
+    lappend kept "" {[[bench]]} {name = "agreement"} {command = "tclsh tcl/model_bench.tcl agreement"} \
+        {cell = ["pfd", "pump_pair", "replica_amp", "dump_follower", "ota", "tune_buffer", "bias", "filter_network",} \
+        {        "sky130_fd_sc_hd__and2b_1", "sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__buf_2",} \
+        {        "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_2"]} \
+        {minutes = 90}
+    file mkdir [file dirname $target]
+    set channel [open $target w]
+    puts $channel "# written by tcl/model_bench.tcl from $source"
+    puts $channel [join $kept \n]
+    close $channel
+}
+
+# agreement figures of signoff's output lines: {corner model_lock transistor_lock error}, error "none" where a
+# corner gave no figure
+proc bench::agreement_records {text corners} {
+    set records {}
+    foreach corner $corners {
+        set record [list $corner none none none]
+        foreach line [split $text \n] {
+            if {![regexp "^agreement $corner: (.*)\$" $line -> figures]} {
+                continue
+            }
+            set index 1
+            foreach name {model_lock_ns transistor_lock_ns lock_error_pct} {
+                if {[regexp "(^|, )$name=(\[^,\]*)" $figures -> - value]} {
+                    model::number $value $line
+                    lset record $index $value
+                }
+                incr index
+            }
+        }
+        lappend records $record
+    }
+    return $records
+}
+
+proc bench::agreement {source corners out} {
+    variable root
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes] || $changes ne ""} {
+        error "bench: the work tree differs from its commit, so the record could not name the circuit"
+    }
+    set commit [exec git -C $root rev-parse --short=7 HEAD]
+    set config [file join $root build agreement agreement.toml]
+    config $source $config
+    catch {exec signoff sim $config agreement --corner [join $corners ,] -j [llength $corners] \
+        --out [file join $root build agreement run] 2>@1} text
+    puts $text
+    set channel [open $out w]
+    puts $channel "# written by tcl/model_bench.tcl (make agreement) from the agreement bench, model against transistors"
+    puts $channel "commit,corner,model_lock_ns,transistor_lock_ns,lock_error_pct"
+    foreach record [agreement_records $text $corners] {
+        puts $channel [join [linsert $record 0 $commit] ,]
+    }
+    close $channel
+}
+
 # alone, from a committed parameter file: lock, chirp, gain or phases
 proc bench::alone {kind directory args} {
     variable fnom
@@ -187,8 +267,11 @@ proc bench::alone {kind directory args} {
         phases {
             phases $directory [lrange $args 1 end] [lindex $args 0]
         }
+        agreement {
+            agreement [lindex $args 0] [lrange $args 2 end] [lindex $args 1]
+        }
         default {
-            error "bench: lock, chirp, gain or phases, not '$kind'"
+            error "bench: lock, chirp, gain, phases or agreement, not '$kind'"
         }
     }
 }
