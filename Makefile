@@ -89,7 +89,16 @@ lvs: $(LAYOUT)
 layout-png: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/pump_pair_layout.png $@
 
-model seq datasheet:
+# the run that the datasheet reads: signoff's out folders, and its name for the first line and the captions
+RUN ?= build/signoff
+RUN_NAME ?=
+
+datasheet:
+	name='$(RUN_NAME)'; \
+	[ -n "$$name" ] || name="signoff run on commit $$(git -C $(RUN) rev-parse --short HEAD)" || exit 1; \
+	tclsh tcl/datasheet.tcl "$$name" doc loopfilter=$(RUN)/loopfilter pump_pair=$(RUN)/pump_pair
+
+model seq:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

@@ -46,7 +46,7 @@ VF FILT 0 PWL(0 0.5 1m 0.6 2m 0.7 3m 0.8 4m 0.9 5m 1.0 6m 1.1 7m 1.2 8m 1.3
 
 .control
 set noinit
-save i(vx) i(vf)
+save v(filt) i(vx) i(vf)
 tran 1m 26m 0 1m
 linearize
 let net = abs(i(vx) + i(vf))
@@ -59,6 +59,9 @@ if length(net) = 27
   echo "state 11: net peak $&both_peak A"
   let net_ua = 1e6 * vecmax(net)
   echo "net_ua = $&net_ua"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata pump_net.txt v(filt) i(vx) i(vf)
 else
   let points = length(net)
   echo "expected 27 points, got $&points"

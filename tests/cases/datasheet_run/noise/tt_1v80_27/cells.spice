@@ -1,0 +1,5 @@
+* The cells of bench noise
+* bias
+.subckt bias VDD VSS
+.ends
+* ota

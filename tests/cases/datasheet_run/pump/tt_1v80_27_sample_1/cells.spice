@@ -1,0 +1,2 @@
+* The cells of bench pump
+* pump_pair, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench wake
+* pump_pair, extracted by the project

@@ -47,61 +47,7 @@ Every transistor row is met at every corner on the extracted core. The rows stil
 
 The wake runs are made at the divider start phase 0.375, the worst of the sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit (see Testbenches), and the sweeps have not been run again on this one. signoff's own table calls these figures "on the schematic" because every block but the pump core is a schematic. The netlists of the runs hold the core as extracted.
 
-The stability bench now measures every loop by combined voltage and current injection (Design notes, "OTA margin read high by voltage injection"). It also prints the margin by voltage injection alone, and the table gives both for the circuit of commit 7acb91b, with the figures of the previous circuit by voltage injection (CI on ab1b2d5). Each entry is the lower of FILT at 0.5 and 1.3 V, and of the two pumps.
-
-| Loop | Corner | Previous circuit, voltage injection | This circuit, voltage injection | This circuit, combined |
-|---|---|---|---|---|
-| OTA | tt_1v80_27 | 62.4 | 65.1 | 54.9 |
-| OTA | worst | 61.2 (ss_1v62_85) | 62.9 (ff_1v98_85) | 52.2 (ff_1v98_85) |
-| buffer | tt_1v80_27 | 69.3 | 69.2 | 67.7 |
-| buffer | worst | 57.6 (ff_1v98_85) | 57.3 (ff_1v98_85) | 56.1 (ff_1v98_85) |
-| replica | tt_1v80_27 | 64.8 | 83.4 | 81.9 |
-| replica | worst | 55.9 (ff_1v98_85) | 69.1 (ff_1v98_85) | 67.9 (ff_1v98_85) |
-| dump | tt_1v80_27 | 53.3 | 51.5 | 51.3 |
-| dump | worst | 51.2 (ff_1v98_85) | 49.4 (ff_1v98_85) | 49.3 (ff_1v98_85) |
-
-The wake bench also prints, for information, the PFD reset width (the mean time per locked period during which UP and DN are both high), the peak-to-peak VTUNE ripple over the locked periods and the line skew. No row holds them.
-
-| Corner | Reference offset | Lock | Bias margin | Reset width | VTUNE ripple | Line skew | Supply current | Record | Data rows |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | -5 MHz | 348.87 ns | 31.57 ns | 226.5 ps | 109.98 mV | -12.3 ps | 5.88 mA | 480 ns | 71083 |
-| tt_1v80_27 | +5 MHz | 323.55 ns | 29.11 ns | 209.2 ps | 33.54 mV | -23.9 ps | 5.90 mA | 460 ns | 65493 |
-| ss_1v62_m40 | -5 MHz | 320.06 ns | 15.73 ns | 242.5 ps | 107.52 mV | -20.7 ps | 5.31 mA | 460 ns | 60826 |
-| ss_1v62_m40 | +5 MHz | 280.19 ns | 13.27 ns | 233.0 ps | 25.80 mV | -40.4 ps | 5.31 mA | 420 ns | 56483 |
-| ss_1v62_85 | -5 MHz | 340.00 ns | 11.41 ns | 202.4 ps | 38.68 mV | -17.8 ps | 5.54 mA | 480 ns | 58717 |
-| ss_1v62_85 | +5 MHz | 308.37 ns | 9.02 ns | 188.4 ps | 21.74 mV | -37.7 ps | 5.55 mA | 440 ns | 54700 |
-| ff_1v98_85 | -5 MHz | 346.65 ns | 22.64 ns | 225.0 ps | 92.86 mV | -18.0 ps | 6.31 mA | 480 ns | 74285 |
-| ff_1v98_85 | +5 MHz | 299.70 ns | 20.10 ns | 212.9 ps | 32.16 mV | -11.3 ps | 6.35 mA | 440 ns | 64856 |
-
-The reset width stays within the planned 150 to 250 ps at every corner. The line skew exceeds the 10 ps aim at every corner, the ripple exceeds the 20 mV aim at every corner, and the bias start-up margin falls below the 15 ns aim at the two slow corners. All three stand in signoff/pending, and the ripple's cause is traced in the Design notes ("Locked ripple"). The supply current at tt_1v80_27 includes about 0.12 mA of estimated sequencer clock power (see Testbenches) and leaves 0.10 mA to the limit, against 0.63 mA before the steering switches were widened.
-
-The pfd bench prints the detector gain at each corner (`signoff sim signoff/loopfilter.toml pfd`, commit 9c0de64, run outside CI because no row reads it). The charge per period rises faster with the phase error than a 500 uA pump gives, 1.5 to 2.8 times, and most at the slow corners. Two effects multiply. The line pulses at the slow corners are not much wider than their own edges, so the difference of the UP and DN high times moves by more than 1 ps for each picosecond of phase error (width gain). The rest comes from the pump core, whose charge per picosecond of pulse-width difference grows where the steering gates drop most at mid-rail (finding 20), which is consistent with charge stored on SP and SN at each break. The balance is the phase offset at which the main pump delivers no net charge, where the loop would settle with the pump outputs at 0.9 V.
-
-| Corner | Gain into X | Gain against 0.5 fC/ps | Sink and source current | Width gain | Reset width | Line skew | Balance |
-|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 0.693 fC/ps | 1.39 | 531 and 536 uA | 1.28 | 221.7 ps | -14.3 ps | -9.4 ps |
-| ss_1v62_m40 | 1.135 fC/ps | 2.27 | 505 and 506 uA | 1.49 | 244.9 ps | -25.5 ps | 35.2 ps |
-| ss_1v62_85 | 1.419 fC/ps | 2.84 | 529 and 529 uA | 1.73 | 201.9 ps | -26.3 ps | 32.2 ps |
-| ff_1v98_85 | 0.681 fC/ps | 1.36 | 539 and 543 uA | 1.17 | 224.6 ps | -13.6 ps | -6.0 ps |
-
-The line skew exceeds the 10 ps aim at every corner, and it stands in signoff/pending.
-
-## Simulation cost
-
-CPU time of one run of each bench, and of the whole CI on this machine (8 cores).
-
-| Item | Runs in CI | CPU each | How it was measured |
-|---|---|---|---|
-| wake, merged extracted core, reltol 1e-4, stopped once locked for 110 ns | 8 | about 20 min with eight runs on eight cores; 16 to 19 min with four runs sharing the machine; not measured alone | CI on 9c0de64: 189 CPU-minutes in all less about 30 for the other benches, over eight runs (an estimate); the cpu_s column of runs/wake_step.csv (GNU time around `signoff sim`), commit 08297fb |
-| pump, 30 samples | 4 on the merged core (pump_net_current), 1 on the finger-by-finger core (core_net_current) | about 4 s a sample on the merged core, 8 s on the other | `signoff sim ... --samples 30 -j 2` at tt_1v80_27 on an earlier circuit (117 CPU-s) |
-| stability, merged core, two AC runs a loop | 4 | 76 s at tt_1v80_27 | GNU time around `signoff sim ... stability --corner tt_1v80_27` on ca3ce8a, with CI sharing the machine |
-| noise | 4 | 1 to 2 s | wall time of each ngspice run in CI |
-| standby, merged core | 1, and 1 for the clock-gate fault | 3.3 min | GNU time around `signoff sim ... standby --corner ff_1v98_85` on ca3ce8a, with CI sharing the machine |
-| pfd | none, no row reads it | about 2.5 min a corner (591 CPU-s for the four) | GNU time around `signoff sim ... pfd` at the four corners with two jobs, commit 9c0de64 |
-| drc, lvs and pex of the pump core, extraction and finger merge | 1, and 1 for the layout fault | about 0.5 min | signoff's run of signoff/pump_pair.toml |
-| whole CI (`bash .ci/run` on a clean clone) | | 189 CPU-minutes, 32.8 min wall on 9c0de64; 200 CPU-minutes and 55 min wall on 7acb91b | GNU time around `bash .ci/run`; on 9c0de64 a pfd bench run of 10 CPU-minutes shared the machine for part of the run, on 7acb91b four wake runs of `make wake-step` shared it throughout and two wake runs at ss_1v62_85 ran their full 680 ns without locking |
-
-The wake runs take about 160 of the 189 CPU-minutes, about 20 CPU-minutes each with eight on eight cores, so one wake run misses the 8 CPU-minute aim, and the whole CI is over the 150 CPU-minute goal though within 200. On a machine with 2 cores CI would take about 95 minutes, an estimate from its CPU time that has not been run. Once the model's work adds an agreement bench with one transistor wake run at each corner (about 80 CPU-minutes at today's cost), a model bench of a few CPU-minutes at each corner and a planted fault that reruns it at every corner (about 25 CPU-minutes together, an estimate), the whole CI would be about 295 CPU-minutes, over the 200 CPU-minute limit and over 120 minutes on 2 cores. The wake run's cost stands in signoff/pending (Design notes, "Lock figure and the time grid").
+The datasheet, which `make datasheet` writes into doc/ from the last signoff run and whose first line names that run, gives every row with its typical and worst figure and the netlist that it comes from, the wake-up figures at every corner (reset width, ripple, line skew and supply current) and the main curves. It also holds the detector gain of the pfd bench, the stability by both injection methods, the crossed corners and the simulation cost, each with the run that it comes from.
 
 ## Ports
 
@@ -131,9 +77,7 @@ One subcircuit a file in spice/. The top level spice/loop_filter.spice holds the
 | bias | VDD VSS EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA IB_PFD | mirrors from IBIAS, gated by BIAS_EN |
 | filter_network | X FILT VSS | R1 = 12.0 kOhm of res_high_po, C1 = 4.2 pF and C2 = 0.135 pF of cap_mim_m3_1, bottom plates on FILT, with the wire loads of X, FILT and the R1 to C1 node |
 
-Four ports differ from the plan. The PFD has a second enable, INEN, because BIAS_EN ungates its inputs while PUMP_EN releases only its reset. The tuning buffer and the dump follower bring out their inverting input (INN), which the top level ties to the output, so that the stability testbench can break each loop at a gate. The replica amplifier brings out COMP, the far end of its compensation capacitor, which the top level ties to the replica node for the same reason.
-
-The preset also differs from the plan. In power-down X and VTUNE are tied to VMID and FILT to X. Once BIAS_EN rises only the FILT to X switch stays closed until PRESET falls, so the enabled OTA holds FILT and X at VMID as a follower and the buffer drives VTUNE, and neither drives current into VMID (see Design notes).
+The PFD has a second enable, INEN, because BIAS_EN ungates its inputs while PUMP_EN releases only its reset. The tuning buffer and the dump follower bring out their inverting input (INN), and the replica amplifier the far end of its compensation capacitor (COMP), which the top level ties back, so that the stability testbench can break each loop at a gate. In power-down X and VTUNE are tied to VMID and FILT to X, and once BIAS_EN rises only the FILT to X switch stays closed until PRESET falls, so the enabled OTA holds FILT and X at VMID as a follower (see Design notes).
 
 ## Layout
 
@@ -141,11 +85,7 @@ The pump core is drawn by layout/pump_pair.tcl in Magic from the kit's device ge
 
 ![pump core](doc/pump_pair_layout.png)
 
-Five rows are placed from top to bottom: PMOS sources, PMOS steering switches, NMOS steering switches, NMOS cascodes and NMOS sinks. Sources, cascodes and sinks are drawn as half units on one column pitch, and each row is a sequence followed by its mirror image, so main, assist and each replica branch share the row's centroid. Each cascode column drops straight to its sink. The switch rows are mirrored per pump: the main pump's switches sit on the left beside its buses and the assist pump's on the right. Each row has dummies at both ends and its own guard ring. Metal2 tracks run along the rows. Metal3 straps inside the core join SP, SN, OUT and the replica nets over their switches, and metal3 buses run at the sides. The four PFD line tracks run to the same points, so each line carries 48.9 to 49.0 fF of extracted wire. Every port is a labelled metal2 pin at the left or right edge, and VDD and VSS have a pin at both edges, which the top level must both connect.
-
-Each pump path carries 2.4 to 4.3 Ohm of metal and vias from its rail to its output pin, with the conducting switch taken as a short, at the kit's nominal sheet resistances (metal1 and metal2 0.125 Ohm/sq, metal3 0.047 Ohm/sq, 4.5 Ohm a via1 cut, 3.41 Ohm a via2 cut, from sky130A.tech), and up to 7.8 Ohm at the high ends of those figures. These figures were computed from the drawn geometry of the full-width switch rows by a script that is not kept in the project. The core as built has lvt switches of half that width, and its metal3 straps over the source switches are 2.35 um wide instead of 4 um. Scaling that strap's share of the source path by the width ratio gives at most about 4.4 Ohm, an estimate. The script was not run again on the core as built.
-
-The core's own wiring comes from its extraction (about 1.3 pF in all). The top level keeps only the loads of the routes outside the core: about 25 fF on each PFD line, which reaches one pin on each side, and 3 to 4 fF on PG, REP, DMP, NB and NC, whose blocks sit against the core.
+Both pumps and both replica branches are placed in five rows of common-centroid units with dummies at both ends, and the datasheet describes the rows, the wiring and the metal resistance of each pump path.
 
 The loop's configuration simulates the same extraction with each device's fingers merged into one transistor and the shorted dummies dropped (tcl/merge_fingers.tcl, run by `make build` on the netlist of `signoff extract`), which signoff compares with the schematic and with the capacitance that Magic finds. It holds 36 transistors instead of 214. signoff/pump_pair.toml judges the drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and the row core_net_current, the pump bench on the extracted core with 30 mismatch samples. The planted layout fault (tests/faults/assist_sink_finger.patch) draws one assist-pump sink unit at L = 0.8 um and must fail LVS.
 
@@ -174,21 +114,6 @@ The pump bench ramps FILT slowly in one transient rather than sweeping it at DC,
 
 The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. runs/phase_sweep_tt_1v80_27.csv (lock from 217 to 329 ns) and runs/phase_sweep_ff_1v98_85.csv (214 to 380 ns) were made on commit a179cff with the merged extracted core, and the wake bench runs their worst phase, 0.375 of a divided period (ff_1v98_85, -5 MHz). The two sweeps took 417 CPU-minutes for 32 runs, with `make crossed` sharing the machine. In one run of the sweep at tt_1v80_27 (+5 MHz, phase 0.0) the figure script failed, because it was being edited while the simulation ran. The script as committed then was run again on the same waveforms, and the record was written from the sweep's output with that line replaced, by the procedures of tcl/phase_sweep.tcl.
 
-## Crossed corners
-
-`make crossed` runs the pump (30 samples), stability, noise and standby benches once, with the pump core extracted and its fingers merged as in the wake runs, at the crossings of process, supply, temperature and resistor and capacitor corner that the locked corners leave out, and writes runs/crossed_corners.csv. CI does not run them.
-
-| Crossing | Process | Supply | Temperature | Res and cap | Net pump current | Input noise | Lowest phase margin | Power-down current |
-|---|---|---|---|---|---|---|---|---|
-| ss_1v62_m40_rclow | ss | 1.62 V | -40 C | low | 32.5 uA | 22.9 nV/rtHz | 54.2 deg (dump) | -0.05 uA |
-| ff_1v62_85_rchigh | ff | 1.62 V | 85 C | high | 25.5 uA | 31.2 nV/rtHz | 56.2 deg (dump) | 1.55 uA |
-| ff_1v62_85_rclow | ff | 1.62 V | 85 C | low | 25.4 uA | 31.3 nV/rtHz | 52.2 deg (dump) | 1.54 uA |
-| ss_1v62_85_rclow | ss | 1.62 V | 85 C | low | 26.5 uA | 27.6 nV/rtHz | 52.4 deg (dump) | 0.07 uA |
-| sf_1v62_m40 | sf | 1.62 V | -40 C | typical | 32.7 uA | 28.1 nV/rtHz | 54.0 deg (dump) | -0.07 uA |
-| fs_1v62_m40 | fs | 1.62 V | -40 C | typical | 36.0 uA | 23.5 nV/rtHz | 55.1 deg (dump) | -0.07 uA |
-
-These figures are of an earlier circuit. `make crossed` has not been run on the redrawn core, the present PFD or the present stability method. Every row is met at every crossing in the run of `make crossed` on commit a179cff (31 CPU-minutes, with the wake sweeps sharing the machine). The first run, on the schematic of every block, met every row but the input noise at sf, 1.62 V and -40 C, 53.1 nV/rtHz, where the OTA's input pair fell into triode because the slow PMOS diode loads took up its headroom (Design notes). The buffer's noise at ff, 1.62 V, 85 C with high resistors and capacitors was mended on the way (42.3 nV/rtHz in total before). The power-down figures at -40 C are a few tens of nA below zero. They do not change with the bench's IBIAS mirror fed from VDD, and the cause has not been found. The row is specified at ff_1v98_85 only. The OTA's DC gain at 1.3 V output falls to 33 to 41 dB at the 1.62 V corners and crossings against the 45 dB of the plan, which stands in signoff/pending.
-
 ## Use
 
 The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icarus support, OpenVAF, Icarus Verilog, Magic, netgen, KLayout, Tcl with tcllib, and signoff, the sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
@@ -207,9 +132,10 @@ The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icar
 | `make crossed` | the crossed corners |
 | `make wake-step JOBS=4` | the time-step record of the wake bench, runs/wake_step.csv (GNU time measures each run) |
 | `signoff sim signoff/loopfilter.toml pfd --corner tt_1v80_27` | the pfd bench at one corner |
+| `make datasheet` | the datasheet and its plots in doc/, from the signoff runs in build/signoff (RUN=folder and RUN_NAME="..." for another run); needs gnuplot |
 | `make test` | the Tcl tests and the sign-off |
 
-`make model`, `make seq` and `make datasheet` are not built yet and fail with a message.
+`make model` and `make seq` are not built yet and fail with a message.
 
 ## References
 
