@@ -92,11 +92,18 @@ layout-png: $(LAYOUT)
 # the run that the datasheet reads: signoff's out folders, and its name for the first line and the captions
 RUN ?= build/signoff
 RUN_NAME ?=
+# another pump run (its --out folder) and its name, for a run whose pump deck wrote no curve
+PUMP_CURVES ?=
+PUMP_CURVES_RUN ?=
+
+# the names go through the environment, so that any quote in them reaches the script unchanged
+export RUN_NAME PUMP_CURVES_RUN
 
 datasheet:
-	name='$(RUN_NAME)'; \
+	name="$$RUN_NAME"; \
 	[ -n "$$name" ] || name="signoff run on commit $$(git -C $(RUN) rev-parse --short HEAD)" || exit 1; \
-	tclsh tcl/datasheet.tcl "$$name" doc loopfilter=$(RUN)/loopfilter pump_pair=$(RUN)/pump_pair
+	tclsh tcl/datasheet.tcl $(if $(PUMP_CURVES),-curves $(PUMP_CURVES) "$$PUMP_CURVES_RUN") \
+	    "$$name" doc loopfilter=$(RUN)/loopfilter pump_pair=$(RUN)/pump_pair
 
 model seq:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2

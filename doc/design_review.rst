@@ -68,12 +68,12 @@ The first whole loop on transistors was reviewed in the same way, from its netli
      - One wake run cost 15 CPU-minutes at tt_1v80_27 (a 1 us record at a forced 10 ps step), and the eight wake runs of CI about 200 CPU-minutes, while a machine may have 2 cores and CI must end within 120 minutes.
      - high
      - The loop runs the extracted pump core with each device's fingers merged, at a 10 ps step over a 680 ns record, from the state that a long power-down leaves. The pump bench became one slow transient. Still open: a wake run costs about 13.5 CPU-minutes against 6, because larger steps and device bypass lost the lock accuracy (signoff/pending).
-     - benchmark table in the README; lock-time comparison in the Design notes, "Wake run cost"
+     - simulation cost table in the datasheet; lock-time comparison in the Design notes, "Wake run cost"
    * - 10
      - The PFD reset pulse was 433 ps at tt_1v80_27 against 150 to 250 ps, so both pumps conducted for a fifth of every period and the locked ripple was 87 mV peak to peak on FILT and 22 mV on VTUNE.
      - medium
      - A PFD with set stages of its own and a timed reset that gates the lines (finding 15). The window is 186 to 203 ps at every corner in CI, and the locked VTUNE ripple 9.6 and 28.8 mV at tt_1v80_27.
-     - reset_ps and ripple_mv printed by the wake bench at every corner (README)
+     - reset_ps and ripple_mv printed by the wake bench at every corner (datasheet)
    * - 11
      - Active supply current 5.89 mA at tt_1v80_27 against 6 mA, because the tuning buffer drew 2.25 mA against 1.8 mA, with a buffer phase margin of 49.4 deg at ff_1v98_85.
      - medium
@@ -115,7 +115,7 @@ The second PFD replaced the plan's kit flip-flops and AND reset, so it was revie
      - On the extracted load the drivers of the first PFD left UP and UPB (and DN and DNB) 59 ps apart at ff_1v98_85 and 101 ps at ss_1v62_m40 against 20 ps, because they had been sized for the estimated load.
      - medium
      - Larger line drivers and a transmission gate sized on the extracted lines. Still open: 21.2 and 24.4 ps in lock at ss_1v62_m40, 4.6 to 15.0 ps at the other corners (signoff/pending).
-     - skew_ps printed by the wake bench at every corner (README)
+     - skew_ps printed by the wake bench at every corner (datasheet)
    * - 17
      - The charge per period against phase error is 1.0 fC/ps at tt_1v80_27 and 1.55 to 1.6 fC/ps at the slow corners on the PFD testbench (pump gates held at their nominal bias), so the loop gain at the slow corners is about 1.5 times that at tt_1v80_27, and the loop's phase margin has not been computed with it.
      - medium
@@ -141,8 +141,8 @@ The drawn core and the second PFD were reviewed from their netlists, the layout 
    * - 19
      - The CI budget once the model lands: eight wake runs take about 108 CPU-minutes, and the model adds a transistor wake run a corner and a planted fault that reruns its bench at every corner.
      - high
-     - Each wake run ends once the lock has held for 110 ns. Still open: a run at reltol 1e-4 costs more than the 8 CPU-minute aim (signoff/pending), and the README gives the estimate with the model's runs.
-     - benchmark table in the README
+     - Each wake run ends once the lock has held for 110 ns. Still open: a run at reltol 1e-4 costs more than the 8 CPU-minute aim (signoff/pending), and the datasheet gives the estimate with the model's runs.
+     - simulation cost table in the datasheet
    * - 20
      - The steering gates conducted through one device at mid-rail, 0.33 V across the source gate at ss_1v62_m40 and 0.9 V, which stores charge on SP and SN at every break and is the likely cause of finding 17.
      - medium
@@ -156,7 +156,7 @@ The drawn core and the second PFD were reviewed from their netlists, the layout 
    * - 22
      - Locked VTUNE ripple of 53 to 56 mV at the slow corners at -5 MHz, with a line skew of 21 to 24 ps at ss_1v62_m40.
      - medium
-     - Both lines of each driver come from inverter chains of equal depth. The ripple and skew at every corner are in the README, and what stays above 20 mV or 10 ps is in signoff/pending with its traced cause.
+     - Both lines of each driver come from inverter chains of equal depth. The ripple and skew at every corner are in the datasheet, and what stays above 20 mV or 10 ps is in signoff/pending with its traced cause.
      - wake bench (ripple_mv, skew_ps); pfd bench (skew_ps)
    * - 23
      - Bias start-up margin of 4.1 ns at ss_1v62_85, with the dump followers settling last.
@@ -166,7 +166,7 @@ The drawn core and the second PFD were reviewed from their netlists, the layout 
    * - 24
      - The OTA loop was broken by voltage injection at a gate whose node is not high-impedance, so its margin read 8 to 12 deg high.
      - low
-     - Every loop is measured by combined voltage and current injection. The old and new margins are in the README.
+     - Every loop is measured by combined voltage and current injection. The old and new margins are in the datasheet.
      - stability bench
    * - 25
      - The standby average held 47 rising and 46 falling REF edges.

@@ -492,6 +492,8 @@ proc datasheet::open_rows {rows pending} {
         set reason "it is not on the pending list"
         if {[dict exists $pending $key]} {
             set reason [dict get $pending $key]
+        } elseif {[dict get $row stretch]} {
+            set reason "a stretch row, which gates nothing"
         }
         set status [dict get $row status]
         if {$status eq "not measured"} {
@@ -584,8 +586,27 @@ proc datasheet::wake_aims {runs} {
     return "Over these runs [join [lrange $parts 0 end-1] ", "] and [lindex $parts end]."
 }
 
+# a gnuplot string; a newline breaks the line
 proc datasheet::quoted {text} {
-    return "\"[string map {\\ \\\\ \" \\\"} $text]\""
+    return "\"[string map [list \\ \\\\ \" \\\" \n \\n] $text]\""
+}
+
+# a title broken into lines of at most width characters
+proc datasheet::wrapped {text {width 90}} {
+    set lines {}
+    set line ""
+    foreach word [split $text " "] {
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " " $word
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
 }
 
 proc datasheet::write_file {path text} {
@@ -601,8 +622,10 @@ proc datasheet::gnuplot {script png work} {
     }
     set path [file join $work [file rootname [file tail $png]].gp]
     file delete $png
-    write_file $path "set terminal pngcairo size 800,560 font \",10\" noenhanced\nset output [quoted $png]\n$script\nunset output\n"
-    if {[catch {exec gnuplot $path} message]} {
+    write_file $path "set terminal png size 800,560 font \",10\" noenhanced notruecolor\nset output [quoted $png]\n$script\nunset output\n"
+    # the work folder is gnuplot's home, because gnuplot 6.0.2 crashes where HOME is set but empty,
+    # and a user's .gnuplot would change the plots
+    if {[catch {exec env HOME=[file normalize $work] gnuplot $path} message]} {
         file delete $png
         error "datasheet: gnuplot $path: $message"
     }
@@ -634,7 +657,7 @@ proc datasheet::lock_plot {folder vdd title png work} {
     set vtune [quoted [file join $work vtune.dat]]
     set averages [quoted [file join $work averages.dat]]
     gnuplot [subst {
-set multiplot layout 2,1 title [quoted $title]
+set multiplot layout 2,1 title [quoted [wrapped $title]]
 set grid
 set xrange \[-20:*\]
 set arrow 1 from $locked, graph 0 to $locked, graph 1 nohead dashtype 2 linecolor rgb "black"
@@ -647,6 +670,7 @@ set xlabel "time after PD falls (ns)"
 set ylabel "period mean less target (mV)"
 set yrange \[-10:10\]
 set object 1 rectangle from graph 0, first -2 to graph 1, first 2 fillcolor rgb "#e0e0e0" fillstyle solid noborder behind
+set key inside top left
 plot $averages using 1:3 with linespoints pointtype 7 pointsize 0.4 linecolor rgb "#c03030" title "within 2 mV from lock ([format %.1f $locked] ns)"
 unset multiplot
 }] $png $work
@@ -681,11 +705,11 @@ proc datasheet::pump_plot {runs title png work} {
         lappend plots "[quoted $path] using 1:2 with lines linecolor rgb \"$colour\" title \"$name\""
     }
     gnuplot [subst {
-set title [quoted $title]
+set title [quoted [wrapped $title]]
 set grid
 set xlabel "FILT (V)"
 set ylabel "net pump current, main less assist (uA)"
-set key below horizontal
+set key outside right top vertical
 plot [join $plots ", \\\n     "]
 }] $png $work
 }
@@ -705,7 +729,7 @@ proc datasheet::loop_gain_plot {folder title png work} {
     set gain [join [lmap plot $plots {lassign $plot path colour name; string cat "$path using 1:2 with lines linecolor rgb \"$colour\" title \"$name\""}] ", "]
     set phase [join [lmap plot $plots {lassign $plot path colour name; string cat "$path using 1:3 with lines linecolor rgb \"$colour\" title \"$name\""}] ", "]
     gnuplot [subst {
-set multiplot layout 2,1 title [quoted $title]
+set multiplot layout 2,1 title [quoted [wrapped $title]]
 set grid
 set logscale x
 set format x "%.0s%cHz"
@@ -727,7 +751,7 @@ proc datasheet::chirp_plot {folder title png work} {
     set path [quoted [file join $work chirp.dat]]
     write_file [file join $work chirp.dat] "[join $lines \n]\n"
     gnuplot [subst {
-set multiplot layout 2,1 title [quoted $title]
+set multiplot layout 2,1 title [quoted [wrapped $title]]
 set grid
 set key off
 set ylabel "VTUNE (V)"
@@ -737,6 +761,22 @@ set ylabel "deviation (% of span)"
 plot $path using 1:3 with lines linecolor rgb "#c03030"
 unset multiplot
 }] $png $work
+}
+
+# each run's figure must equal that of the folder of the same name under bench, which must exist
+proc datasheet::same_figures {runs bench name} {
+    foreach run $runs {
+        set folder [lindex $run 0]
+        set other [file join $bench [file tail $folder]]
+        if {![file isdirectory $other]} {
+            error "datasheet: the run has no [file tail $folder] beside $folder"
+        }
+        set mine [dict get [run_figures $folder [list $name]] $name]
+        set theirs [dict get [run_figures $other [list $name]] $name]
+        if {$mine eq "" || $theirs eq "" || $mine != $theirs} {
+            error "datasheet: $name is '$mine' in $folder and '$theirs' in $other"
+        }
+    }
 }
 
 proc datasheet::find_row {rows name} {
@@ -798,7 +838,8 @@ proc datasheet::all_rows {root configurations} {
     return $rows
 }
 
-proc datasheet::main {run output configurations} {
+# curves and curves_run name another run whose pump samples the plot takes, where the run's own wrote no curve
+proc datasheet::main {run output configurations {curves ""} {curves_run ""}} {
     variable root
     if {[string trim $run] eq ""} {
         error "datasheet: the run has no name"
@@ -831,28 +872,42 @@ proc datasheet::main {run output configurations} {
         lassign $slowest folder corner condition
         set where "$corner, [condition_text $condition]"
         lock_plot $folder [corner_vdd $corners $corner] "VTUNE after power-down release, $where: [dict get $lock view], $run" $png $work
-        dict set parts lock_plot [figure_block $png "VTUNE after power-down release at $where, the slowest lock of the wake runs ([dict get $lock view], $run). The lower panel gives the mean of each reference period less the target, against the 2 mV band of the lock rows, and the dashed line marks the lock."]
+        dict set parts lock_plot [figure_block $png "VTUNE after power-down release at $where, the slowest lock of the wake runs ([dict get $lock view], $run). The lower panel gives the mean of each reference period less the target, against the 2 mV band of the lock rows, and the vertical line marks the lock."]
     }
 
     # pump samples at the worst corner of the row
     set pump [find_row $rows pump_net_current]
     set png [file join $output pump_current.png]
+    set source [dict get $pump spec]
+    set source_run $run
+    if {$curves ne ""} {
+        if {[string trim $curves_run] eq ""} {
+            error "datasheet: the run of $curves has no name"
+        }
+        set source [file join $curves spec]
+        set source_run $curves_run
+    }
     set samples {}
     if {[dict get $pump where] ne ""} {
         set corner [corner_of [dict get $pump where]]
-        foreach sample [run_folders [dict get $pump spec] pump $corners] {
+        foreach sample [run_folders $source pump $corners] {
             if {[lindex $sample 1] eq $corner && [string match sample_* [lindex $sample 2]]} {
                 lappend samples $sample
             }
         }
+    }
+    set agreeing ""
+    if {$curves ne "" && [llength $samples] > 0} {
+        same_figures $samples [file join [dict get $pump spec] pump] net_ua
+        set agreeing ", whose figures equal those of the $run sample by sample"
     }
     if {[llength $samples] == 0} {
         file delete $png
         dict set parts pump_plot "The pump bench gave no mismatch samples in this run, so there is no pump current plot."
     } else {
         set count [llength $samples]
-        pump_plot $samples "Net pump current, $corner, $count samples: [dict get $pump view], $run" $png $work
-        dict set parts pump_plot [figure_block $png "Net current of the main pump less the assist pump against FILT, with X at VMID, in the UP, DN and both states, for each of the $count mismatch samples at $corner, the worst corner of the row ([dict get $pump view], $run)."]
+        pump_plot $samples "Net pump current, $corner, $count samples: [view $source pump], $source_run" $png $work
+        dict set parts pump_plot [figure_block $png "Net current of the main pump less the assist pump against FILT, with X at VMID, in the UP, DN and both states, for each of the $count mismatch samples at $corner, the worst corner of the row ([view $source pump], $source_run$agreeing)."]
     }
 
     # model curves at the worst corner of their rows
@@ -886,11 +941,17 @@ proc datasheet::main {run output configurations} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set curves ""
+    set curves_run ""
+    if {[lindex $argv 0] eq "-curves"} {
+        lassign $argv - curves curves_run
+        set argv [lrange $argv 3 end]
+    }
     if {[llength $argv] < 3} {
-        puts stderr "usage: tclsh tcl/datasheet.tcl RUN OUTPUT NAME=FOLDER ..."
+        puts stderr "usage: tclsh tcl/datasheet.tcl ?-curves FOLDER RUN? RUN OUTPUT NAME=FOLDER ..."
         exit 1
     }
-    if {[catch {datasheet::main [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end]} message]} {
+    if {[catch {datasheet::main [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end] $curves $curves_run} message]} {
         puts stderr $message
         exit 1
     }

@@ -187,6 +187,10 @@ test views {the view of each bench from the cells that signoff gave it, and the 
 } -result {{extracted core, fingers merged} {extracted core} schematic model {}}
 
 # plots, through gnuplot
+test title-lines {a long title breaks between words, and gnuplot sees its breaks and quotes escaped} -body {
+    list [datasheet::wrapped "one two three four" 9] [datasheet::quoted "a \"b\"\nc"]
+} -result [list "one two\nthree\nfour" {"a \"b\"\nc"}]
+
 test pump-plot {a png from the samples of the pump bench} -body {
     set samples [lmap folder [lsort [glob -directory [file join $spec pump] *]] {list $folder tt_1v80_27 sample}]
     set path [file join [temporaryDirectory] pump.png]
@@ -194,6 +198,18 @@ test pump-plot {a png from the samples of the pump bench} -body {
     set text [slurp [file join [temporaryDirectory] pump_dn.dat]]
     list [png $path] [regexp {^0.500 2.0000\n} [slurp [file join [temporaryDirectory] pump_up.dat]]] [regexp {\n\n1.300 4.0000\n} $text]
 } -result {1 1 1}
+
+test same-figures {a rerun whose samples print the figures of the run passes, another fails} -body {
+    set samples [lmap folder [lsort [glob -directory [file join $spec pump] *]] {list $folder tt_1v80_27 sample}]
+    set other [file join [temporaryDirectory] rerun]
+    foreach sample $samples {
+        file mkdir [file join $other [file tail [lindex $sample 0]]]
+        datasheet::write_file [file join $other [file tail [lindex $sample 0]] run.log] "net_ua = 5.0\n"
+    }
+    datasheet::same_figures $samples $other net_ua
+    datasheet::write_file [file join $other tt_1v80_27_sample_2 run.log] "net_ua = 5.01\n"
+    datasheet::same_figures $samples $other net_ua
+} -returnCodes error -match glob -result {*net_ua is '5.0' in *tt_1v80_27_sample_2 and '5.01' in*}
 
 test pump-plot-short {a pump record without its 27 points fails} -body {
     datasheet::pump_plot [list [list [file join $garbled pump tt_1v80_27_sample_1] tt_1v80_27 sample_1]] "pump" \
@@ -209,6 +225,15 @@ test gnuplot-missing {without gnuplot a plot fails} -body {
     array unset ::auto_execs
     list $code $message
 } -result {1 {datasheet: gnuplot is not installed}}
+
+test gnuplot-empty-home {a plot is made where HOME is set but empty} -body {
+    set saved [array get ::env HOME]
+    set ::env(HOME) ""
+    set code [catch {datasheet::gnuplot "plot x" [file join [temporaryDirectory] home.png] [temporaryDirectory]} message]
+    array unset ::env HOME
+    array set ::env $saved
+    list $code [png [file join [temporaryDirectory] home.png]]
+} -result {0 1}
 
 test gnuplot-error {a script that gnuplot refuses fails} -body {
     datasheet::gnuplot "plot nothing_at_all(x)" [file join [temporaryDirectory] refused.png] [temporaryDirectory]

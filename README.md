@@ -132,7 +132,7 @@ The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icar
 | `make crossed` | the crossed corners |
 | `make wake-step JOBS=4` | the time-step record of the wake bench, runs/wake_step.csv (GNU time measures each run) |
 | `signoff sim signoff/loopfilter.toml pfd --corner tt_1v80_27` | the pfd bench at one corner |
-| `make datasheet` | the datasheet and its plots in doc/, from the signoff runs in build/signoff (RUN=folder and RUN_NAME="..." for another run); needs gnuplot |
+| `make datasheet` | the datasheet and its plots in doc/, from the signoff runs in build/signoff (RUN=folder and RUN_NAME="..." for another run, PUMP_CURVES=folder and PUMP_CURVES_RUN="..." for the pump curves of a rerun whose figures equal the run's); needs gnuplot |
 | `make test` | the Tcl tests and the sign-off |
 
 `make model` and `make seq` are not built yet and fail with a message.
