@@ -25,7 +25,7 @@ MERGED := build/extracted/pump_pair_merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build sim test tcl-test signoff phase-sweep layout lvs layout-png model seq seq-bench flow datasheet clean
+.PHONY: all build sim test tcl-test signoff phase-sweep layout lvs layout-png model model-params seq seq-bench flow datasheet clean
 
 all: build
 
@@ -74,6 +74,12 @@ wake-step: build
 crossed: build
 	tclsh tcl/crossed.tcl $(CONFIG) runs/crossed_corners.csv 2
 
+# block runs that give the loop model its parameters at one corner, through a configuration of their own
+model-params: build
+	tclsh tcl/model_params.tcl config $(CONFIG) build/model/params_$(CORNER).toml
+	signoff sim build/model/params_$(CORNER).toml blocks --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	test -s model/params_$(CORNER).txt
+
 $(LAYOUT): layout/pump_pair.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
@@ -95,6 +101,42 @@ lvs: $(LAYOUT)
 
 layout-png: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/pump_pair_layout.png $@
+
+# the model alone from a committed parameter file: BENCH=lock, chirp, gain or phases
+OFFSET ?= -5e6
+AGREEMENT_CORNERS ?= tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_85
+PHASE ?= 0.375
+model: $(SEQUENCER)
+ifeq ($(BENCH),lock)
+	tclsh tcl/model_bench.tcl lock build/model/$(CORNER) model/params_$(CORNER).txt $(OFFSET) $(PHASE)
+else ifeq ($(BENCH),chirp)
+	tclsh tcl/model_bench.tcl chirp build/model/$(CORNER) model/params_$(CORNER).txt
+else ifeq ($(BENCH),gain)
+	tclsh tcl/model_bench.tcl gain build/model/$(CORNER) model/params_$(CORNER).txt
+else ifeq ($(BENCH),phases)
+	tclsh tcl/model_bench.tcl phases build/model/phases runs/model_phases.csv $(wildcard model/params_*.txt)
+else ifeq ($(BENCH),agreement)
+	tclsh tcl/model_bench.tcl agreement build/agreement $(CONFIG) runs/agreement.csv $(AGREEMENT_CORNERS)
+else
+	@echo "make model: BENCH is lock, chirp, gain, phases or agreement" >&2
+	@exit 1
+endif
+
+# the run that the datasheet reads: signoff's out folders, and its name for the first line and the captions
+RUN ?= build/signoff
+RUN_NAME ?=
+# another pump run (its --out folder) and its name, for a run whose pump deck wrote no curve
+PUMP_CURVES ?=
+PUMP_CURVES_RUN ?=
+
+# the names go through the environment, so that any quote in them reaches the script unchanged
+export RUN_NAME PUMP_CURVES_RUN
+
+datasheet:
+	name="$$RUN_NAME"; \
+	[ -n "$$name" ] || name="signoff run on commit $$(git -C $(RUN) rev-parse --short HEAD)" || exit 1; \
+	tclsh tcl/datasheet.tcl $(if $(PUMP_CURVES),-curves $(PUMP_CURVES) "$$PUMP_CURVES_RUN") \
+	    "$$name" doc loopfilter=$(RUN)/loopfilter pump_pair=$(RUN)/pump_pair
 
 $(SEQUENCER_BENCH): tb/wake_sequencer_tb.sv rtl/wake_sequencer.sv model/loop_model.sv
 	mkdir -p $(dir $@)
@@ -118,10 +160,6 @@ flow:
 	tclsh tcl/flow_figures.tcl $(FLOW_WORK)/reports/$(FLOW_RUN) $(FLOW_WORK)/logs/$(FLOW_RUN)
 
 seq: seq-bench flow
-
-model datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
 
 clean:
 	rm -rf build
