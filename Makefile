@@ -138,15 +138,13 @@ datasheet:
 	tclsh tcl/datasheet.tcl $(if $(PUMP_CURVES),-curves $(PUMP_CURVES) "$$PUMP_CURVES_RUN") \
 	    "$$name" doc loopfilter=$(RUN)/loopfilter pump_pair=$(RUN)/pump_pair
 
-$(SEQUENCER_BENCH): tb/wake_sequencer_tb.sv rtl/wake_sequencer.sv model/loop_model.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -s wake_sequencer_tb -o $@ $^ $(KIT_CELLS)
-
-$(SEQUENCER_RESET): tb/wake_sequencer_reset_tb.sv rtl/wake_sequencer.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -s wake_sequencer_reset_tb -o $@ $^ $(KIT_CELLS)
-
-seq-bench: $(SEQUENCER_BENCH) $(SEQUENCER_RESET)
+# compiled on every run, so that a patched copy of the design is never judged by an older image
+seq-bench:
+	mkdir -p build/tb
+	iverilog -g2012 -Wall -s wake_sequencer_tb -o $(SEQUENCER_BENCH) tb/wake_sequencer_tb.sv \
+		rtl/wake_sequencer.sv model/loop_model.sv $(KIT_CELLS)
+	iverilog -g2012 -Wall -s wake_sequencer_reset_tb -o $(SEQUENCER_RESET) tb/wake_sequencer_reset_tb.sv \
+		rtl/wake_sequencer.sv $(KIT_CELLS)
 	vvp -n $(SEQUENCER_BENCH) +params=$(MODEL_PARAMS)
 	vvp -n $(SEQUENCER_RESET)
 

@@ -52,9 +52,8 @@ module wake_sequencer_tb;
 
   // output activity
   int moves[4] = '{0, 0, 0, 0};
-  int order_errors = 0;
-
   int all_moves = 0;
+  int order_errors = 0;
 
   always @(bias_en) moves[0]++;
   always @(preset)  moves[1]++;
@@ -182,7 +181,7 @@ module wake_sequencer_tb;
   endtask
 
   // loop model after the sequence: every per-period average of vtune within the band from the lock on.
-  // The queues are static because Icarus crashes on a queue in an automatic task.
+  // The queues are static because Icarus crashes on a queue declared in an automatic task.
   real means[$];
   real ends[$];
 
@@ -266,22 +265,29 @@ module wake_sequencer_tb;
     check(outputs === reset_state, $sformatf("outputs %b after the first pd, expected %b", outputs, reset_state));
     repeat (4) @(posedge ref_clk);
 
+    // lock runs first, so that the model's divider phase at each release is fixed
+    lock_run(461.25);
+    lock_run(451.25);
+    period = 1e3 / 461.25;
+    assert_pd("after the lock runs", 20 * period);
+
     // sequence from a release in either half of REF
     clean_sequence("release in the low half", 1'b0);
     assert_pd("after ready", 4 * period);
     clean_sequence("release in the high half", 1'b1);
 
-    // pd at every cycle of the sequence, in alternate halves of REF
+    // pd at every cycle of the sequence, in alternate halves of REF. Each release is followed up to the
+    // cycle of the next assertion, one later than the last, and the final release to the end.
+    assert_pd("before pd at every cycle", 3 * period);
     for (int k = 0; k <= ready_at + 1; k++) begin
       string label;
       label = $sformatf("pd at cycle %0d", k);
-      assert_pd(label, 3 * period);
       release_pd(k % 2, cycle);
       follow(label, cycle, k);
       #((k % 2 == 0 && k > 0) ? 0.5 * period : 0.1 * period);
       assert_pd(label, 3 * period);
-      clean_sequence({label, ", next release"}, k % 2 == 0);
     end
+    clean_sequence("release after pd at every cycle", 1'b0);
 
     // pd pulses shorter than a period
     assert_pd("before the pulses", 3 * period);
@@ -327,10 +333,6 @@ module wake_sequencer_tb;
     follow("after the stop in the release wait", preset_at + 1, ready_at + 1);
     stop_ref("stop after ready", 40.0);
     follow("after the stop after ready", ready_at + 1, ready_at + 8);
-
-    // loop model after the sequence
-    lock_run(461.25);
-    lock_run(451.25);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -43,7 +43,7 @@ The figures below come from two runs of CI (`bash .ci/run` on clean clones, on 2
 | dump_phase_margin | at least 45 deg | 51.3 | 49.3 at ff_1v98_85 |
 | core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 33.0 uA | (CI samples tt_1v80_27 alone) |
 
-Every transistor row is met at every corner on the extracted core. The rows still open are those of the model, the sequencer's bench and its flow, which are not built yet. They stand in signoff/pending, and CI prints that list.
+Every transistor row is met at every corner on the extracted core. The rows still open are those of the model. They stand in signoff/pending, and CI prints that list.
 
 The wake runs are made at the divider start phase 0.375, the worst of the sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit (see Testbenches), and the sweeps have not been run again on this one. signoff's own table calls these figures "on the schematic" because every block but the pump core is a schematic. The netlists of the runs hold the core as extracted.
 
@@ -151,9 +151,61 @@ The figures below are from `make model-params` on commit b6f68e5. The pump curre
 | pfd_charge slope, balance | 0.693 fC/ps, -9.4 ps | 1.135 fC/ps, 35.2 ps | 0.681 fC/ps, -6.0 ps |
 | noise_ota, noise_buffer | 18.3, 17.0 nV/rtHz | 17.2, 14.9 nV/rtHz | 21.4, 19.6 nV/rtHz |
 
+## Sequencer bench and flow
+
+The sequencer counts both waits in a 6-bit maximal-length LFSR and decodes the end of each wait one state early into a flip-flop, so that every register-to-register path holds at most three gate levels. PRESET comes through an inverter from a reset flip-flop, whose clock to output at the slow corner is about 0.4 ns shorter than that of the kit's set flip-flop. The sequencer holds 15 flip-flops. Its outputs move at the same REF edges as those of the binary counter that it replaced, which both Icarus benches check, and a co-simulation of each design in ngspice's d_cosim gave the same edge times.
+
+`make seq` runs the self-checking bench, the reset test and the flow. `make seq-bench` runs the two Icarus benches alone and `make flow` the flow alone. signoff runs them as the command benches seq and flow.
+
+### Self-checking bench
+
+tb/wake_sequencer_tb.sv holds the sequencer, its clock gate as the kit's and2b Verilog model and the loop model with model/params_tt_1v80_27.txt. The cycle of each output is taken from the sequencer's parameters: BIAS_EN at the third REF edge after PD falls, PRESET BIAS_WAIT edges later, PUMP_EN RELEASE_WAIT edges after PRESET and READY one edge after PUMP_EN. A release in the high half of REF counts as an edge, because the gate passes the rest of that half to the clock. The bench samples the outputs a quarter period after every REF edge and also counts every output event, so an output that moves at the wrong edge, moves twice or glitches between samples fails. Every failed check prints a line, and the bench ends with checks and failures.
+
+| Case | Checks |
+|---|---|
+| release in the low and in the high half of REF | each output moves once at its edge, PUMP_EN is never high with PRESET, PRESET never low without BIAS_EN and READY never high without PUMP_EN |
+| PD raised at every edge of the sequence from 0 to 65, in alternate halves of REF | every output at its reset value 1 ps after PD rises, no output event while PD is held for 3 periods, and the next release followed up to the next assertion, the last one to the end |
+| PD pulses of 0.4 period, of 0.6 period over a REF edge and of 20 ps | the reset values at once, then the whole sequence from the end of the pulse |
+| REF stopped for 25 to 50 ns, low in the synchroniser and in the release wait, high in the bias wait and after READY | no output event while REF is stopped, and the count going on after |
+| loop model at 461.25 and 451.25 MHz | VTUNE within 2 mV of VMID over the last period before PRESET falls, every per-period mean of VTUNE within 2 mV of its target from at most 600 ns after the release with at least 100 ns of record after that, lock after READY, and FB edges equal to REF edges within one over the last 100 ns |
+
+The two lock runs come first, so that the divider phase of the model at each release does not depend on the other cases. Their lock times are at that phase and not at the worst one.
+
+tb/wake_sequencer_reset_tb.sv starts three sequencers with every output unknown and raises PD with REF stopped, in the high half of a running REF and in its low half. It samples the outputs 1 ps after each PD edge, at 8 edges with PD held and at every edge of the sequence after the release, and reset_unknowns counts the output bits found x or z. PD rises after time zero in both benches, because in simulation the reset acts on the edge of PD.
+
+| Figure | Value |
+|---|---|
+| checks | 555 |
+| failures | 0 |
+| lock at 461.25 MHz | 418.97 ns after the release (READY at 137.13 ns) |
+| lock at 451.25 MHz | 335.18 ns after the release (READY at 140.17 ns) |
+| reset_unknowns | 0 |
+| CPU time | 68 to 86 s for the bench, nearly all of it in the model's 5 ps steps, under 0.1 s for the reset test |
+
+The planted logic fault (tests/faults/pumps_before_preset.patch) decodes the end of the pump wait three states before the end of the bias wait, so PUMP_EN and READY rise one edge before PRESET falls. On a patched copy the bench gave 49 failures in 555 checks.
+
+### Flow
+
+flow/config.mk runs the stock OpenROAD-flow-scripts flow of $FLOW_HOME on sky130hd, on one thread, from a clean build/flow. The die is 50 by 50 um with a 40 by 40 um core. flow/constraint.sdc clocks the clk port at 462.5 MHz (2.162 ns) from a clkbuf_1, derates every delay by 5 % (0.95 early, 1.05 late), requires each output to settle within the period that launched it and sets no path from PD, whose release only the synchroniser samples. The slow corner is the kit's ss_n40C_1v60 library and the fast corner its ff_n40C_1v95 library, which hold the slowest and the fastest flip-flops of the kit's corner libraries, and abc maps against the slow one.
+
+After the final report, flow/corner_slack.tcl writes the worst setup path at the slow corner and the worst hold path at the fast corner into 6_corner_slack.rpt. tcl/flow_figures.tcl reads both slacks from it and the violations of the last detailed-route pass from the route log, which must equal the entries of the route's DRC report. A missing report or line, a line that does not parse or a disagreement fails.
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns, slow corner | 0.094 (counting to preset_due) |
+| hold_slack_ns, fast corner | 0.207 (release_sync[0] to release_sync[1]) |
+| route_violations | 0 |
+| clock to output from the clk port | 1.81 to 1.84 ns slow, 0.47 to 0.49 ns fast |
+| cells other than fill and taps | 15 dfrtp_1, 3 clkbuf_8 in the clock tree, 27 others |
+| CPU time | 119 s (107 s user, 12 s system) for the whole flow, 118 s wall |
+
+With the binary counter, runs of this flow gave setup slacks from -1.06 ns (typical library for synthesis, the kit's adder cells mapped) to -0.15 ns (adder cells left out).
+
+The co-simulated sequencer of the wake deck has 300 ps from its clock to its outputs and that of the model's lock bench 0.9 ns, against 1.81 to 1.84 ns at the slow corner here, before the clock gate and clock buffer that the macro puts ahead of the clk port. The wake deck's estimate of the sequencer's clock power counts twelve flip-flops and no clock tree. Neither deck has been changed to the flow's netlist, and both stand in signoff/pending.
+
 ## Use
 
-The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icarus support, OpenVAF, Icarus Verilog, Magic, netgen, KLayout, Tcl with tcllib, and signoff, the sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icarus support, OpenVAF, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Tcl with tcllib, and signoff, the sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -171,9 +223,9 @@ The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icar
 | `make wake-step JOBS=4` | the time-step record of the wake bench, runs/wake_step.csv (GNU time measures each run) |
 | `signoff sim signoff/loopfilter.toml pfd --corner tt_1v80_27` | the pfd bench at one corner |
 | `make datasheet` | the datasheet and its plots in doc/, from the signoff runs in build/signoff (RUN=folder and RUN_NAME="..." for another run, PUMP_CURVES=folder and PUMP_CURVES_RUN="..." for the pump curves of a rerun whose figures equal the run's); needs gnuplot |
+| `make seq` | the sequencer's self-checking bench, its reset test and its flow |
+| `make seq-bench`, `make flow` | the two Icarus benches alone, the flow alone into build/flow |
 | `make test` | the Tcl tests and the sign-off |
-
-`make model` and `make seq` are not built yet and fail with a message.
 
 ## References
 
