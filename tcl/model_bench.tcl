@@ -85,7 +85,18 @@ proc bench::transistor_lock {directory header netlist vdd fref} {
 proc bench::loop_figures {directory params} {
     set image [compile $directory gain {model/loop_model.sv model/gain_bench.sv}]
     set text [run $directory gain vvp -n $image +params=$params]
-    lassign [model::worst_loop [model::read_gain $text]] bandwidth bandwidth_at margin margin_at
+    set sweeps [model::read_gain $text]
+    lassign [model::worst_loop $sweeps] bandwidth bandwidth_at margin margin_at
+
+    # curves for the datasheet: the low and the high end of the reference range
+    foreach fref [lsort -real [dict keys $sweeps]] name {loop_gain_low loop_gain_high} {
+        set channel [open [file join $directory $name.txt] w]
+        puts $channel "frequency gain_db phase_deg"
+        foreach point [model::bode [dict get $sweeps $fref]] {
+            puts $channel [format "%.6e %.4f %.3f" {*}[lrange $point 0 2]]
+        }
+        close $channel
+    }
     puts [format "bandwidth_mhz = %.3f" [expr {$bandwidth * 1e-6}]]
     puts [format "bandwidth_fref_mhz = %.2f" [expr {$bandwidth_at * 1e-6}]]
     puts [format "phase_margin_deg = %.2f" $margin]
@@ -101,8 +112,16 @@ proc bench::chirp {directory params} {
     set trace [file join $directory model_chirp.txt]
     run $directory chirp vvp -n $image +params=$params +start_ns=$chirp_start_ns +chirp_ns=$chirp_ns \
         +ramps=$ramps +phase=0 +trace=$trace
-    set deviation [model::chirp_dev_pct [model::read_trace $trace] [expr {$chirp_start_ns * 1e-9}] \
-        [expr {$chirp_ns * 0.5e-9}] $ramps]
+    set averages [model::read_trace $trace]
+    set start [expr {$chirp_start_ns * 1e-9}]
+    set ramp [expr {$chirp_ns * 0.5e-9}]
+    set channel [open [file join $directory chirp.txt] w]
+    puts $channel "time vtune deviation_pct"
+    foreach point [model::chirp_points $averages $start $ramp $ramps] {
+        puts $channel [format "%.6e %.6f %.5f" {*}$point]
+    }
+    close $channel
+    set deviation [model::chirp_dev_pct $averages $start $ramp $ramps]
     puts [format "chirp_dev_pct = %.4f" $deviation]
 }
 

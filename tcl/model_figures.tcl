@@ -60,12 +60,10 @@ proc model::falls_below {fs ys level} {
     return ""
 }
 
-# crossover phase margin and closed-loop -3 dB bandwidth of one open-loop sweep, {bandwidth_hz margin_deg}
-proc model::loop_figures {points} {
-    set fs {}
-    set gains {}
-    set phases {}
-    set closed {}
+# gain in dB, phase in degrees unwrapped from the lowest frequency, and closed-loop gain in dB of one
+# open-loop sweep, as {f gain phase closed} points in order of frequency
+proc model::bode {points} {
+    set result {}
     set unwrapped ""
     foreach point [lsort -real -index 0 $points] {
         lassign $point f re im
@@ -79,11 +77,24 @@ proc model::loop_figures {points} {
             }
         }
         set unwrapped $phase
+        set closed [expr {20.0 * log10(hypot($re, $im) / hypot(1.0 + $re, $im))}]
+        lappend result [list $f [expr {20.0 * log10(hypot($re, $im))}] $phase $closed]
+    }
+    return $result
+}
+
+# crossover phase margin and closed-loop -3 dB bandwidth of one open-loop sweep, {bandwidth_hz margin_deg}
+proc model::loop_figures {points} {
+    set fs {}
+    set gains {}
+    set phases {}
+    set closed {}
+    foreach point [bode $points] {
+        lassign $point f gain phase loop
         lappend fs $f
-        lappend gains [expr {20.0 * log10(hypot($re, $im))}]
+        lappend gains $gain
         lappend phases $phase
-        set denominator [expr {hypot(1.0 + $re, $im)}]
-        lappend closed [expr {20.0 * log10(hypot($re, $im) / $denominator)}]
+        lappend closed $loop
     }
     set crossover [falls_below $fs $gains 0.0]
     if {$crossover eq ""} {
@@ -162,10 +173,11 @@ proc model::lock_ns {averages fref release} {
     return [expr {($locked - $release) * 1e9}]
 }
 
-# largest deviation of the means from a straight line over the central 80 % of each ramp, in % of the span
-proc model::chirp_dev_pct {averages start ramp count} {
+# the means over the central 80 % of each ramp with their deviation from that ramp's straight line, in % of
+# the span: {t v deviation} points
+proc model::chirp_points {averages start ramp count} {
     variable span
-    set worst 0.0
+    set result {}
     for {set k 0} {$k < $count} {incr k} {
         set from [expr {$start + ($k + 0.1) * $ramp}]
         set to [expr {$start + ($k + 0.9) * $ramp}]
@@ -192,11 +204,17 @@ proc model::chirp_dev_pct {averages start ramp count} {
         }
         set slope [expr {$sxy / $sxx}]
         foreach t $ts v $vs {
-            set deviation [expr {abs($v - $mean_v - $slope * ($t - $mean_t)) / $span * 100.0}]
-            if {$deviation > $worst} {
-                set worst $deviation
-            }
+            lappend result [list $t $v [expr {($v - $mean_v - $slope * ($t - $mean_t)) / $span * 100.0}]]
         }
+    }
+    return $result
+}
+
+# largest deviation of the means from a straight line over the central 80 % of each ramp, in % of the span
+proc model::chirp_dev_pct {averages start ramp count} {
+    set worst 0.0
+    foreach point [chirp_points $averages $start $ramp $count] {
+        set worst [expr {max($worst, abs([lindex $point 2]))}]
     }
     return $worst
 }
