@@ -176,3 +176,13 @@ Start-up margin with the slower replica loops
 ---------------------------------------------
 
 BIAS_WAIT went from 44 to 52 cycles for the 15 ns aim, which gave 23 to 33 ns of start-up margin on commit 08297fb. The larger Miller capacitor of the replica amplifiers (see "Replica loop after the lvt switches") slows the replica loops, and in CI on commit 9c0de64 the margin is 9.0 and 11.4 ns at ss_1v62_85 and 13.3 ns at ss_1v62_m40 at +5 MHz, 15.7 to 31.6 ns elsewhere. BIAS_WAIT is now 56 cycles, which the lock budget allows, and starts the pumps 8.8 ns later. On commit ed82f09 the margin is 21.9 and 24.6 ns at ss_1v62_m40 and 37.8 and 40.4 ns at tt_1v80_27 (`make wake-step`, reltol 1e-4).
+
+Loop margin at the slow corners
+-------------------------------
+
+The first runs of the model bench (`signoff sim signoff/loopfilter.toml model` at the four corners on commit 837be6a) gave a loop phase margin of 57.8 deg at tt_1v80_27 and 58.0 deg at ff_1v98_85, but 42.7 deg at ss_1v62_m40 and 28.5 deg at ss_1v62_85, each at the 450 MHz end, against the 50 deg row. The closed-loop bandwidth is 34.5 to 84.1 MHz. The model takes the detector's charge per picosecond of phase error from the pfd deck, and at the slow corners that is 1.14 and 1.42 fC/ps, 2.3 and 2.8 times the 0.5 fC/ps of a 500 uA pump that the loop budget assumed (see "Locked ripple" and the pfd table of the datasheet for its two causes). The crossover then moves from about 20 MHz to 40 to 50 MHz, where the C2 pole near 100 MHz, the half-period sampling delay and the OTA's second pole take most of the margin that the R1-C1 zero gives. The transistor wake runs at those corners ring about their final value near the 2 mV bound (see "Lock figure and the time grid"), as a loop with this margin would. The row stands in signoff/pending. Lowering R1 alone moves the crossover down but also the zero's share of it, so the mend is a detector gain nearer 0.5 fC/ps at the slow corners, that is, pulses wider than their own edges and less charge stored at each break of the steering gates. It has not been tried.
+
+Agreement bench outside CI
+--------------------------
+
+The agreement bench runs the same block characterisation and the model's lock as the model bench, then one transistor wake run at the same corner, start phase and offset, and compares the two. At the present wake cost (see "Lock figure and the time grid") its four transistor runs add about 80 CPU-minutes to the 190 that CI takes with the model bench and its fault, which passes the 200 CPU-minute limit. It is therefore run by `make model BENCH=agreement`, which writes runs/agreement.csv with the commit, and the model_agreement row stands in signoff/pending until one wake run costs about 10 CPU-minutes.
