@@ -186,3 +186,8 @@ Agreement bench outside CI
 --------------------------
 
 The agreement bench runs the same block characterisation and the model's lock as the model bench, then one transistor wake run at the same corner, start phase and offset, and compares the two. At the present wake cost (see "Lock figure and the time grid") its four transistor runs add about 80 CPU-minutes to the 190 that CI takes with the model bench and its fault, which passes the 200 CPU-minute limit. It is therefore run by `make model BENCH=agreement`, which writes runs/agreement.csv with the commit, and the model_agreement row stands in signoff/pending until one wake run costs about 10 CPU-minutes.
+
+Model start from the rails
+--------------------------
+
+The model's sweep of start phases (runs/model_phases.csv) did not lock within 900 ns at ff_1v98_85, +5 MHz, at four of the eight phases. After the first pulses X sat at the upper rail and FILT at the lower one, then the two swapped, and VTUNE went from one rail to the other every 60 to 70 ns without settling. The transistors lock in that case at phase 0.0 in 304.0 ns. The model takes its pump currents from DC sweeps with the replica loops and dump followers settled, so after X has reached a rail it returns at the full tabled current at once, while on transistors the replica loop and the dump follower must first recover, which the model does not carry. Its phase ranking is therefore not used to move the wake bench's start phase, which stays at 0.375.

@@ -31,12 +31,12 @@ The plan was reviewed against the specification and its locked rows before any c
      - The worst loop phase margin left out the resistor temperature coefficient and the MIM corner. At ss_1v62_85 and 450 MHz R1 is 15.2 kOhm and the margin falls below 50 deg.
      - medium
      - R1 = 12.0 kOhm, C1 = 4.2 pF and C2 = 0.135 pF, giving 52.8 deg at the worst corner after a 6 deg allowance and at least 21.5 MHz of closed-loop bandwidth.
-     - open: model rows loop_phase_margin and loop_bandwidth, pending until the model exists
+     - model bench at every corner (loop_bandwidth met, 34.5 MHz at the least; loop_phase_margin met at tt_1v80_27 and ff_1v98_85 and missed at the slow corners, 28.5 deg at ss_1v62_85, where the detector's gain is above the plan's, see finding 17), signoff sim on 837be6a
    * - 5
      - The start is not linear. Icp R1 is 6 V, so the first pulse throws FILT out of 0.5 to 1.3 V for most start phases, and a model without output limits misses the transistors by 30 to 45 %.
      - medium
      - The divider model has a start-phase parameter. Eight phases are swept and the wake bench runs the worst one found at the typical corner. BIAS_WAIT, planned at 32 cycles, is 44, bounded by bias_startup_margin. The model is to clamp FILT and X and carry the measured pump and OTA limits.
-     - wake bench at the worst phase (lock, lock_typical, bias_startup_margin) and the start-phase sweep record; the model half is open and pending (model_agreement)
+     - wake bench at the worst phase of the transistor sweeps (lock, lock_typical, bias_startup_margin); the model clamps FILT and X, carries the pump tables from rail to rail and the OTA's current limits, and runs at the transistors' start phase (agreement bench, make model BENCH=agreement, runs/agreement.csv, outside CI for its cost); its own phase sweep (runs/model_phases.csv) is not trusted at ff_1v98_85, +5 MHz (Design notes, "Model start from the rails")
    * - 6
      - PUMP_EN rises about 0.9 ns after a REF edge at ss, -40 C. Used as the PFD input gate it passes a runt REF pulse when the reset is released.
      - low
@@ -120,7 +120,7 @@ The second PFD replaced the plan's kit flip-flops and AND reset, so it was revie
      - The charge per period against phase error is 1.0 fC/ps at tt_1v80_27 and 1.55 to 1.6 fC/ps at the slow corners on the PFD testbench (pump gates held at their nominal bias), so the loop gain at the slow corners is about 1.5 times that at tt_1v80_27, and the loop's phase margin has not been computed with it.
      - medium
      - None in the circuit yet. The loop bandwidth and phase margin at every corner are the model's rows.
-     - open: model rows loop_bandwidth and loop_phase_margin, pending until the model exists
+     - the model takes the pfd deck's charge per period at each corner (1.14 and 1.42 fC/ps at the slow corners on the redrawn core) and its loop phase margin falls to 42.7 and 28.5 deg there, against 50 (model bench, signoff sim on 837be6a); open in signoff/pending
 
 The drawn core and the second PFD were reviewed from their netlists, the layout script, wake runs at tt_1v80_27, the pump bench at ss_1v62_m40 with estimated route resistance, and loop gains at ff_1v98_85 with the pumps held in UP and DN. The main replica loop kept 55.5 to 56.9 deg at ff_1v98_85 in both states, and the extracted core reproduced the lock figures of CI at tt_1v80_27.
 
@@ -136,7 +136,7 @@ The drawn core and the second PFD were reviewed from their netlists, the layout 
    * - 18
      - The lock figure was not converged in time step. The same netlist locked at 410.9 ns with a 10 ps step and 360.0 ns with 5 ps, and 9 to 30 ns early at a 20 ps cap, while the model's agreement row allows about 50 ns.
      - high
-     - The wake bench takes reltol and a step cap as parameters, and `make wake-step` records the lock at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting. CI runs reltol 1e-4. Still open: halving it to 5e-5 moved one case (ss_1v62_m40, +5 MHz) by 13 ns, because a ringing peak of the per-period average sits within a few hundredths of a millivolt of the 2 mV bound (signoff/pending).
+     - The wake bench takes reltol and a step cap as parameters, and `make wake-step` records the lock at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting. CI runs reltol 1e-4. Still open: at ss_1v62_m40 and -5 MHz each halving of reltol down to 2.5e-5 moves the lock by two periods (326.71, 322.28 and 317.84 ns), because the per-period averages approach the 2 mV bound slowly, so no setting tried is a converged reference there (signoff/pending).
      - runs/wake_step.csv; Design notes, "Lock figure and the time grid"
    * - 19
      - The CI budget once the model lands: eight wake runs take about 108 CPU-minutes, and the model adds a transistor wake run a corner and a planted fault that reruns its bench at every corner.

@@ -26,26 +26,30 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-The figures below come from two runs of CI (`bash .ci/run` on clean clones, on 2026-12-21), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The wake rows come from the run on commit 9c0de64. The other rows come from the run on commit 7acb91b, which differs from it only in the PFD's reset ramp capacitor and in documents, and none of those benches holds the PFD but the standby bench, whose PFD is held in power-down. The real-number model is not built yet, so no figure here comes from the model.
+The transistor rows below come from CI on commit 545bb81 (`bash .ci/run` on a clean clone, 2026-12-21), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The model rows come from `signoff sim signoff/loopfilter.toml model` at the four corners on commit 837be6a, whose circuit is that of 545bb81. signoff's own table calls every figure "on the schematic" because every block but the pump core is a schematic, and the netlists of the runs hold the core as extracted.
 
-| Row | Limit | tt_1v80_27 | Worst of the four corners |
-|---|---|---|---|
-| lock_typical | at most 600 ns | 348.9 ns (-5 MHz), 323.6 ns (+5 MHz) | (typical only) |
-| lock | at most 600 ns | 348.9 ns | 348.9 ns at tt_1v80_27, -5 MHz |
-| bias_startup_margin | at least 0 ns | 29.1 ns | 9.0 ns at ss_1v62_85, +5 MHz |
-| supply_current | at most 6 mA | 5.90 mA | (typical only) |
-| powerdown_current | at most 10 uA | (fast corner only) | 0.34 uA at ff_1v98_85 |
-| pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 26.5 uA | 30.3 uA at ss_1v62_m40 |
-| input_noise at 100 kHz | at most 40 nV/rtHz | 25.0 | 29.0 at ff_1v98_85 |
-| ota_phase_margin | at least 45 deg | 54.9 | 52.2 at ff_1v98_85 |
-| buffer_phase_margin | at least 45 deg | 67.7 | 56.1 at ff_1v98_85 |
-| replica_phase_margin | at least 45 deg | 81.9 | 67.9 at ff_1v98_85 |
-| dump_phase_margin | at least 45 deg | 51.3 | 49.3 at ff_1v98_85 |
-| core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 33.0 uA | (CI samples tt_1v80_27 alone) |
+| Row | Limit | tt_1v80_27 | Worst of the four corners | View |
+|---|---|---|---|---|
+| lock_typical | at most 600 ns | 353.3 ns (-5 MHz), 327.9 ns (+5 MHz) | (typical only) | extracted core |
+| lock | at most 600 ns | 353.3 ns | 353.3 ns at tt_1v80_27 and ff_1v98_85, -5 MHz | extracted core |
+| bias_startup_margin | at least 0 ns | 37.8 ns | 17.4 ns at ss_1v62_85, +5 MHz | extracted core |
+| supply_current | at most 6 mA | 5.90 mA | (typical only) | extracted core |
+| powerdown_current | at most 10 uA | (fast corner only) | 0.34 uA at ff_1v98_85 | extracted core |
+| pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 26.5 uA | 30.3 uA at ss_1v62_m40 | extracted core |
+| input_noise at 100 kHz | at most 40 nV/rtHz | 25.0 | 29.0 at ff_1v98_85 | schematic |
+| ota_phase_margin | at least 45 deg | 54.9 | 52.2 at ff_1v98_85 | extracted core |
+| buffer_phase_margin | at least 45 deg | 67.7 | 56.1 at ff_1v98_85 | extracted core |
+| replica_phase_margin | at least 45 deg | 81.9 | 67.9 at ff_1v98_85 | extracted core |
+| dump_phase_margin | at least 45 deg | 51.3 | 49.3 at ff_1v98_85 | extracted core |
+| loop_bandwidth | at least 12 MHz | 39.5 MHz | 34.5 MHz at ff_1v98_85 | model |
+| loop_phase_margin | at least 50 deg | 57.8 deg | 28.5 deg at ss_1v62_85 (missed) | model |
+| chirp_linearity | at most 1 % | 0.16 % | 0.16 % at tt_1v80_27 | model |
+| tune_noise_estimate at 100 kHz | (printed) | 0.024 nV/rtHz | 0.025 nV/rtHz at ff_1v98_85 | model, an estimate |
+| core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 33.0 uA | (CI samples tt_1v80_27 alone) | extracted core |
 
-Every transistor row is met at every corner on the extracted core. The rows still open are those of the model, the sequencer's bench and its flow, which are not built yet. They stand in signoff/pending, and CI prints that list.
+Every transistor row is met at every corner. The model misses loop_phase_margin at both slow corners (28.5 and 42.7 deg), because the detector's gain there is 2.3 to 2.8 times that of the loop budget (Design notes, "Loop margin at the slow corners"). The stretch rows are met by the model at every corner: 34.5 MHz of bandwidth at the least and 0.16 % of chirp deviation at the most. The model agrees with the transistors on the lock time within the 15 % of model_agreement in the runs of `make model BENCH=agreement` (runs/agreement.csv), which is kept out of CI for its cost. Those rows stand in signoff/pending with the sequencer's rows until they are met, and CI prints that list.
 
-The wake runs are made at the divider start phase 0.375, the worst of the sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit (see Testbenches), and the sweeps have not been run again on this one. signoff's own table calls these figures "on the schematic" because every block but the pump core is a schematic. The netlists of the runs hold the core as extracted.
+The wake runs are made at the divider start phase 0.375, the worst of the transistor sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit. The model's sweep of every corner (runs/model_phases.csv) and two transistor runs at other phases are discussed under Model.
 
 The datasheet, which `make datasheet` writes into doc/ from the last signoff run and whose first line names that run, gives every row with its typical and worst figure and the netlist that it comes from, the wake-up figures at every corner (reset width, ripple, line skew and supply current) and the main curves. It also holds the detector gain of the pfd bench, the stability by both injection methods, the crossed corners and the simulation cost, each with the run that it comes from.
 
@@ -97,16 +101,18 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | transient of the whole macro from power-down release at reltol 1e-4 and a 50 ps step cap, stopped once locked for 110 ns (680 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv |
+| wake | transient of the whole macro from power-down release at reltol 1e-4 and a 50 ps step cap, stopped once locked for 101 ns (680 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv |
 | pump | FILT ramped 0.5 to 1.3 V at 0.1 V/ms in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua |
 | noise | .noise of the OTA and of the buffer as followers at 0.5, 0.9 and 1.3 V | input_nv (ota_nv and buffer_nv) |
 | stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V, each by combined voltage and current injection at the amplifier's input gate | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
 | standby | 200 ns with PD high, REF running at 462.5 MHz and IBIAS fed from a PMOS mirror, averaged over 46 whole REF periods | pd_ua |
+| model | command bench: the block runs of the model's parameters at the corner, then the model's loop gain at 450 and 462.5 MHz and a 500 kHz triangular chirp from 450 to 462.5 MHz in Icarus | bandwidth_mhz, phase_margin_deg, chirp_dev_pct, tune_noise_nv |
+| agreement | command bench, outside CI (`make model BENCH=agreement`): the model bench's block runs, the model's lock and one transistor wake run at the wake bench's start phase and -5 MHz | model_lock_ns, transistor_lock_ns, lock_error_pct |
 | pfd | the PFD driving the extracted core at 456.25 MHz, replica loops and dump followers closed, X and FILT held at 0.9 V, FB offset by -40, -20, 0, 20 and 40 ps, then each input stopped in turn | gain_fc_per_ps, gain_ratio, pump_sink_ua, pump_source_ua, reset_ps, skew_ps (no row) |
 
-Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). The deck checks the same averages every 20 ns of simulated time and stops once they have stayed within the bound for 110 ns. A lock that leaves less than 100 ns of locked record gives no figure, so a lock later than 560 ns after the release fails the row although the limit is 600 ns. The wander figures are the rms and the largest deviation of the averages from their target after lock. The supply current is averaged over the last 46 locked reference periods, and it carries an estimate of the clock power of the co-simulated sequencer, which draws no supply current of its own: twelve dfrtp clock pins at 0.041 pJ a cycle each from the kit's tt_025C_1v80 Liberty (about 12.5 fF of switched capacitance), scaled with the supply, about 0.12 mA at 1.8 V. The run starts from the state that a long power-down leaves, with FILT at the VMID level and C1 discharged (Design notes, "Wake start from a floating FILT"). tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width, ripple and line skew, after each wake run. The line skew is the largest mean offset, over the locked periods, between an edge of UP or DN and the opposite edge of its complement, positive where the complement is late. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
+Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). The deck checks averages between the same crossings of REF every 20 ns of simulated time and stops once they have stayed within 1.7 mV for 101 ns, because its averages while the run is stopped can differ from those of the finished record by up to 0.25 mV (Design notes, "Wake run stopped before its lock had held"). A lock that leaves less than 100 ns of locked record gives no figure, so a lock later than 560 ns after the release fails the row although the limit is 600 ns. The wander figures are the rms and the largest deviation of the averages from their target after lock. The supply current is averaged over the last 46 locked reference periods, and it carries an estimate of the clock power of the co-simulated sequencer, which draws no supply current of its own: twelve dfrtp clock pins at 0.041 pJ a cycle each from the kit's tt_025C_1v80 Liberty (about 12.5 fF of switched capacitance), scaled with the supply, about 0.12 mA at 1.8 V. The run starts from the state that a long power-down leaves, with FILT at the VMID level and C1 discharged (Design notes, "Wake start from a floating FILT"). tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width, ripple and line skew, after each wake run. The line skew is the largest mean offset, over the locked periods, between an edge of UP or DN and the opposite edge of its complement, positive where the complement is late. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
 
-The time-step setting of the wake bench is recorded in runs/wake_step.csv, which `make wake-step` writes from wake runs at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting in STEP_SETTINGS (name, reltol and step cap), with the lock, its distance from the reltol 1e-4 run on the same commit, the wander, the data rows and the CPU time of each run from GNU time. Runs of other commits stay in the file, so each row names its commit. See Design notes, "Lock figure and the time grid".
+The time-step setting of the wake bench is recorded in runs/wake_step.csv, which `make wake-step` writes from wake runs at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting in STEP_SETTINGS (name, reltol, step cap and other deck parameters such as device bypass), with the lock, its distance from the run at the finest reference setting of the same commit, the wander, the data rows and the CPU time of each run from GNU time. Runs of other commits stay in the file, so each row names its commit. See Design notes, "Lock figure and the time grid".
 
 The pfd bench runs the PFD into the extracted core with the pump outputs held at 0.9 V. After 8 periods of settling it holds FB at each of five offsets from REF for 6 periods and integrates the charge into X and FILT over 3 of them, then stops FB and REF in turn to measure the sink and source currents. The detector gain is the least-squares slope of the charge per period against the offset, and gain_ratio compares it with the 0.5 fC/ps of a 500 uA pump. The reset width and the line skew are measured as in the wake bench, at zero offset.
 
@@ -114,9 +120,26 @@ The pump bench ramps FILT slowly in one transient rather than sweeping it at DC,
 
 The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. runs/phase_sweep_tt_1v80_27.csv (lock from 217 to 329 ns) and runs/phase_sweep_ff_1v98_85.csv (214 to 380 ns) were made on commit a179cff with the merged extracted core, and the wake bench runs their worst phase, 0.375 of a divided period (ff_1v98_85, -5 MHz). The two sweeps took 417 CPU-minutes for 32 runs, with `make crossed` sharing the machine. In one run of the sweep at tt_1v80_27 (+5 MHz, phase 0.0) the figure script failed, because it was being edited while the simulation ran. The script as committed then was run again on the same waveforms, and the record was written from the sweep's output with that line replaced, by the procedures of tcl/phase_sweep.tcl.
 
-## Model parameters
+## Model
 
-The real-number model takes its parameters from block runs at the corner that it models. `blocks::characterise` in tcl/model_blocks.tcl writes each deck of the table below into a folder, with the corner's header and netlist included after its title line, runs it in ngspice on one thread and writes the parameter file (one entry a line, tables as repeated names). The pump core is the merged extraction and every other block is its schematic, as in the sign-off benches. A failed run, an error in a log, a missing column or figure and a number that does not parse each stop it with an error. `make model-params CORNER=...` runs it once through a configuration of its own, build/model/params_CORNER.toml, which copies the include, library, cells and spice settings of signoff/loopfilter.toml and adds one command bench that no row reads. It writes model/params_CORNER.txt.
+model/loop_model.sv is a real-number model of the whole loop in SystemVerilog, run in Icarus. It steps the network, the OTA and the buffer every 5 ps and splits each step at the exact times of the PFD's events, so its lock does not move between steps of 1, 2 and 5 ps. Its parts:
+
+| Part | Equation or table |
+|---|---|
+| PFD | UP on a REF rise, DN on an FB rise once PUMP_EN is high, both cleared pfd_reset after the later one; at each reset the difference between the pfd deck's charge per period at that offset (clipped to its ends) and what the pump tables give at 0.9 V is put into X |
+| pumps | net current into X (main) and into FILT (assist) in the up, dn and both states, tabulated from 0 V to vdd, linear between points |
+| OTA | ota_gm (VMID - X) less the output conductance ota_gm / ota_gain(FILT), through a first-order lag at ota_pole2, limited to ota_isource and ota_isink, FILT held within filt_min and filt_max |
+| network | C2 across X and FILT, R1 in series with C1 across them, cx and cfilt to ground, X within the rails; the preset shorts X to FILT and discharges C1 through R1 |
+| buffer | one pole at buffer_bw, slew limited to buffer_slew, VTUNE within vtune_min and vtune_max |
+| VCO and divider | divided phase advancing at (7.2 GHz + 250 MHz/V (VTUNE - 0.5 V)) / 16 from the start phase, FB rising at each whole cycle |
+| loop gain | the same parameters linearised: the pfd charge slope at zero offset over 2 pi, the OTA with its second pole in the network, the assist pump's share of the main pump's current at FILT, the buffer pole, the VCO's integration and half a reference period of sampling delay |
+| tuning noise | equation (2) of the VCO-based EPR-on-a-chip paper (Section III.B), with the pfd charge slope for the pump current and the OTA's and buffer's input noise from .noise, an estimate |
+
+The model bench (tcl/model_bench.tcl) makes the block runs below at its corner, writes params.txt, and runs model/gain_bench.sv (the loop gain from 100 kHz to 1 GHz at 450 and 462.5 MHz, from which tcl/model_figures.tcl takes the crossover phase margin and the closed-loop -3 dB bandwidth) and model/chirp_bench.sv (four 1 us ramps between 450 and 462.5 MHz after 1.2 us at 450 MHz, and the largest deviation of the per-period means of VTUNE from each ramp's least-squares line over its central 80 %, in % of the 0.8 V span). It leaves loop_gain_low.txt, loop_gain_high.txt and chirp.txt for the datasheet. model/lock_bench.sv runs the sequencer and the model from PD release as the wake deck does, with the sequencer's outputs 0.9 ns after the clock edge, and its lock is taken by the wake bench's rule. `make model BENCH=lock|chirp|gain CORNER=...` runs one of them from model/params_CORNER.txt, and `make model BENCH=phases` sweeps eight start phases at both offsets at every corner into runs/model_phases.csv.
+
+The model locks at tt_1v80_27 in 346.7 ns (-5 MHz) and 301.9 ns (+5 MHz) at start phase 0.375, against 353.3 and 327.9 ns on transistors. Its sweep (runs/model_phases.csv, committed with 3d8b042, 12 CPU-minutes) ranks tt_1v80_27 at +5 MHz and phase 0.875 slowest among the runs that lock (436.3 ns), and at ff_1v98_85 and +5 MHz it does not lock within 900 ns at phases 0.0, 0.625, 0.75 and 0.875: FILT swings from rail to rail in a limit cycle. The transistors lock at ff_1v98_85, +5 MHz and phase 0.0 in 304.0 ns (`signoff sim ... wake --at start_phase=0` on the wake deck of ea9a164), so the model's start from the rails is not trusted to rank the phases, and the wake bench stays at 0.375 (Design notes, "Model start from the rails").
+
+The model takes its parameters from block runs at the corner that it models. `blocks::characterise` in tcl/model_blocks.tcl writes each deck of the table below into a folder, with the corner's header and netlist included after its title line, runs it in ngspice on one thread and writes the parameter file (one entry a line, tables as repeated names). The pump core is the merged extraction and every other block is its schematic, as in the sign-off benches. A failed run, an error in a log, a missing column or figure and a number that does not parse each stop it with an error. `make model-params CORNER=...` runs it once through a configuration of its own, build/model/params_CORNER.toml, which copies the include, library, cells and spice settings of signoff/loopfilter.toml and adds one command bench that no row reads. It writes model/params_CORNER.txt.
 
 | Run | Deck | Parameters |
 |---|---|---|
