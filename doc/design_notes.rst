@@ -190,4 +190,4 @@ The agreement bench runs the same block characterisation and the model's lock as
 Model start from the rails
 --------------------------
 
-The model's sweep of start phases (runs/model_phases.csv) did not lock within 900 ns at ff_1v98_85, +5 MHz, at four of the eight phases. After the first pulses X sat at the upper rail and FILT at the lower one, then the two swapped, and VTUNE went from one rail to the other every 60 to 70 ns without settling. The transistors lock in that case at phase 0.0 in 304.0 ns. The model takes its pump currents from DC sweeps with the replica loops and dump followers settled, so after X has reached a rail it returns at the full tabled current at once, while on transistors the replica loop and the dump follower must first recover, which the model does not carry. Its phase ranking is therefore not used to move the wake bench's start phase, which stays at 0.375.
+The model's sweep of start phases (runs/model_phases.csv) did not lock within 900 ns at ff_1v98_85, +5 MHz, at four of the eight phases. After the first pulses X sat at the upper rail and FILT at the lower one, then the two swapped, and VTUNE went from one rail to the other every 60 to 70 ns without settling. The transistors lock in that case at phase 0.0 in 304.0 ns, and at tt_1v80_27, +5 MHz and phase 0.875, the slowest of the model's locking runs at 436.3 ns, in 340.9 ns (`signoff sim` of the wake bench with start_phase set, on the deck of ea9a164). The model takes its pump currents from DC sweeps with the replica loops and dump followers settled, so after X has reached a rail it returns at the full tabled current at once, while on transistors the replica loop and the dump follower must first recover, which the model does not carry. Its phase ranking is therefore not used to move the wake bench's start phase, which stays at 0.375.

@@ -47,7 +47,7 @@ The transistor rows below come from CI on commit 545bb81 (`bash .ci/run` on a cl
 | tune_noise_estimate at 100 kHz | (printed) | 0.024 nV/rtHz | 0.025 nV/rtHz at ff_1v98_85 | model, an estimate |
 | core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 33.0 uA | (CI samples tt_1v80_27 alone) | extracted core |
 
-Every transistor row is met at every corner. The model misses loop_phase_margin at both slow corners (28.5 and 42.7 deg), because the detector's gain there is 2.3 to 2.8 times that of the loop budget (Design notes, "Loop margin at the slow corners"). The stretch rows are met by the model at every corner: 34.5 MHz of bandwidth at the least and 0.16 % of chirp deviation at the most. The model agrees with the transistors on the lock time within the 15 % of model_agreement in the runs of `make model BENCH=agreement` (runs/agreement.csv), which is kept out of CI for its cost. Those rows stand in signoff/pending until they are met, and CI prints that list.
+Every transistor row is met at every corner. The model misses loop_phase_margin at both slow corners (28.5 and 42.7 deg), because the detector's gain there is 2.3 to 2.8 times that of the loop budget (Design notes, "Loop margin at the slow corners"). The stretch rows are met by the model at every corner: 34.5 MHz of bandwidth at the least and 0.16 % of chirp deviation at the most. The model agrees with the transistors on the lock time within the 15 % of model_agreement at every corner, from 1.88 % at tt_1v80_27 to 13.8 % at ff_1v98_85 (model 304.55 ns against 353.30 ns), at start phase 0.375 and -5 MHz (`make model BENCH=agreement` on commit 3d8b042, runs/agreement.csv, 93 CPU-minutes for the four corners with other runs on the machine). That bench is kept out of CI, because its four transistor wake runs would take CI past its 200 CPU-minute limit, so the row stands in signoff/pending. Those rows stand in signoff/pending until they are met, and CI prints that list.
 
 The wake runs are made at the divider start phase 0.375, the worst of the transistor sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit. The model's sweep of every corner (runs/model_phases.csv) and two transistor runs at other phases are discussed under Model.
 
@@ -137,7 +137,7 @@ model/loop_model.sv is a real-number model of the whole loop in SystemVerilog, r
 
 The model bench (tcl/model_bench.tcl) makes the block runs below at its corner, writes params.txt, and runs model/gain_bench.sv (the loop gain from 100 kHz to 1 GHz at 450 and 462.5 MHz, from which tcl/model_figures.tcl takes the crossover phase margin and the closed-loop -3 dB bandwidth) and model/chirp_bench.sv (four 1 us ramps between 450 and 462.5 MHz after 1.2 us at 450 MHz, and the largest deviation of the per-period means of VTUNE from each ramp's least-squares line over its central 80 %, in % of the 0.8 V span). It leaves loop_gain_low.txt, loop_gain_high.txt and chirp.txt for the datasheet. model/lock_bench.sv runs the sequencer and the model from PD release as the wake deck does, with the sequencer's outputs 0.9 ns after the clock edge, and its lock is taken by the wake bench's rule. `make model BENCH=lock|chirp|gain CORNER=...` runs one of them from model/params_CORNER.txt, and `make model BENCH=phases` sweeps eight start phases at both offsets at every corner into runs/model_phases.csv.
 
-The model locks at tt_1v80_27 in 346.7 ns (-5 MHz) and 301.9 ns (+5 MHz) at start phase 0.375, against 353.3 and 327.9 ns on transistors. Its sweep (runs/model_phases.csv, committed with 3d8b042, 12 CPU-minutes) ranks tt_1v80_27 at +5 MHz and phase 0.875 slowest among the runs that lock (436.3 ns), and at ff_1v98_85 and +5 MHz it does not lock within 900 ns at phases 0.0, 0.625, 0.75 and 0.875: FILT swings from rail to rail in a limit cycle. The transistors lock at ff_1v98_85, +5 MHz and phase 0.0 in 304.0 ns (`signoff sim ... wake --at start_phase=0` on the wake deck of ea9a164), so the model's start from the rails is not trusted to rank the phases, and the wake bench stays at 0.375 (Design notes, "Model start from the rails").
+The model locks at tt_1v80_27 in 346.7 ns (-5 MHz) and 301.9 ns (+5 MHz) at start phase 0.375, against 353.3 and 327.9 ns on transistors. Its sweep (runs/model_phases.csv, committed with 3d8b042, 12 CPU-minutes) ranks tt_1v80_27 at +5 MHz and phase 0.875 slowest among the runs that lock (436.3 ns), and at ff_1v98_85 and +5 MHz it does not lock within 900 ns at phases 0.0, 0.625, 0.75 and 0.875: FILT swings from rail to rail in a limit cycle. The transistors lock at ff_1v98_85, +5 MHz and phase 0.0 in 304.0 ns (`signoff sim ... wake --at start_phase=0` on the wake deck of ea9a164), and at tt_1v80_27, +5 MHz and phase 0.875 in 340.9 ns, where the model gives 436.3 ns. The model's start from the rails is therefore not trusted to rank the phases, and the wake bench stays at 0.375 (Design notes, "Model start from the rails").
 
 The model takes its parameters from block runs at the corner that it models. `blocks::characterise` in tcl/model_blocks.tcl writes each deck of the table below into a folder, with the corner's header and netlist included after its title line, runs it in ngspice on one thread and writes the parameter file (one entry a line, tables as repeated names). The pump core is the merged extraction and every other block is its schematic, as in the sign-off benches. A failed run, an error in a log, a missing column or figure and a number that does not parse each stop it with an error. `make model-params CORNER=...` runs it once through a configuration of its own, build/model/params_CORNER.toml, which copies the include, library, cells and spice settings of signoff/loopfilter.toml and adds one command bench that no row reads. It writes model/params_CORNER.txt.
 
