@@ -191,3 +191,8 @@ Model start from the rails
 --------------------------
 
 The model's sweep of start phases (runs/model_phases.csv) did not lock within 900 ns at ff_1v98_85, +5 MHz, at four of the eight phases. After the first pulses X sat at the upper rail and FILT at the lower one, then the two swapped, and VTUNE went from one rail to the other every 60 to 70 ns without settling. The transistors lock in that case at phase 0.0 in 304.0 ns, and at tt_1v80_27, +5 MHz and phase 0.875, the slowest of the model's locking runs at 436.3 ns, in 340.9 ns (`signoff sim` of the wake bench with start_phase set, on the deck of ea9a164). The model takes its pump currents from DC sweeps with the replica loops and dump followers settled, so after X has reached a rail it returns at the full tabled current at once, while on transistors the replica loop and the dump follower must first recover, which the model does not carry. Its phase ranking is therefore not used to move the wake bench's start phase, which stays at 0.375.
+
+R1 fault aimed at the chirp
+---------------------------
+
+The planted R1 fault was first aimed at loop_phase_margin, and CI on commit bc45a73 failed it, because that row already misses at the slow corners without the fault and so can catch nothing. With R1 at a tenth of its length the model bench reads a margin of 11.0 to 26.0 deg at the four corners, a bandwidth of 13.2 to 19.6 MHz, which still meets loop_bandwidth, and a chirp deviation of 112 to 147 % (runs on a patched copy of 1d486cf). The fault is therefore aimed at chirp_linearity, which every corner meets without it.
