@@ -195,4 +195,4 @@ The model's sweep of start phases (runs/model_phases.csv) did not lock within 90
 R1 fault aimed at the chirp
 ---------------------------
 
-The planted R1 fault was first aimed at loop_phase_margin, and CI on commit bc45a73 failed it, because that row already misses at the slow corners without the fault and so can catch nothing. With R1 at a tenth of its length the model bench reads a margin of 11.0 to 26.0 deg at the four corners, a bandwidth of 13.2 to 19.6 MHz, which still meets loop_bandwidth, and a chirp deviation of 112 to 147 % (runs on a patched copy of 1d486cf). The fault is therefore aimed at chirp_linearity, which every corner meets without it.
+The planted R1 fault was first aimed at loop_phase_margin, and CI on commit bc45a73 failed it, because that row already misses at the slow corners without the fault and so can catch nothing. With R1 at a tenth of its length the model bench reads a margin of 11.0 to 26.0 deg at the four corners, a bandwidth of 13.2 to 19.6 MHz, which still meets loop_bandwidth, and a chirp deviation of 112.6 to 146.6 % (signoff sim of the model bench on a patched copy of 1d486cf). The fault is therefore aimed at chirp_linearity, which every corner meets without it.

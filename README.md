@@ -120,6 +120,17 @@ The pump bench ramps FILT slowly in one transient rather than sweeping it at DC,
 
 The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. runs/phase_sweep_tt_1v80_27.csv (lock from 217 to 329 ns) and runs/phase_sweep_ff_1v98_85.csv (214 to 380 ns) were made on commit a179cff with the merged extracted core, and the wake bench runs their worst phase, 0.375 of a divided period (ff_1v98_85, -5 MHz). The two sweeps took 417 CPU-minutes for 32 runs, with `make crossed` sharing the machine. In one run of the sweep at tt_1v80_27 (+5 MHz, phase 0.0) the figure script failed, because it was being edited while the simulation ran. The script as committed then was run again on the same waveforms, and the record was written from the sweep's output with that line replaced, by the procedures of tcl/phase_sweep.tcl.
 
+## Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and CI requires the named row to fail on that copy.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| clock_gate_open | the sequencer clock gate's power-down input tied to VSS, so REF clocks the sequencer's clock pins in power-down | powerdown_current |
+| assist_sink_finger | two fingers of the assist pump's NMOS sinks drawn at L = 0.8 um | lvs of signoff/pump_pair.toml |
+| r1_short | R1 drawn at a tenth of its length | chirp_linearity (the model's chirp deviation rises to 112.6 to 146.6 %), because loop_phase_margin already misses at the slow corners without it (Design notes, "R1 fault aimed at the chirp") |
+| pumps_before_preset | the end of the pump wait decoded before the end of the bias wait, so PUMP_EN rises before PRESET falls | sequencer_bench_failures |
+
 ## Model
 
 model/loop_model.sv is a real-number model of the whole loop in SystemVerilog, run in Icarus. It steps the network, the OTA and the buffer every 5 ps and splits each step at the exact times of the PFD's events, so its lock does not move between steps of 1, 2 and 5 ps. Its parts:
@@ -243,6 +254,9 @@ The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icar
 | `make phase-sweep CORNER=tt_1v80_27` | the start-phase sweep |
 | `make crossed` | the crossed corners |
 | `make model-params CORNER=tt_1v80_27` | the block runs of the loop model at one corner, model/params_CORNER.txt |
+| `make model BENCH=lock CORNER=tt_1v80_27` | the model's lock from model/params_CORNER.txt (OFFSET=-5e6, PHASE=0.375); BENCH=chirp and BENCH=gain print the chirp deviation and the loop figures |
+| `make model BENCH=phases` | the model's lock at eight start phases and both offsets at every corner with a parameter file, runs/model_phases.csv |
+| `make model BENCH=agreement` | the agreement bench at the four corners through a configuration of its own in build/agreement, runs/agreement.csv (about 23 CPU-minutes a corner) |
 | `make wake-step JOBS=4` | the time-step record of the wake bench, runs/wake_step.csv (GNU time measures each run) |
 | `signoff sim signoff/loopfilter.toml pfd --corner tt_1v80_27` | the pfd bench at one corner |
 | `make datasheet` | the datasheet and its plots in doc/, from the signoff runs in build/signoff (RUN=folder and RUN_NAME="..." for another run, PUMP_CURVES=folder and PUMP_CURVES_RUN="..." for the pump curves of a rerun whose figures equal the run's); needs gnuplot |
