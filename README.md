@@ -26,7 +26,7 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-The transistor rows below come from CI on commit 545bb81 (`bash .ci/run` on a clean clone, 2026-12-21), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The model rows come from `signoff sim signoff/loopfilter.toml model` at the four corners on commit 837be6a, whose circuit is that of 545bb81. signoff's own table calls every figure "on the schematic" because every block but the pump core is a schematic, and the netlists of the runs hold the core as extracted.
+The rows below come from CI on commit b265790 (`bash .ci/run` on a clean clone, 2026-12-21, exit 0, loopfilter SIGNOFF OPEN with 19 of 21 rows met, pump_pair SIGNOFF PASS, every planted fault caught), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The transistor figures equal those of CI on 545bb81 to the last digit, and the model's those of `signoff sim ... model` on 837be6a. signoff's own table calls every figure "on the schematic" because every block but the pump core is a schematic, and the netlists of the runs hold the core as extracted.
 
 | Row | Limit | tt_1v80_27 | Worst of the four corners | View |
 |---|---|---|---|---|
@@ -45,6 +45,10 @@ The transistor rows below come from CI on commit 545bb81 (`bash .ci/run` on a cl
 | loop_phase_margin | at least 50 deg | 57.8 deg | 28.5 deg at ss_1v62_85 (missed) | model |
 | chirp_linearity | at most 1 % | 0.16 % | 0.16 % at tt_1v80_27 | model |
 | tune_noise_estimate at 100 kHz | (printed) | 0.024 nV/rtHz | 0.025 nV/rtHz at ff_1v98_85 | model, an estimate |
+| sequencer_bench_failures, sequencer_bench_checks | 0 failures, at least 20 checks | 0 of 555 | (one run) | RTL and model |
+| sequencer_reset_unknowns | 0 | 0 | (one run) | RTL |
+| sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 0.094 ns (slow corner), 0.207 ns (fast corner) | (the flow's corners) | OpenROAD flow |
+| sequencer_route_violations | 0 | 0 | (one run) | OpenROAD flow |
 | core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 33.0 uA | (CI samples tt_1v80_27 alone) | extracted core |
 
 Every transistor row is met at every corner. The model misses loop_phase_margin at both slow corners (28.5 and 42.7 deg), because the detector's gain there is 2.3 to 2.8 times that of the loop budget (Design notes, "Loop margin at the slow corners"). The stretch rows are met by the model at every corner: 34.5 MHz of bandwidth at the least and 0.16 % of chirp deviation at the most. The model agrees with the transistors on the lock time within the 15 % of model_agreement at every corner, from 1.88 % at tt_1v80_27 to 13.8 % at ff_1v98_85 (model 304.55 ns against 353.30 ns), at start phase 0.375 and -5 MHz (`make model BENCH=agreement` on commit 3d8b042, runs/agreement.csv, 93 CPU-minutes for the four corners with other runs on the machine). That bench is kept out of CI, because its four transistor wake runs would take CI past its 200 CPU-minute limit, so the row stands in signoff/pending. Those rows stand in signoff/pending until they are met, and CI prints that list.
