@@ -196,3 +196,8 @@ R1 fault aimed at the chirp
 ---------------------------
 
 The planted R1 fault was first aimed at loop_phase_margin, and CI on commit bc45a73 failed it, because that row already misses at the slow corners without the fault and so can catch nothing. With R1 at a tenth of its length the model bench reads a margin of 11.0 to 26.0 deg at the four corners, a bandwidth of 13.2 to 19.6 MHz, which still meets loop_bandwidth, and a chirp deviation of 112.6 to 146.6 % (signoff sim of the model bench on a patched copy of 1d486cf). The fault is therefore aimed at chirp_linearity, which every corner meets without it.
+
+Sequencer setup at the slow corner
+----------------------------------
+
+The first flow run of the sequencer at 462.5 MHz missed setup at the slow corner (the kit's ss_n40C_1v60 library with a 5 % derate) by 0.15 ns at best and by up to 1.06 ns in other runs. Clock to output and setup of a flip-flop there take more than half the 2.16 ns period, and the binary counter with its compares needed more than the two gate levels that remain. The waits are now counted by a 6-bit LFSR whose end states are decoded one state early into a flip-flop, the LFSR is cleared rather than held once the pumps are on, and PRESET comes through an inverter from a reset flip-flop, which is about 0.4 ns faster at its output than the kit's set flip-flop. The outputs move at the same REF edges, and the flow now reads 0.094 ns of setup slack.
