@@ -77,7 +77,7 @@ crossed: build
 # block runs that give the loop model its parameters at one corner, through a configuration of their own
 model-params: build
 	tclsh tcl/model_params.tcl config $(CONFIG) build/model/params_$(CORNER).toml
-	signoff sim build/model/params_$(CORNER).toml blocks --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	signoff sim build/model/params_$(CORNER).toml blocks --corner $(CORNER) --samples 0 --out build/model/blocks_$(CORNER)
 	test -s model/params_$(CORNER).txt
 
 $(LAYOUT): layout/pump_pair.tcl

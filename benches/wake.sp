@@ -51,11 +51,14 @@ NVCO VTUNE FB VDD 0 vcodiv
 * start at 0, so without this the preset is open in the operating point and FILT floats.
 .ic v(xdut.filt)=0.9
 
-* time-step setting: reltol, step cap and device bypass; runs/wake_step.csv holds the convergence record
+* time-step setting: reltol, step cap, device bypass and the truncation factor (0: the 1 that ngspice sets with
+* xspice devices); runs/wake_step.csv holds the convergence record
 .param wake_reltol=1e-4
 .param wake_cap=50p
 .param wake_bypass=0
+.param wake_trtol=0
 .csparam wake_bypass={wake_bypass}
+.csparam wake_trtol={wake_trtol}
 .csparam wake_reltol={wake_reltol}
 .csparam wake_cap={wake_cap}
 .csparam fref={fnom + ref_offset}
@@ -67,6 +70,9 @@ save v(vtune) v(ref) v(pd) v(xdut.up) v(xdut.dn) v(xdut.upb) v(xdut.dnb) v(xdut.
 option reltol=$&wake_reltol
 if wake_bypass > 0
   option bypass=1
+end
+if wake_trtol > 0
+  set xtrtol = $&wake_trtol
 end
 
 * the run is stopped every 20 ns and ends once every average of vtune over a period between rising crossings of
