@@ -19,7 +19,9 @@ detector gain, reset width and line skew of the pfd on the pump core
 .param window4={window3 + window_periods * period}
 .param hold_up={window4 + window_periods * period}
 .param hold_dn={hold_up + window_periods * period}
-.csparam stop={hold_dn + (window_periods + 0.3) * period}
+* 0 ends the run after the offset windows, without the held lines
+.param holds=1
+.csparam stop={holds > 0.5 ? hold_dn + (window_periods + 0.3) * period : hold_up + 0.3 * period}
 
 XBIAS VDD 0 VDD IBIAS NB NC IBO IBB IB_RM IB_RA IB_FM IB_FA IB_PFD bias
 XPFD VDD 0 VDD EN REF FB UP UPB DN DNB IB_PFD pfd

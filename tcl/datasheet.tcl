@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] wake_figures.tcl]
+source [file join [file dirname [info script]] model_figures.tcl]
 
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -676,6 +677,45 @@ unset multiplot
 }] $png $work
 }
 
+# period means of vtune of a wake run and of the model's lock at the same case, against time from release
+proc datasheet::lock_model_plot {folder model vdd release title png work} {
+    set state [wake::lock_state [waveform::read_table [file join $folder wake_lock.txt]] $vdd]
+    set target [dict get $state target]
+    set lines {}
+    foreach pair [dict get $state averages] {
+        lassign $pair end mean
+        lappend lines [format "%.4f %.6f %.4f" [expr {($end - [dict get $state release]) * 1e9}] $mean [expr {($mean - $target) * 1e3}]]
+    }
+    write_file [file join $work transistor_means.dat] "[join $lines \n]\n"
+    set last [lindex [split [lindex $lines end]] 0]
+    set lines {}
+    foreach pair [model::read_trace [file join $model model_lock.txt]] {
+        lassign $pair end mean
+        lappend lines [format "%.4f %.6f %.4f" [expr {($end - $release) * 1e9}] $mean [expr {($mean - $target) * 1e3}]]
+    }
+    write_file [file join $work model_means.dat] "[join $lines \n]\n"
+    set transistor [quoted [file join $work transistor_means.dat]]
+    set model [quoted [file join $work model_means.dat]]
+    gnuplot [subst {
+set multiplot layout 2,1 title [quoted [wrapped $title]]
+set grid
+set xrange \[-20:$last\]
+set ylabel "VTUNE period mean (V)"
+set key below horizontal
+plot $transistor using 1:2 with lines linecolor rgb "#c03030" title "transistors, extracted core", \\
+     $model using 1:2 with lines linecolor rgb "#3060c0" title "model", \\
+     $target with lines dashtype 2 linecolor rgb "black" title "target"
+set xlabel "time after PD falls (ns)"
+set ylabel "period mean less target (mV)"
+set yrange \[-10:10\]
+set object 1 rectangle from graph 0, first -2 to graph 1, first 2 fillcolor rgb "#e0e0e0" fillstyle solid noborder behind
+set key inside top left
+plot $transistor using 1:3 with lines linecolor rgb "#c03030" title "transistors", \\
+     $model using 1:3 with lines linecolor rgb "#3060c0" title "model"
+unset multiplot
+}] $png $work
+}
+
 # net pump current against the output voltage, every sample in each state of the pump bench
 proc datasheet::pump_plot {runs title png work} {
     set states {up 0 8 dn 9 17 both 18 26}
@@ -873,6 +913,27 @@ proc datasheet::main {run output configurations {curves ""} {curves_run ""}} {
         set where "$corner, [condition_text $condition]"
         lock_plot $folder [corner_vdd $corners $corner] "VTUNE after power-down release, $where: [dict get $lock view], $run" $png $work
         dict set parts lock_plot [figure_block $png "VTUNE after power-down release at $where, the slowest lock of the wake runs ([dict get $lock view], $run). The lower panel gives the mean of each reference period less the target, against the 2 mV band of the lock rows, and the vertical line marks the lock."]
+    }
+
+    # the model's lock beside the transistors' at the typical corner, in the case of the model bench's lock
+    variable typical
+    set png [file join $output lock_model.png]
+    set transistor ""
+    foreach entry $runs {
+        lassign $entry folder corner condition
+        if {$corner eq $typical && [regexp {^ref_offset[_=]([-+0-9.eE]+)$} $condition -> offset] && $offset == -5e6} {
+            set transistor $folder
+        }
+    }
+    set model [file join [dict get [find_row $rows loop_bandwidth] spec] model $typical]
+    if {$transistor eq "" || ![file exists [file join $transistor wake_lock.txt]] || ![file exists [file join $model model_lock.txt]]} {
+        file delete $png
+        dict set parts lock_model_plot "This run holds no wake run or no model lock at $typical and -5 MHz, so the model's lock is not plotted."
+    } else {
+        set figures [dict merge [run_figures $model model_lock_ns] [run_figures $transistor lock_ns]]
+        set title "VTUNE period means after power-down release, $typical, -5 MHz, start phase 0.375: extracted core and model, $run"
+        lock_model_plot $transistor $model [corner_vdd $corners $typical] 20.025e-9 $title $png $work
+        dict set parts lock_model_plot [figure_block $png "Mean of VTUNE over each reference period after power-down release at $typical, -5 MHz and start phase 0.375, on the transistors (extracted core, fingers merged) and on the model from the same run's block runs, which lock at [dict get $figures lock_ns] and [dict get $figures model_lock_ns] ns ($run). The lower panel gives each mean less the target against the 2 mV band of the lock rows."]
     }
 
     # pump samples at the worst corner of the row

@@ -181,6 +181,12 @@ proc bench::main {kind} {
     if {$kind eq "model"} {
         loop_figures $directory $params
         chirp $directory $params
+        # the wake bench's case, for the datasheet's lock beside the transistors'; no row reads it
+        if {[catch {model_lock $directory $params [expr {$fnom + $offset}]} lock]} {
+            puts "model lock: $lock"
+        } else {
+            puts [format "model_lock_ns = %.2f" $lock]
+        }
     } elseif {$kind eq "agreement"} {
         set fref [expr {$fnom + $offset}]
         set model_lock [model_lock $directory $params $fref]

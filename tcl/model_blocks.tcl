@@ -15,6 +15,11 @@ namespace eval blocks {
         pfd benches/pfd.sp
     }
 
+    # deck parameters set for the block runs: the model reads no held-line currents of the pfd bench
+    variable overrides {
+        pfd {holds 0}
+    }
+
     # each run folder gets its own start-up file, so that a run outside signoff has the same settings
     variable init {
         "set num_threads=1"
@@ -37,7 +42,7 @@ namespace eval blocks {
 
 # a deck body with its title first, the corner's header and the netlist after it; cell files that the body
 # includes are dropped because the netlist holds every cell
-proc blocks::deck {body header netlist} {
+proc blocks::deck {body header netlist {overrides {}}} {
     variable root
     if {![file readable $body]} {
         error "blocks: cannot read $body"
@@ -49,11 +54,21 @@ proc blocks::deck {body header netlist} {
         error "blocks: $body has no title line"
     }
     set text [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    set set {}
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.include\s+\$ROOT/spice/} $line]} {
             continue
         }
+        if {[regexp {^\.param\s+(\w+)=\S+\s*$} $line -> name] && [dict exists $overrides $name]} {
+            set line ".param $name=[dict get $overrides $name]"
+            lappend set $name
+        }
         lappend text [string map [list {$ROOT} $root] $line]
+    }
+    foreach name [dict keys $overrides] {
+        if {$name ni $set} {
+            error "blocks: $body has no line .param $name=VALUE"
+        }
     }
     return [join $text \n]
 }
@@ -89,8 +104,9 @@ proc blocks::log_errors {text} {
 # writes NAME.sp into directory, runs it there on one thread and returns its log
 proc blocks::simulate {directory name body header netlist} {
     variable init
+    variable overrides
     set channel [open [file join $directory $name.sp] w]
-    puts $channel [deck $body $header $netlist]
+    puts $channel [deck $body $header $netlist [expr {[dict exists $overrides $name] ? [dict get $overrides $name] : {}}]]
     close $channel
     set channel [open [file join $directory .spiceinit] w]
     puts $channel [join $init \n]

@@ -40,6 +40,15 @@ test deck-includes {the title stays first, the header and netlist follow, cell f
 } -result [list {{divider with the fixtures of the project} {.include /run/header.spice} {.include /run/cells.spice}} \
     ".include [file join $root benches fixtures.spice]" 1]
 
+test deck-override {a parameter of the block run replaces the deck's value, and the other stays} -body {
+    set text [blocks::deck [file join $cases model_body_param.sp] h n {holds 0}]
+    lrange [split $text \n] 3 4
+} -result {{.param holds=0} {.param rest=2}}
+
+test deck-override-missing {a parameter that the deck does not set fails} -body {
+    blocks::deck [file join $cases model_body_param.sp] h n {steps 3}
+} -returnCodes error -match glob -result {*no line .param steps=VALUE*}
+
 test deck-missing {a missing body fails} -body {
     blocks::deck [file join $cases no_such_body.sp] h n
 } -returnCodes error -match glob -result {*cannot read*}
