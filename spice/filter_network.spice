@@ -11,8 +11,11 @@ XC1D NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1E NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1F NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 
-* c2: 0.135 pF, pole near 180 MHz
-XC2 X FILT sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
+* c2: 0.175 pF, pole near 140 MHz; the larger c2 and cf keep the ota's own margin with the smaller r1
+XC2 X FILT sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15
+
+* cf: 0.3 pF at the ota output
+XCF FILT VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * estimated wire loads
 * x and filt run across the capacitor array to the ota and the pumps

@@ -39,12 +39,13 @@ VHOLD FH 0 0.9
 set wr_singlescale
 set wr_vecnames
 
-* dc gain at each level, from 0.5 to 1.3 V and out to both rails
-let levels = vector(5)
-let outputs = vector(5)
-let gains = vector(5)
+* dc gain at each level, from 0.5 to 1.3 V, closer steps where the output devices leave saturation, and out to
+* both rails
+let levels = vector(7)
+let outputs = vector(7)
+let gains = vector(7)
 let index = 0
-foreach level 0 0.5 0.9 1.3 2
+foreach level 0 0.3 0.5 0.9 1.3 1.5 2
   alterparam level = $level
   reset
   op
