@@ -6,8 +6,11 @@ MC ?= 0
 SAMPLES ?= 30
 PHASES ?= 0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875
 JOBS ?= 4
+# signoff's jobs at once, at most four: a 60 ns wake run took 48 cpu-s alone, 64 s with two at once, 70 to 73 s
+# with five and 78 to 82 s with eight on this machine's eight cores
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 # name, reltol, step cap and other deck parameters of each wake setting in the convergence record
-STEP_SETTINGS ?= {reltol_1e-4 1e-4 50e-12} {reltol_5e-5 5e-5 50e-12} {bypass_1e-4 1e-4 50e-12 wake_bypass=1} {bypass_2e-4 2e-4 50e-12 wake_bypass=1}
+STEP_SETTINGS ?= {reltol_2e-4 2e-4 50e-12} {reltol_1e-4 1e-4 50e-12} {reltol_5e-5 5e-5 50e-12}
 STEP_CORNERS ?= tt_1v80_27 ss_1v62_m40
 
 SEQUENCER := build/rtl/wake_sequencer.vvp
@@ -58,7 +61,7 @@ tcl-test:
 	tclsh tests/all.tcl
 
 signoff: build
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 test: tcl-test signoff
 

@@ -53,7 +53,7 @@ NVCO VTUNE FB VDD 0 vcodiv
 
 * time-step setting: reltol, step cap, device bypass and the truncation factor (0: the 1 that ngspice sets with
 * xspice devices); runs/wake_step.csv holds the convergence record
-.param wake_reltol=1e-4
+.param wake_reltol=2e-4
 .param wake_cap=50p
 .param wake_bypass=0
 .param wake_trtol=0

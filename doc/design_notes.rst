@@ -180,7 +180,7 @@ BIAS_WAIT went from 44 to 52 cycles for the 15 ns aim, which gave 23 to 33 ns of
 Loop margin at the slow corners
 -------------------------------
 
-The first runs of the model bench (`signoff sim signoff/loopfilter.toml model` at the four corners on commit 837be6a) gave a loop phase margin of 57.8 deg at tt_1v80_27 and 58.0 deg at ff_1v98_85, but 42.7 deg at ss_1v62_m40 and 28.5 deg at ss_1v62_85, each at the 450 MHz end, against the 50 deg row. The closed-loop bandwidth is 34.5 to 84.1 MHz. The model takes the detector's charge per picosecond of phase error from the pfd deck, and at the slow corners that is 1.14 and 1.42 fC/ps, 2.3 and 2.8 times the 0.5 fC/ps of a 500 uA pump that the loop budget assumed (see "Locked ripple" and the pfd table of the datasheet for its two causes). The crossover then moves from about 20 MHz to 40 to 50 MHz, where the C2 pole near 100 MHz, the half-period sampling delay and the OTA's second pole take most of the margin that the R1-C1 zero gives. The transistor wake runs at those corners ring about their final value near the 2 mV bound (see "Lock figure and the time grid"), as a loop with this margin would. The row stands in signoff/pending. Lowering R1 alone moves the crossover down but also the zero's share of it, so the mend is a detector gain nearer 0.5 fC/ps at the slow corners, that is, pulses wider than their own edges and less charge stored at each break of the steering gates. It has not been tried.
+The first runs of the model bench (`signoff sim signoff/loopfilter.toml model` at the four corners on commit 837be6a) gave a loop phase margin of 57.8 deg at tt_1v80_27 and 58.0 deg at ff_1v98_85, but 42.7 deg at ss_1v62_m40 and 28.5 deg at ss_1v62_85, each at the 450 MHz end, against the 50 deg row. The closed-loop bandwidth is 34.5 to 84.1 MHz. The model takes the detector's charge per picosecond of phase error from the pfd deck, and at the slow corners that is 1.14 and 1.42 fC/ps, 2.3 and 2.8 times the 0.5 fC/ps of a 500 uA pump that the loop budget assumed (see "Locked ripple" and the pfd table of the datasheet for its two causes). The crossover then moves from about 20 MHz to 40 to 50 MHz, where the C2 pole near 100 MHz, the half-period sampling delay and the OTA's second pole take most of the margin that the R1-C1 zero gives. The transistor wake runs at those corners ring about their final value near the 2 mV bound (see "Lock figure and the time grid"), as a loop with this margin would. Lowering R1 alone moves the crossover down but also the zero's share of it. A detector gain nearer 0.5 fC/ps at the slow corners, that is, pulses wider than their own edges and less charge stored at each break of the steering gates, has not been tried. The network was changed instead (see "Network for the measured detector gain").
 
 Agreement bench outside CI
 --------------------------
@@ -195,9 +195,71 @@ The model's sweep of start phases (runs/model_phases.csv) did not lock within 90
 R1 fault aimed at the chirp
 ---------------------------
 
-The planted R1 fault was first aimed at loop_phase_margin, and CI on commit bc45a73 failed it, because that row already misses at the slow corners without the fault and so can catch nothing. With R1 at a tenth of its length the model bench reads a margin of 11.0 to 26.0 deg at the four corners, a bandwidth of 13.2 to 19.6 MHz, which still meets loop_bandwidth, and a chirp deviation of 112.6 to 146.6 % (signoff sim of the model bench on a patched copy of 1d486cf). The fault is therefore aimed at chirp_linearity, which every corner meets without it.
+The planted R1 fault was first aimed at loop_phase_margin, and CI on commit bc45a73 failed it, because that row already misses at the slow corners without the fault and so can catch nothing. With R1 at a tenth of its length the model bench reads a margin of 11.0 to 26.0 deg at the four corners, a bandwidth of 13.2 to 19.6 MHz, which still meets loop_bandwidth, and a chirp deviation of 112.6 to 146.6 % (signoff sim of the model bench on a patched copy of 1d486cf). The fault was therefore aimed at chirp_linearity, which every corner meets without it. Since the network change (see "Network for the measured detector gain") loop_phase_margin is met at every corner, and the fault is aimed at it again: R1 drawn at a tenth of its 12.9 um length is about 1.1 kOhm with its contact ends, and the model, with the parameter files of 2bc10c3 and R1 scaled by that ratio, reads 9.1 to 22.4 deg.
 
 Sequencer setup at the slow corner
 ----------------------------------
 
 The first flow run of the sequencer at 462.5 MHz missed setup at the slow corner (the kit's ss_n40C_1v60 library with a 5 % derate) by 0.15 ns at best and by up to 1.06 ns in other runs. Clock to output and setup of a flip-flop there take more than half the 2.16 ns period, and the binary counter with its compares needed more than the two gate levels that remain. The waits are now counted by a 6-bit LFSR whose end states are decoded one state early into a flip-flop, the LFSR is cleared rather than held once the pumps are on, and PRESET comes through an inverter from a reset flip-flop, which is about 0.4 ns faster at its output than the kit's set flip-flop. The outputs move at the same REF edges, and the flow now reads 0.094 ns of setup slack.
+
+Network for the measured detector gain
+--------------------------------------
+
+With the detector gains of the pfd deck, 0.68 to 1.42 fC/ps over the corners, the network of the plan put the crossover of the slow corners near the C2 pole (see "Loop margin at the slow corners"). A crossover that suits the whole spread needs a smaller R1 and, for the zero, a larger C1. The candidates were scaled from the parameter files of e6af3f0 and run on the model alone (`make model BENCH=gain` and `BENCH=lock`, start phase 0.375, both offsets, every corner):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - R1, C1, C2 at tt_1v80_27
+     - Worst loop margin
+     - Least bandwidth
+     - Slowest model lock
+     - Largest chirp deviation
+   * - 12.0 kOhm, 4.2 pF, 0.135 pF (plan)
+     - 28.5 deg
+     - 34.5 MHz
+     - 346.7 ns
+     - 0.16 %
+   * - 6.0 kOhm, 8.4 pF, 0.17 pF
+     - 57.6 deg
+     - 15.2 MHz
+     - 391.0 ns
+     - 0.60 %
+   * - 6.6 kOhm, 6.3 pF, 0.135 pF
+     - 55.8 deg
+     - 17.3 MHz
+     - 360.0 ns
+     - 0.41 %
+   * - 7.2 kOhm, 6.3 pF, 0.135 pF
+     - 53.3 deg
+     - 18.5 MHz
+     - 357.7 ns
+     - not run
+   * - 8.4 kOhm, 10.5 pF, 0.135 pF
+     - 48.7 deg
+     - 20.0 MHz
+     - 459.7 ns
+     - not run
+
+The first candidate was built (commit c7acd3e). Its lower bandwidth lengthened the lock on transistors (357.7 ns at ss_1v62_85, -5 MHz, against 331.1 ns with the plan's network), and a wake run at tt_1v80_27, -5 MHz had not locked 520 ns into its record when it was stopped, so the second candidate, with a zero at 3.8 MHz, replaced it (commit eeb0e89). Both lowered the OTA's own margin in its network (next section). No row asks for the stretch bandwidth of 20 MHz at every corner, and no network tried kept it at ff_1v98_85 together with 50 deg at ss_1v62_85.
+
+OTA margin with the smaller R1
+------------------------------
+
+With R1 at 6.6 kOhm and C2 at 0.135 pF the stability bench read 43.96 deg for the OTA in its network at ff_1v98_85 against the 45 deg row (52.2 deg with the plan's network, CI on b265790), and 47.4 to 50.6 deg at the other corners (signoff sim on eeb0e89). Seen from the OTA, the network's admittance 1/R1 + s C2 between FILT and X, against the 0.31 pF at X, puts a pole and a zero in the OTA's loop gain, at about (cfilt + cx) / (R1 (cfilt cx + C2 (cfilt + cx))) and 1 / (R1 C2), 77 and 179 MHz here. Their lag at the OTA's crossover of a few hundred MHz grows as the smaller R1 moves the pair up towards it. A larger C2 brings the two closer, and a capacitor at FILT lowers the crossover. On copies of eeb0e89 run outside the project's history (stability bench at tt_1v80_27 and ff_1v98_85), C2 = 0.175 pF gave 48.5 deg at ff_1v98_85, 0.2 pF 50.6 deg, 0.3 pF from FILT to VSS alone 46.2 deg, and C2 = 0.175 pF with 0.3 pF at FILT 51.2 deg, for a loop margin of 51.9 deg at ss_1v62_85 on the model against 55.8 deg. The network is now R1 = 6.6 kOhm, C1 = 6.3 pF, C2 = 0.175 pF and CF = 0.3 pF (commit 2bc10c3).
+
+Truncation factor of the wake runs
+----------------------------------
+
+ngspice lowers its truncation factor trtol from 7 to 1 when a deck holds XSPICE devices, and the wake deck holds the sequencer's bridges and d_cosim. The wake bench now takes the factor as a parameter (wake_trtol, 0 for ngspice's own setting). On eeb0e89 at -5 MHz (`make wake-step`, runs/wake_step.csv) trtol 7 with reltol 1e-4 cost 775 and 845 CPU-s against 1137 and 1528 at trtol 1, and gave the same lock at tt_1v80_27 (426.43 ns at reltol 1e-4 and 5e-5 either way), but 424.21 ns at ss_1v62_m40 against 337.79 ns at trtol 1 and 335.57 ns at reltol 5e-5. The factor stays at ngspice's setting.
+
+Wake runs at reltol 2e-4
+------------------------
+
+With R1 at half its former value, 1 ps of pump timing moves a per-period average of VTUNE by about 1.5 mV instead of 2.8 mV, and the lock figure depends less on the time grid. On 2ba8265 (`make wake-step`) reltol 2e-4 gives 422.0, 291.03, 326.71 and 306.2 ns at tt_1v80_27 and ss_1v62_m40, -5 and +5 MHz, against 422.0, 288.86, 331.14 and 306.2 ns at reltol 5e-5, and reltol 1e-4 gave 422.0 and 324.49 ns at the two -5 MHz cases on a copy of the same circuit (signoff sim). On the earlier network reltol 2e-4 with device bypass had been 41 ns late at ss_1v62_m40, +5 MHz. CI's wake runs now use reltol 2e-4, which costs 15.0 to 20.8 CPU-minutes a run with eight runs on eight cores, against 22.5 to 28.7 at reltol 5e-5. The 4.43 ns (1.3 %) at ss_1v62_m40, -5 MHz misses the 1 % aim and stands in signoff/pending.
+
+Lock tail at the typical corner
+-------------------------------
+
+On the present network the transistors lock at tt_1v80_27, -5 MHz in 422.0 ns and the model in 362.2 ns, 14.2 % apart, against 1.9 % with the earlier network. The per-period means of VTUNE show where (eeb0e89, reltol 1e-4): after the saturated start both undershoot the target, the transistors by 132 mV at 231 ns after the release and the model by 188 mV at 218 ns, and from there the model recovers with a time constant of about 26 ns and the transistors with about 66 ns. The transistors then overshoot by 6.4 mV and take until 422 ns to stay within 2 mV, the model by 3.6 mV. Through the recovery FILT swings from 0.31 to 0.68 V within each reference period on transistors, below the OTA's 0.5 V range for part of every period. A finer OTA gain table (13 levels from 0 to 2 V, gain 123 at 0.3 V against the 200 that the old table interpolated) did not move the model's lock (362.16 ns either way). The model's pump currents come from DC sweeps with the replica loops and dump followers settled, while on transistors the assist pump's replica loop cannot follow FILT within a period; that this is the cause has not been shown. The agreement bench has not been run on the present network (signoff/pending).

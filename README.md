@@ -83,7 +83,7 @@ One subcircuit a file in spice/. The top level spice/loop_filter.spice holds the
 | ota | VDD VSS EN INP INN OUT IB | current-mirror OTA, lvt NMOS input pair |
 | tune_buffer | VDD VSS EN INP INN OUT IB | two-stage Miller amplifier, complementary input |
 | bias | VDD VSS EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA IB_PFD | mirrors from IBIAS, gated by BIAS_EN |
-| filter_network | X FILT VSS | R1 = 12.0 kOhm of res_high_po, C1 = 4.2 pF and C2 = 0.135 pF of cap_mim_m3_1, bottom plates on FILT, with the wire loads of X, FILT and the R1 to C1 node |
+| filter_network | X FILT VSS | R1 = 6.6 kOhm of res_high_po, C1 = 6.3 pF and C2 = 0.175 pF of cap_mim_m3_1, bottom plates on FILT, CF = 0.3 pF from FILT to VSS, with the wire loads of X, FILT and the R1 to C1 node |
 
 The PFD has a second enable, INEN, because BIAS_EN ungates its inputs while PUMP_EN releases only its reset. The tuning buffer and the dump follower bring out their inverting input (INN), and the replica amplifier the far end of its compensation capacitor (COMP), which the top level ties back, so that the stability testbench can break each loop at a gate. In power-down X and VTUNE are tied to VMID and FILT to X, and once BIAS_EN rises only the FILT to X switch stays closed until PRESET falls, so the enabled OTA holds FILT and X at VMID as a follower (see Design notes).
 
@@ -105,12 +105,12 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | transient of the whole macro from power-down release at reltol 1e-4 and a 50 ps step cap, stopped once locked for 101 ns (680 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv |
+| wake | transient of the whole macro from power-down release at reltol 2e-4 and a 50 ps step cap, stopped once locked for 101 ns (680 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv |
 | pump | FILT ramped 0.5 to 1.3 V at 0.1 V/ms in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua |
 | noise | .noise of the OTA and of the buffer as followers at 0.5, 0.9 and 1.3 V | input_nv (ota_nv and buffer_nv) |
 | stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V, each by combined voltage and current injection at the amplifier's input gate | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
 | standby | 200 ns with PD high, REF running at 462.5 MHz and IBIAS fed from a PMOS mirror, averaged over 46 whole REF periods | pd_ua |
-| model | command bench: the block runs of the model's parameters at the corner, then the model's loop gain at 450 and 462.5 MHz and a 500 kHz triangular chirp from 450 to 462.5 MHz in Icarus | bandwidth_mhz, phase_margin_deg, chirp_dev_pct, tune_noise_nv |
+| model | command bench: the block runs of the model's parameters at the corner, then the model's loop gain at 450 and 462.5 MHz, a 500 kHz triangular chirp from 450 to 462.5 MHz and the wake case at -5 MHz in Icarus | bandwidth_mhz, phase_margin_deg, chirp_dev_pct, tune_noise_nv, model_lock_ns (no row) |
 | agreement | command bench, outside CI (`make model BENCH=agreement`): the model bench's block runs, the model's lock and one transistor wake run at the wake bench's start phase and -5 MHz | model_lock_ns, transistor_lock_ns, lock_error_pct |
 | pfd | the PFD driving the extracted core at 456.25 MHz, replica loops and dump followers closed, X and FILT held at 0.9 V, FB offset by -40, -20, 0, 20 and 40 ps, then each input stopped in turn | gain_fc_per_ps, gain_ratio, pump_sink_ua, pump_source_ua, reset_ps, skew_ps (no row) |
 
@@ -132,7 +132,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|---|
 | clock_gate_open | the sequencer clock gate's power-down input tied to VSS, so REF clocks the sequencer's clock pins in power-down | powerdown_current |
 | assist_sink_finger | two fingers of the assist pump's NMOS sinks drawn at L = 0.8 um | lvs of signoff/pump_pair.toml |
-| r1_short | R1 drawn at a tenth of its length | chirp_linearity (the model's chirp deviation rises to 112.6 to 146.6 %), because loop_phase_margin already misses at the slow corners without it (Design notes, "R1 fault aimed at the chirp") |
+| r1_short | R1 drawn at a tenth of its length, about 1.1 kOhm with its contact ends | loop_phase_margin (9.1 to 22.4 deg on the model with the parameter files of 2bc10c3 and R1 scaled by that ratio; Design notes, "R1 fault aimed at the chirp") |
 | pumps_before_preset | the end of the pump wait decoded before the end of the bias wait, so PUMP_EN rises before PRESET falls | sequencer_bench_failures |
 
 ## Model
@@ -152,7 +152,9 @@ model/loop_model.sv is a real-number model of the whole loop in SystemVerilog, r
 
 The model bench (tcl/model_bench.tcl) makes the block runs below at its corner, writes params.txt, and runs model/gain_bench.sv (the loop gain from 100 kHz to 1 GHz at 450 and 462.5 MHz, from which tcl/model_figures.tcl takes the crossover phase margin and the closed-loop -3 dB bandwidth) and model/chirp_bench.sv (four 1 us ramps between 450 and 462.5 MHz after 1.2 us at 450 MHz, and the largest deviation of the per-period means of VTUNE from each ramp's least-squares line over its central 80 %, in % of the 0.8 V span). It leaves loop_gain_low.txt, loop_gain_high.txt and chirp.txt for the datasheet. model/lock_bench.sv runs the sequencer and the model from PD release as the wake deck does, with the sequencer's outputs 0.9 ns after the clock edge, and its lock is taken by the wake bench's rule. `make model BENCH=lock|chirp|gain CORNER=...` runs one of them from model/params_CORNER.txt, and `make model BENCH=phases` sweeps eight start phases at both offsets at every corner into runs/model_phases.csv.
 
-The model locks at tt_1v80_27 in 346.7 ns (-5 MHz) and 301.9 ns (+5 MHz) at start phase 0.375, against 353.3 and 327.9 ns on transistors. Its sweep (runs/model_phases.csv, committed with 3d8b042, 12 CPU-minutes) ranks tt_1v80_27 at +5 MHz and phase 0.875 slowest among the runs that lock (436.3 ns), and at ff_1v98_85 and +5 MHz it does not lock within 900 ns at phases 0.0, 0.625, 0.75 and 0.875: FILT swings from rail to rail in a limit cycle. The transistors lock at ff_1v98_85, +5 MHz and phase 0.0 in 304.0 ns (`signoff sim ... wake --at start_phase=0` on the wake deck of ea9a164), and at tt_1v80_27, +5 MHz and phase 0.875 in 340.9 ns, where the model gives 436.3 ns. The model's start from the rails is therefore not trusted to rank the phases, and the wake bench stays at 0.375 (Design notes, "Model start from the rails").
+With the parameter files of 2bc10c3 the model locks at start phase 0.375 in 362.2, 333.4, 340.0 and 362.2 ns at -5 MHz and in 278.0, 282.4, 267.2 and 325.7 ns at +5 MHz (tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85, `make model BENCH=lock`). The model bench runs the -5 MHz case at its corner and prints it as model_lock_ns, which no row reads, for the datasheet's plot beside the transistors.
+
+The model's sweep of start phases (runs/model_phases.csv, committed with 3d8b042, 12 CPU-minutes) is of the earlier network (R1 = 12.0 kOhm) and has not been run again. On that network it ranked tt_1v80_27 at +5 MHz and phase 0.875 slowest among the runs that lock (436.3 ns), and at ff_1v98_85 and +5 MHz it did not lock within 900 ns at phases 0.0, 0.625, 0.75 and 0.875: FILT swings from rail to rail in a limit cycle. The transistors lock at ff_1v98_85, +5 MHz and phase 0.0 in 304.0 ns (`signoff sim ... wake --at start_phase=0` on the wake deck of ea9a164), and at tt_1v80_27, +5 MHz and phase 0.875 in 340.9 ns, where the model gave 436.3 ns. The model's start from the rails is therefore not trusted to rank the phases, and the wake bench stays at 0.375 (Design notes, "Model start from the rails").
 
 The model takes its parameters from block runs at the corner that it models. `blocks::characterise` in tcl/model_blocks.tcl writes each deck of the table below into a folder, with the corner's header and netlist included after its title line, runs it in ngspice on one thread and writes the parameter file (one entry a line, tables as repeated names). The pump core is the merged extraction and every other block is its schematic, as in the sign-off benches. A failed run, an error in a log, a missing column or figure and a number that does not parse each stop it with an error. `make model-params CORNER=...` runs it once through a configuration of its own, build/model/params_CORNER.toml, which copies the include, library, cells and spice settings of signoff/loopfilter.toml and adds one command bench that no row reads. It writes model/params_CORNER.txt.
 
@@ -166,28 +168,28 @@ The model takes its parameters from block runs at the corner that it models. `bl
 | the noise bench | benches/noise.sp | noise_ota, noise_buffer |
 | the pfd bench | benches/pfd.sp | pfd_reset, pfd_charge |
 
-Capacitances are read at 1 MHz. R1 and C1 are separated exactly from the admittance between X and FILT at 3.16 MHz, near their own corner, once C1 + C2 is known from 10 Hz. The pump samples fall on breakpoints of the ramp, and of the samples held at a rail the latest is kept. The OTA's DC gain is taken at 10 Hz with FILT at 0.5, 0.9 and 1.3 V, and with the feedback set for 0 and 2 V, so that the table ends at the OTA's own output limits. Its poles are those of the gain from X to FILT with X as an ideal virtual ground: the transconductance from X into FILT held at 0.9 V, over the admittance at FILT of every block there and of the network. ota_pole is the -3 dB frequency of that gain, and ota_pole2 is the single pole that gives the transconductance's own phase lag at the frequency where the gain falls to 1 (714 MHz at tt_1v80_27). A direct ac run of the same circuit driven at X gave the same figures within 0.6 % in the pole and 0.2 % in the unity-gain frequency (tt_1v80_27, run once outside the characterisation). The current limits are the mean current into FILT held at 0.9 V over the last 50 ns of each 500 ns input step, both counted positive, and filt_min and filt_max are FILT over the same windows with FILT free. pfd_reset is the time per period during which UP and DN are both high in the settled window at zero offset, which is 3 to 4 % longer than the mean over the five offsets that the pfd bench prints. The buffer's slew rate is the lower of its rising and falling rates between 20 and 80 % of the step. The noise entries are the largest of the three levels of the noise bench.
+Capacitances are read at 1 MHz. R1 and C1 are separated exactly from the admittance between X and FILT at 3.16 MHz, near their own corner, once C1 + C2 is known from 10 Hz. The pump samples fall on breakpoints of the ramp, and of the samples held at a rail the latest is kept. The OTA's DC gain is taken at 10 Hz with FILT at 0.3, 0.5, 0.9, 1.3 and 1.5 V, and with the feedback set for 0 and 2 V, so that the table ends at the OTA's own output limits. Its poles are those of the gain from X to FILT with X as an ideal virtual ground: the transconductance from X into FILT held at 0.9 V, over the admittance at FILT of every block there and of the network. ota_pole is the -3 dB frequency of that gain, and ota_pole2 is the single pole that gives the transconductance's own phase lag at the frequency where the gain falls to 1. With the earlier network (R1 = 12.0 kOhm, commit b6f68e5) that frequency was 714 MHz at tt_1v80_27, and a direct ac run of the same circuit driven at X gave the same figures within 0.6 % in the pole and 0.2 % in the unity-gain frequency (run once outside the characterisation); that comparison has not been repeated on the present network. The current limits are the mean current into FILT held at 0.9 V over the last 50 ns of each 500 ns input step, both counted positive, and filt_min and filt_max are FILT over the same windows with FILT free. pfd_reset is the time per period during which UP and DN are both high in the settled window at zero offset, which is 3 to 4 % longer than the mean over the five offsets that the pfd bench prints. The buffer's slew rate is the lower of its rising and falling rates between 20 and 80 % of the step. The noise entries are the largest of the three levels of the noise bench.
 
 ota.sp leaves out the pumps, replica amplifiers and dump followers, which draw no DC current at FILT while the pumps idle, because with them each operating point there cost 1.5 to 4 CPU-s. Their admittance at FILT comes from nodes.sp.
 
-The figures below are from `make model-params` on commit b6f68e5. The pump currents are at 0.9 V. The slope and the balance of pfd_charge are its least-squares fit against the phase offset and the offset at which the fit gives no charge, and they agree with the pfd bench (Results).
+The figures below are from `make model-params` on commit 2bc10c3, whose parameter files 5d89625 commits. The pump currents are at 0.9 V. The slope and the balance of pfd_charge are its least-squares fit against the phase offset and the offset at which the fit gives no charge, and they agree with the pfd bench (Results). cfilt holds the 0.3 pF capacitor CF of the network.
 
-| Parameter | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
-|---|---|---|---|
-| r1 | 12.05 kOhm | 13.12 kOhm | 10.79 kOhm |
-| c1, c2 | 4.195, 0.134 pF | 4.717, 0.153 pF | 3.703, 0.117 pF |
-| cx, cfilt | 306, 411 fF | 320, 466 fF | 292, 389 fF |
-| main pump sink (up) and source (dn) | 526.7, 526.8 uA | 502.1, 501.2 uA | 533.1, 533.3 uA |
-| ota_gm | 3.65 mS | 4.31 mS | 2.82 mS |
-| ota_gain at 0.5, 0.9, 1.3 V | 333, 305, 228 | 355, 306, 180 | 267, 268, 219 |
-| ota_pole, ota_pole2 | 361 kHz, 461 MHz | 371 kHz, 486 MHz | 365 kHz, 498 MHz |
-| ota_isource, ota_isink | 381, 341 uA | 271, 315 uA | 379, 342 uA |
-| filt_min, filt_max | 0.00, 1.800 V | 0.00, 1.620 V | 0.00, 1.980 V |
-| buffer_bw, buffer_slew | 454 MHz, 90 V/us | 532 MHz, 70 V/us | 336 MHz, 109 V/us |
-| vtune_min, vtune_max | 10 mV, 1.796 V | 8 mV, 1.619 V | 24 mV, 1.958 V |
-| pfd_reset | 229.2 ps | 255.2 ps | 231.5 ps |
-| pfd_charge slope, balance | 0.693 fC/ps, -9.4 ps | 1.135 fC/ps, 35.2 ps | 0.681 fC/ps, -6.0 ps |
-| noise_ota, noise_buffer | 18.3, 17.0 nV/rtHz | 17.2, 14.9 nV/rtHz | 21.4, 19.6 nV/rtHz |
+| Parameter | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
+|---|---|---|---|---|
+| r1 | 6.61 kOhm | 7.21 kOhm | 7.64 kOhm | 5.92 kOhm |
+| c1, c2 | 6.293, 0.173 pF | 7.075, 0.197 pF | 7.075, 0.197 pF | 5.554, 0.151 pF |
+| cx, cfilt | 310, 714 fF | 323, 808 fF | 320, 787 fF | 296, 655 fF |
+| main pump sink (up) and source (dn) | 526.7, 526.8 uA | 502.1, 501.2 uA | 525.2, 524.5 uA | 533.1, 533.3 uA |
+| ota_gm | 3.65 mS | 4.31 mS | 3.18 mS | 2.82 mS |
+| ota_gain at 0.3, 0.5, 0.9, 1.3, 1.5 V | 123, 333, 305, 228, 145 | 218, 355, 306, 180, 12 | 101, 311, 279, 149, 9 | 86, 267, 268, 219, 180 |
+| ota_pole, ota_pole2 | 250 kHz, 568 MHz | 258 kHz, 608 MHz | 209 kHz, 469 MHz | 251 kHz, 573 MHz |
+| ota_isource, ota_isink | 381, 341 uA | 271, 315 uA | 320, 310 uA | 379, 342 uA |
+| filt_min, filt_max | 0.00, 1.800 V | 0.00, 1.620 V | 0.00, 1.620 V | 0.00, 1.980 V |
+| buffer_bw, buffer_slew | 454 MHz, 90 V/us | 532 MHz, 70 V/us | 374 MHz, 81 V/us | 336 MHz, 109 V/us |
+| vtune_min, vtune_max | 10 mV, 1.796 V | 8 mV, 1.619 V | 16 mV, 1.609 V | 24 mV, 1.958 V |
+| pfd_reset | 229.2 ps | 255.2 ps | 215.2 ps | 231.5 ps |
+| pfd_charge slope, balance | 0.693 fC/ps, -9.4 ps | 1.135 fC/ps, 35.2 ps | 1.419 fC/ps, 32.2 ps | 0.681 fC/ps, -6.0 ps |
+| noise_ota, noise_buffer | 18.3, 17.0 nV/rtHz | 17.2, 14.9 nV/rtHz | 18.9, 19.8 nV/rtHz | 21.4, 19.6 nV/rtHz |
 
 ## Sequencer bench and flow
 
