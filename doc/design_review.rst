@@ -30,8 +30,8 @@ The plan was reviewed against the specification and its locked rows before any c
    * - 4
      - The worst loop phase margin left out the resistor temperature coefficient and the MIM corner. At ss_1v62_85 and 450 MHz R1 is 15.2 kOhm and the margin falls below 50 deg.
      - medium
-     - R1 = 12.0 kOhm, C1 = 4.2 pF and C2 = 0.135 pF, giving 52.8 deg at the worst corner after a 6 deg allowance and at least 21.5 MHz of closed-loop bandwidth.
-     - model bench at every corner (loop_bandwidth met, 34.5 MHz at the least; loop_phase_margin met at tt_1v80_27 and ff_1v98_85 and missed at the slow corners, 28.5 deg at ss_1v62_85, where the detector's gain is above the plan's, see finding 17), signoff sim on 837be6a
+     - R1 = 12.0 kOhm, C1 = 4.2 pF and C2 = 0.135 pF, giving 52.8 deg at the worst corner after a 6 deg allowance and at least 21.5 MHz of closed-loop bandwidth. Since changed for the detector's measured gain (finding 28).
+     - model bench at every corner (loop_bandwidth, loop_phase_margin); with the plan's network the margin was 28.5 deg at ss_1v62_85 (signoff sim on 837be6a), with the present one see finding 28
    * - 5
      - The start is not linear. Icp R1 is 6 V, so the first pulse throws FILT out of 0.5 to 1.3 V for most start phases, and a model without output limits misses the transistors by 30 to 45 %.
      - medium
@@ -119,8 +119,8 @@ The second PFD replaced the plan's kit flip-flops and AND reset, so it was revie
    * - 17
      - The charge per period against phase error is 1.0 fC/ps at tt_1v80_27 and 1.55 to 1.6 fC/ps at the slow corners on the PFD testbench (pump gates held at their nominal bias), so the loop gain at the slow corners is about 1.5 times that at tt_1v80_27, and the loop's phase margin has not been computed with it.
      - medium
-     - None in the circuit yet. The loop bandwidth and phase margin at every corner are the model's rows.
-     - the model takes the pfd deck's charge per period at each corner (1.14 and 1.42 fC/ps at the slow corners on the redrawn core) and its loop phase margin falls to 42.7 and 28.5 deg there, against 50 (model bench, signoff sim on 837be6a); open in signoff/pending
+     - The detector is unchanged; the network was made for its measured gain (finding 28).
+     - the model takes the pfd deck's charge per period at each corner (0.68 to 1.42 fC/ps on the redrawn core); model bench at every corner (loop_phase_margin)
 
 The drawn core and the second PFD were reviewed from their netlists, the layout script, wake runs at tt_1v80_27, the pump bench at ss_1v62_m40 with estimated route resistance, and loop gains at ff_1v98_85 with the pumps held in UP and DN. The main replica loop kept 55.5 to 56.9 deg at ff_1v98_85 in both states, and the extracted core reproduced the lock figures of CI at tt_1v80_27.
 
@@ -136,8 +136,8 @@ The drawn core and the second PFD were reviewed from their netlists, the layout 
    * - 18
      - The lock figure was not converged in time step. The same netlist locked at 410.9 ns with a 10 ps step and 360.0 ns with 5 ps, and 9 to 30 ns early at a 20 ps cap, while the model's agreement row allows about 50 ns.
      - high
-     - The wake bench takes reltol and a step cap as parameters, and `make wake-step` records the lock at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting. CI runs reltol 1e-4. Still open: at ss_1v62_m40 and -5 MHz each halving of reltol down to 2.5e-5 moves the lock by two periods (326.71, 322.28 and 317.84 ns), because the per-period averages approach the 2 mV bound slowly, so no setting tried is a converged reference there (signoff/pending).
-     - runs/wake_step.csv; Design notes, "Lock figure and the time grid"
+     - The wake bench takes reltol and a step cap as parameters, and `make wake-step` records the lock at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting. On the earlier network each halving of reltol down to 2.5e-5 moved the lock at ss_1v62_m40 and -5 MHz by two periods. With the present network CI runs reltol 2e-4, within 2.17 ns of reltol 5e-5 at three of the four cases and 4.43 ns (1.3 %) early at ss_1v62_m40, -5 MHz. Still open: the 1 % aim there and a reference finer than 5e-5 (signoff/pending).
+     - runs/wake_step.csv; Design notes, "Lock figure and the time grid" and "Wake runs at reltol 2e-4"
    * - 19
      - The CI budget once the model lands: eight wake runs take about 108 CPU-minutes, and the model adds a transistor wake run a corner and a planted fault that reruns its bench at every corner.
      - high
@@ -183,3 +183,30 @@ The drawn core and the second PFD were reviewed from their netlists, the layout 
      - low
      - Traced per device in a probe copy of the standby bench (Design notes, "Power-down current of the second PFD").
      - standby bench (powerdown_current)
+
+The feedback network was changed after the model's first runs, because the detector's measured gain left the slow corners without margin. The change was checked in the same way, with worked cases at each corner: the model's loop gain with each corner's measured parameters, the OTA's loop in its network on the stability bench, and wake runs at tt_1v80_27 and ss_1v62_m40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - With the detector gains that the pfd deck measures (0.68 to 1.42 fC/ps), the plan's network crosses over at 40 to 50 MHz at the slow corners, near its C2 pole and the sampling delay: 28.5 deg of loop margin at ss_1v62_85 and 42.7 deg at ss_1v62_m40 on the model.
+     - high
+     - R1 = 6.6 kOhm, C1 = 6.3 pF (zero at 3.8 MHz) and C2 = 0.175 pF: 51.9 deg at ss_1v62_85 at worst and 17.6 MHz of bandwidth at the least on the model, with the stretch bandwidth of 20 MHz given up at tt_1v80_27 and ff_1v98_85. The R1 fault is aimed at loop_phase_margin again.
+     - model bench at every corner (loop_phase_margin, loop_bandwidth, chirp_linearity); planted fault r1_short; Design notes, "Network for the measured detector gain"
+   * - 29
+     - With R1 at 6.6 kOhm and C2 at 0.135 pF the OTA's own loop in the network kept 43.96 deg at ff_1v98_85 against the 45 deg row: the admittance of R1 and C2 against the 0.31 pF at X puts a lag-lead pair at 77 and 179 MHz in the OTA's loop gain, below its crossover.
+     - high
+     - C2 at 0.175 pF and CF = 0.3 pF from FILT to VSS: 51.2 deg at ff_1v98_85 on the stability bench.
+     - stability bench at every corner (ota_phase_margin); Design notes, "OTA margin with the smaller R1"
+   * - 30
+     - With the lower bandwidth the lock at tt_1v80_27, -5 MHz takes 422.0 ns on transistors against 362.2 ns on the model, 14.2 % apart against the 15 % of model_agreement.
+     - medium
+     - None yet. The model's static pump tables are the likely cause, not shown.
+     - wake bench and the model bench's model_lock_ns at every corner; Design notes, "Lock tail at the typical corner"; the agreement bench has not been run on this network (signoff/pending)

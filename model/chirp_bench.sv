@@ -2,26 +2,15 @@
 
 module chirp_bench;
 
-  localparam real SEQUENCE_DELAY = 0.9;
   localparam real LOW = 450e6;
   localparam real HIGH = 462.5e6;
 
   real start_ns, chirp_ns, ramps, stop_ns, t_ns, f, half_ns;
   logic ref_clk, pd;
-  logic bias_en, preset, pump_en, ready;
-  logic bias_en_late, preset_late, pump_en_late;
   logic fb;
   real vtune, filt, x;
 
-  wake_sequencer sequencer (.clk(ref_clk & ~pd), .pd(pd), .bias_en(bias_en), .preset(preset), .pump_en(pump_en),
-                            .ready(ready));
-
-  assign #(SEQUENCE_DELAY) bias_en_late = bias_en;
-  assign #(SEQUENCE_DELAY) preset_late = preset;
-  assign #(SEQUENCE_DELAY) pump_en_late = pump_en;
-
-  loop_model loop (.ref_clk(ref_clk), .bias_en(bias_en_late), .preset(preset_late), .pump_en(pump_en_late),
-                   .fb(fb), .vtune(vtune), .filt(filt), .x(x));
+  sequenced_loop harness (.ref_clk(ref_clk), .pd(pd), .fb(fb), .vtune(vtune), .filt(filt), .x(x));
 
   // triangular reference: LOW until start_ns, then ramps of half a chirp period each, up first
   function automatic real frequency(input real at_ns);

@@ -2,25 +2,12 @@
 
 module lock_bench;
 
-  // sequencer clock-to-output and enable buffers, as in the wake deck
-  localparam real SEQUENCE_DELAY = 0.9;
-
   real fref, stop_ns, release_ns, half_ns;
   logic ref_clk, pd;
-  logic bias_en, preset, pump_en, ready;
-  logic bias_en_late, preset_late, pump_en_late;
   logic fb;
   real vtune, filt, x;
 
-  wake_sequencer sequencer (.clk(ref_clk & ~pd), .pd(pd), .bias_en(bias_en), .preset(preset), .pump_en(pump_en),
-                            .ready(ready));
-
-  assign #(SEQUENCE_DELAY) bias_en_late = bias_en;
-  assign #(SEQUENCE_DELAY) preset_late = preset;
-  assign #(SEQUENCE_DELAY) pump_en_late = pump_en;
-
-  loop_model loop (.ref_clk(ref_clk), .bias_en(bias_en_late), .preset(preset_late), .pump_en(pump_en_late),
-                   .fb(fb), .vtune(vtune), .filt(filt), .x(x));
+  sequenced_loop harness (.ref_clk(ref_clk), .pd(pd), .fb(fb), .vtune(vtune), .filt(filt), .x(x));
 
   // reference: first rising edge at 1.025 ns, the mid-point of the deck's 50 ps edge
   initial begin

@@ -559,6 +559,35 @@ proc datasheet::wake_table {runs} {
     return [list_table "14 9 10 10 10 10 10 10 9 8" $header $lines]
 }
 
+# the model's lock at -5 MHz from the model bench against the wake run of the same corner and offset, in % of
+# the transistors' figure; no row reads it
+proc datasheet::model_lock_table {runs model_spec corners} {
+    set lines {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set transistor ""
+        foreach run $runs {
+            lassign $run folder where condition
+            if {$where eq $name && [regexp {^ref_offset[_=]([-+0-9.eE]+)$} $condition -> offset] && $offset == -5e6} {
+                set transistor [dict get [run_figures $folder lock_ns] lock_ns]
+            }
+        }
+        set folder [file join $model_spec model $name]
+        set model ""
+        if {[file isdirectory $folder]} {
+            set model [dict get [run_figures $folder model_lock_ns] model_lock_ns]
+        }
+        if {$transistor eq "" || $model eq ""} {
+            lappend lines [list $name [expr {$transistor eq "" ? "no figure" : [figure $transistor ns]}] \
+                [expr {$model eq "" ? "no figure" : [figure $model ns]}] "none"]
+            continue
+        }
+        lappend lines [list $name [figure $transistor ns] [figure $model ns] \
+            [format "%.1f %%" [expr {100.0 * ($model - $transistor) / $transistor}]]]
+    }
+    return [list_table "25 25 25 25" {Corner Transistors Model Difference} $lines]
+}
+
 # range of each figure over the wake runs against its aim
 proc datasheet::wake_aims {runs} {
     variable aims
@@ -635,6 +664,25 @@ proc datasheet::gnuplot {script png work} {
     }
 }
 
+# gnuplot settings of the lower panel: period means less the target against the 2 mv band of the lock rows
+proc datasheet::band_panel {} {
+    return {set xlabel "time after PD falls (ns)"
+set ylabel "period mean less target (mV)"
+set yrange [-10:10]
+set object 1 rectangle from graph 0, first -2 to graph 1, first 2 fillcolor rgb "#e0e0e0" fillstyle solid noborder behind
+set key inside top left}
+}
+
+# lines "time_ns mean deviation_mv" of {end mean} period means, time from release
+proc datasheet::means_lines {pairs release target} {
+    set lines {}
+    foreach pair $pairs {
+        lassign $pair end mean
+        lappend lines [format "%.4f %.6f %.4f" [expr {($end - $release) * 1e9}] $mean [expr {($mean - $target) * 1e3}]]
+    }
+    return $lines
+}
+
 # vtune of a wake run against time from power-down release, with its period means against the target
 proc datasheet::lock_plot {folder vdd title png work} {
     set table [waveform::read_table [file join $folder wake_lock.txt]]
@@ -647,11 +695,7 @@ proc datasheet::lock_plot {folder vdd title png work} {
         lappend lines [format "%.4f %.6f" [expr {($t - $release) * 1e9}] $v]
     }
     write_file [file join $work vtune.dat] "[join $lines \n]\n"
-    set lines {}
-    foreach pair [dict get $state averages] {
-        lassign $pair end mean
-        lappend lines [format "%.4f %.6f %.4f" [expr {($end - $release) * 1e9}] $mean [expr {($mean - $target) * 1e3}]]
-    }
+    set lines [means_lines [dict get $state averages] $release $target]
     write_file [file join $work averages.dat] "[join $lines \n]\n"
 
     set locked [expr {([dict get $state locked] - $release) * 1e9}]
@@ -667,11 +711,7 @@ set key below horizontal
 plot $vtune using 1:2 with lines linecolor rgb "#7f9fcf" title "VTUNE", \\
      $averages using 1:2 with points pointtype 7 pointsize 0.4 linecolor rgb "#c03030" title "mean over each REF period", \\
      $target with lines dashtype 2 linecolor rgb "black" title "target"
-set xlabel "time after PD falls (ns)"
-set ylabel "period mean less target (mV)"
-set yrange \[-10:10\]
-set object 1 rectangle from graph 0, first -2 to graph 1, first 2 fillcolor rgb "#e0e0e0" fillstyle solid noborder behind
-set key inside top left
+[band_panel]
 plot $averages using 1:3 with linespoints pointtype 7 pointsize 0.4 linecolor rgb "#c03030" title "within 2 mV from lock ([format %.1f $locked] ns)"
 unset multiplot
 }] $png $work
@@ -681,18 +721,10 @@ unset multiplot
 proc datasheet::lock_model_plot {folder model vdd release title png work} {
     set state [wake::lock_state [waveform::read_table [file join $folder wake_lock.txt]] $vdd]
     set target [dict get $state target]
-    set lines {}
-    foreach pair [dict get $state averages] {
-        lassign $pair end mean
-        lappend lines [format "%.4f %.6f %.4f" [expr {($end - [dict get $state release]) * 1e9}] $mean [expr {($mean - $target) * 1e3}]]
-    }
+    set lines [means_lines [dict get $state averages] [dict get $state release] $target]
     write_file [file join $work transistor_means.dat] "[join $lines \n]\n"
     set last [lindex [split [lindex $lines end]] 0]
-    set lines {}
-    foreach pair [model::read_trace [file join $model model_lock.txt]] {
-        lassign $pair end mean
-        lappend lines [format "%.4f %.6f %.4f" [expr {($end - $release) * 1e9}] $mean [expr {($mean - $target) * 1e3}]]
-    }
+    set lines [means_lines [model::read_trace [file join $model model_lock.txt]] $release $target]
     write_file [file join $work model_means.dat] "[join $lines \n]\n"
     set transistor [quoted [file join $work transistor_means.dat]]
     set model [quoted [file join $work model_means.dat]]
@@ -705,11 +737,7 @@ set key below horizontal
 plot $transistor using 1:2 with lines linecolor rgb "#c03030" title "transistors, extracted core", \\
      $model using 1:2 with lines linecolor rgb "#3060c0" title "model", \\
      $target with lines dashtype 2 linecolor rgb "black" title "target"
-set xlabel "time after PD falls (ns)"
-set ylabel "period mean less target (mV)"
-set yrange \[-10:10\]
-set object 1 rectangle from graph 0, first -2 to graph 1, first 2 fillcolor rgb "#e0e0e0" fillstyle solid noborder behind
-set key inside top left
+[band_panel]
 plot $transistor using 1:3 with lines linecolor rgb "#c03030" title "transistors", \\
      $model using 1:3 with lines linecolor rgb "#3060c0" title "model"
 unset multiplot
@@ -935,6 +963,8 @@ proc datasheet::main {run output configurations {curves ""} {curves_run ""}} {
         lock_model_plot $transistor $model [corner_vdd $corners $typical] 20.025e-9 $title $png $work
         dict set parts lock_model_plot [figure_block $png "Mean of VTUNE over each reference period after power-down release at $typical, -5 MHz and start phase 0.375, on the transistors (extracted core, fingers merged) and on the model from the same run's block runs, which lock at [dict get $figures lock_ns] and [dict get $figures model_lock_ns] ns ($run). The lower panel gives each mean less the target against the 2 mV band of the lock rows."]
     }
+
+    dict set parts model_lock_table [model_lock_table $runs [dict get [find_row $rows loop_bandwidth] spec] $corners]
 
     # pump samples at the worst corner of the row
     set pump [find_row $rows pump_net_current]

@@ -39,7 +39,7 @@ proc bench::model_lock {directory params fref} {
     variable start_phase
     variable lock_stop_ns
     variable release
-    set image [compile $directory lock {rtl/wake_sequencer.sv model/loop_model.sv model/lock_bench.sv}]
+    set image [compile $directory lock {rtl/wake_sequencer.sv model/loop_model.sv model/sequenced_loop.sv model/lock_bench.sv}]
     set trace [file join $directory model_lock.txt]
     run $directory lock vvp -n $image +params=$params +fref=$fref +stop_ns=$lock_stop_ns +phase=$start_phase \
         +trace=$trace
@@ -108,7 +108,7 @@ proc bench::chirp {directory params} {
     variable chirp_start_ns
     variable chirp_ns
     variable ramps
-    set image [compile $directory chirp {rtl/wake_sequencer.sv model/loop_model.sv model/chirp_bench.sv}]
+    set image [compile $directory chirp {rtl/wake_sequencer.sv model/loop_model.sv model/sequenced_loop.sv model/chirp_bench.sv}]
     set trace [file join $directory model_chirp.txt]
     run $directory chirp vvp -n $image +params=$params +start_ns=$chirp_start_ns +chirp_ns=$chirp_ns \
         +ramps=$ramps +phase=0 +trace=$trace
@@ -203,29 +203,13 @@ proc bench::main {kind} {
 # the project's configuration cut to its include, library, cells and spice settings, with the agreement bench,
 # which CI does not run (see the README's simulation cost)
 proc bench::config {source target} {
-    set channel [open $source r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set kept {}
-    set keep 1
-    foreach line $lines {
-        if {[regexp {^\s*\[\[?\s*([A-Za-z_.]+)\s*\]\]?\s*$} $line -> table]} {
-            set keep [expr {$table in {library cell spice}}]
-        }
-        if {$keep} {
-            lappend kept $line
-        }
-    }
+    set kept [blocks::config_cut $source]
     lappend kept "" {[[bench]]} {name = "agreement"} {command = "tclsh tcl/model_bench.tcl agreement"} \
         {cell = ["pfd", "pump_pair", "replica_amp", "dump_follower", "ota", "tune_buffer", "bias", "filter_network",} \
         {        "sky130_fd_sc_hd__and2b_1", "sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__buf_2",} \
         {        "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_2"]} \
         {minutes = 90}
-    file mkdir [file dirname $target]
-    set channel [open $target w]
-    puts $channel "# written by tcl/model_bench.tcl from $source"
-    puts $channel [join $kept \n]
-    close $channel
+    blocks::write_config $target "# written by tcl/model_bench.tcl from $source" $kept
 }
 
 # agreement figures of signoff's output lines: {corner model_lock transistor_lock error}, error "none" where a

@@ -40,6 +40,36 @@ namespace eval blocks {
         filt_min filt_max buffer_bw buffer_slew vtune_min vtune_max pfd_reset pfd_charge noise_ota noise_buffer}
 }
 
+# lines of a signoff configuration that hold its include, library, cells and spice settings, without the
+# blank lines at its end
+proc blocks::config_cut {source} {
+    set channel [open $source r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept {}
+    set keep 1
+    foreach line $lines {
+        if {[regexp {^\s*\[\[?\s*([A-Za-z_.]+)\s*\]\]?\s*$} $line -> table]} {
+            set keep [expr {$table in {library cell spice}}]
+        }
+        if {$keep} {
+            lappend kept $line
+        }
+    }
+    while {[llength $kept] && [string trim [lindex $kept end]] eq ""} {
+        set kept [lrange $kept 0 end-1]
+    }
+    return $kept
+}
+
+proc blocks::write_config {target first lines} {
+    file mkdir [file dirname $target]
+    set channel [open $target w]
+    puts $channel $first
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 # a deck body with its title first, the corner's header and the netlist after it; cell files that the body
 # includes are dropped because the netlist holds every cell
 proc blocks::deck {body header netlist {overrides {}}} {

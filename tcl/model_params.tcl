@@ -4,33 +4,16 @@ source [file join [file dirname [file normalize [info script]]] model_blocks.tcl
 # the project's configuration cut to its include, library, cells and spice settings, with one command bench
 # that writes model/params_CORNER.txt and that no row reads
 proc blocks::config {source target} {
-    set channel [open $source r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set kept {}
-    set keep 1
+    set kept [config_cut $source]
     set cells ""
-    foreach line $lines {
-        if {[regexp {^\s*\[\[?\s*([A-Za-z_.]+)\s*\]\]?\s*$} $line -> table]} {
-            set keep [expr {$table in {library cell spice}}]
-        }
-        if {$keep} {
-            lappend kept $line
-            regexp {^\s*cells\s*=\s*(\[.*\])\s*$} $line -> cells
-        }
+    foreach line $kept {
+        regexp {^\s*cells\s*=\s*(\[.*\])\s*$} $line -> cells
     }
     if {$cells eq ""} {
         error "blocks: no cells in the library of $source"
     }
-    while {[llength $kept] && [string trim [lindex $kept end]] eq ""} {
-        set kept [lrange $kept 0 end-1]
-    }
     lappend kept "" {[[bench]]} {name = "blocks"} {command = "tclsh tcl/model_params.tcl model"} "cell = $cells" "minutes = 20"
-    file mkdir [file dirname $target]
-    set channel [open $target w]
-    puts $channel "# written by tcl/model_params.tcl from $source"
-    puts $channel [join $kept \n]
-    close $channel
+    write_config $target "# written by tcl/model_params.tcl from $source" $kept
 }
 
 proc blocks::main {arguments} {

@@ -150,7 +150,7 @@ model/loop_model.sv is a real-number model of the whole loop in SystemVerilog, r
 | loop gain | the same parameters linearised: the pfd charge slope at zero offset over 2 pi, the OTA with its second pole in the network, the assist pump's share of the main pump's current at FILT, the buffer pole, the VCO's integration and half a reference period of sampling delay |
 | tuning noise | equation (2) of the VCO-based EPR-on-a-chip paper (Section III.B), with the pfd charge slope for the pump current and the OTA's and buffer's input noise from .noise, an estimate |
 
-The model bench (tcl/model_bench.tcl) makes the block runs below at its corner, writes params.txt, and runs model/gain_bench.sv (the loop gain from 100 kHz to 1 GHz at 450 and 462.5 MHz, from which tcl/model_figures.tcl takes the crossover phase margin and the closed-loop -3 dB bandwidth) and model/chirp_bench.sv (four 1 us ramps between 450 and 462.5 MHz after 1.2 us at 450 MHz, and the largest deviation of the per-period means of VTUNE from each ramp's least-squares line over its central 80 %, in % of the 0.8 V span). It leaves loop_gain_low.txt, loop_gain_high.txt and chirp.txt for the datasheet. model/lock_bench.sv runs the sequencer and the model from PD release as the wake deck does, with the sequencer's outputs 0.9 ns after the clock edge, and its lock is taken by the wake bench's rule. `make model BENCH=lock|chirp|gain CORNER=...` runs one of them from model/params_CORNER.txt, and `make model BENCH=phases` sweeps eight start phases at both offsets at every corner into runs/model_phases.csv.
+The model bench (tcl/model_bench.tcl) makes the block runs below at its corner, writes params.txt, and runs model/gain_bench.sv (the loop gain from 100 kHz to 1 GHz at 450 and 462.5 MHz, from which tcl/model_figures.tcl takes the crossover phase margin and the closed-loop -3 dB bandwidth) and model/chirp_bench.sv (four 1 us ramps between 450 and 462.5 MHz after 1.2 us at 450 MHz, and the largest deviation of the per-period means of VTUNE from each ramp's least-squares line over its central 80 %, in % of the 0.8 V span). It leaves loop_gain_low.txt, loop_gain_high.txt and chirp.txt for the datasheet. model/lock_bench.sv runs the sequencer and the model from PD release as the wake deck does, through model/sequenced_loop.sv, which gives the sequencer's outputs 0.9 ns after the clock edge and which the chirp bench shares, and its lock is taken by the wake bench's rule. `make model BENCH=lock|chirp|gain CORNER=...` runs one of them from model/params_CORNER.txt, and `make model BENCH=phases` sweeps eight start phases at both offsets at every corner into runs/model_phases.csv.
 
 With the parameter files of 2bc10c3 the model locks at start phase 0.375 in 362.2, 333.4, 340.0 and 362.2 ns at -5 MHz and in 278.0, 282.4, 267.2 and 325.7 ns at +5 MHz (tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85, `make model BENCH=lock`). The model bench runs the -5 MHz case at its corner and prints it as model_lock_ns, which no row reads, for the datasheet's plot beside the transistors.
 
