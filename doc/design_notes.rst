@@ -262,4 +262,4 @@ With R1 at half its former value, 1 ps of pump timing moves a per-period average
 Lock tail at the typical corner
 -------------------------------
 
-On the present network the transistors lock at tt_1v80_27, -5 MHz in 422.0 ns and the model in 362.2 ns, 14.2 % apart, against 1.9 % with the earlier network. The per-period means of VTUNE show where (eeb0e89, reltol 1e-4): after the saturated start both undershoot the target, the transistors by 132 mV at 231 ns after the release and the model by 188 mV at 218 ns, and from there the model recovers with a time constant of about 26 ns and the transistors with about 66 ns. The transistors then overshoot by 6.4 mV and take until 422 ns to stay within 2 mV, the model by 3.6 mV. Through the recovery FILT swings from 0.31 to 0.68 V within each reference period on transistors, below the OTA's 0.5 V range for part of every period. A finer OTA gain table (13 levels from 0 to 2 V, gain 123 at 0.3 V against the 200 that the old table interpolated) did not move the model's lock (362.16 ns either way). The model's pump currents come from DC sweeps with the replica loops and dump followers settled, while on transistors the assist pump's replica loop cannot follow FILT within a period; that this is the cause has not been shown. The agreement bench has not been run on the present network (signoff/pending).
+On the present network the transistors lock at tt_1v80_27, -5 MHz in 422.0 ns and the model in 362.2 ns, 14.2 % apart, against 1.9 % with the earlier network. The per-period means of VTUNE show where (eeb0e89, reltol 1e-4): after the saturated start both undershoot the target, the transistors by 132 mV at 231 ns after the release and the model by 188 mV at 218 ns, and from there the model recovers with a time constant of about 26 ns and the transistors with about 66 ns. The transistors then overshoot by 6.4 mV and take until 422 ns to stay within 2 mV, the model by 3.6 mV. Through the recovery FILT swings from 0.31 to 0.68 V within each reference period on transistors, below the OTA's 0.5 V range for part of every period. A finer OTA gain table (13 levels from 0 to 2 V, gain 123 at 0.3 V against the 200 that the old table interpolated) did not move the model's lock (362.16 ns either way). The model's pump currents come from DC sweeps with the replica loops and dump followers settled, while on transistors the assist pump's replica loop cannot follow FILT within a period; that this is the cause has not been shown. In CI on c7e60f6 the same comparison gives 14.2 % at tt_1v80_27 and 28.1 % at ff_1v98_85, where the transistors overshoot by 26.7 mV at 350 ns after the release and lock at 504.0 ns against 362.2 ns on the model. A larger C1 (8.4 pF, zero at 2.9 MHz), which the model gave 53.3 deg and locks of 349 to 382 ns, locked at 430.9 ns (tt_1v80_27) and 464.1 ns (ff_1v98_85) at -5 MHz on transistors (signoff sim on a copy of 5e48925 with two more C1 units, outside the project's history), 19.0 and 17.7 % from the model, and was not kept. The agreement bench has not been run on the present network (signoff/pending).

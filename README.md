@@ -26,32 +26,38 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-The rows below come from CI on commit b265790 (`bash .ci/run` on a clean clone, 2026-12-21, exit 0, loopfilter SIGNOFF OPEN with 19 of 21 rows met, pump_pair SIGNOFF PASS, every planted fault caught), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. The transistor figures equal those of CI on 545bb81 to the last digit, and the model's those of `signoff sim ... model` on 837be6a. signoff's own table calls every figure "on the schematic" because every block but the pump core is a schematic, and the netlists of the runs hold the core as extracted.
+The rows below come from CI on commit c7e60f6 (`bash .ci/run` on a clean clone, 2026-12-21, exit 0, loopfilter SIGNOFF OPEN with 20 of 21 rows met and model_agreement open, pump_pair SIGNOFF PASS, every planted fault caught), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. signoff's own table calls every figure "on the schematic" because every block but the pump core is a schematic, and the netlists of the runs hold the core as extracted.
 
 | Row | Limit | tt_1v80_27 | Worst of the four corners | View |
 |---|---|---|---|---|
-| lock_typical | at most 600 ns | 353.3 ns (-5 MHz), 327.9 ns (+5 MHz) | (typical only) | extracted core |
-| lock | at most 600 ns | 353.3 ns | 353.3 ns at tt_1v80_27 and ff_1v98_85, -5 MHz | extracted core |
-| bias_startup_margin | at least 0 ns | 37.8 ns | 17.4 ns at ss_1v62_85, +5 MHz | extracted core |
+| lock_typical | at most 600 ns | 422.0 ns (-5 MHz), 291.0 ns (+5 MHz) | (typical only) | extracted core |
+| lock | at most 600 ns | 422.0 ns | 504.0 ns at ff_1v98_85, -5 MHz | extracted core |
+| bias_startup_margin | at least 0 ns | 37.9 ns | 17.4 ns at ss_1v62_85, +5 MHz | extracted core |
 | supply_current | at most 6 mA | 5.90 mA | (typical only) | extracted core |
 | powerdown_current | at most 10 uA | (fast corner only) | 0.34 uA at ff_1v98_85 | extracted core |
 | pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 26.5 uA | 30.3 uA at ss_1v62_m40 | extracted core |
 | input_noise at 100 kHz | at most 40 nV/rtHz | 25.0 | 29.0 at ff_1v98_85 | schematic |
-| ota_phase_margin | at least 45 deg | 54.9 | 52.2 at ff_1v98_85 | extracted core |
-| buffer_phase_margin | at least 45 deg | 67.7 | 56.1 at ff_1v98_85 | extracted core |
-| replica_phase_margin | at least 45 deg | 81.9 | 67.9 at ff_1v98_85 | extracted core |
-| dump_phase_margin | at least 45 deg | 51.3 | 49.3 at ff_1v98_85 | extracted core |
-| loop_bandwidth | at least 12 MHz | 39.5 MHz | 34.5 MHz at ff_1v98_85 | model |
-| loop_phase_margin | at least 50 deg | 57.8 deg | 28.5 deg at ss_1v62_85 (missed) | model |
-| chirp_linearity | at most 1 % | 0.16 % | 0.16 % at tt_1v80_27 | model |
-| tune_noise_estimate at 100 kHz | (printed) | 0.024 nV/rtHz | 0.025 nV/rtHz at ff_1v98_85 | model, an estimate |
+| ota_phase_margin | at least 45 deg | 55.0 | 51.2 at ff_1v98_85 | extracted core |
+| buffer_phase_margin | at least 45 deg | 68.3 | 57.0 at ff_1v98_85 | extracted core |
+| replica_phase_margin | at least 45 deg | 81.8 | 67.8 at ff_1v98_85 | extracted core |
+| dump_phase_margin | at least 45 deg | 51.3 | 49.2 at ff_1v98_85 | extracted core |
+| loop_bandwidth | at least 12 MHz | 18.9 MHz | 17.6 MHz at ff_1v98_85 | model |
+| loop_phase_margin | at least 50 deg | 60.3 deg | 51.9 deg at ss_1v62_85 | model |
+| chirp_linearity | at most 1 % | 0.21 % | 0.39 % at ss_1v62_m40 | model |
+| loop_bandwidth_stretch, chirp_linearity_stretch | at least 20 MHz, at most 0.3 % | 18.9 MHz, 0.21 % | 17.6 MHz at ff_1v98_85, 0.39 % at ss_1v62_m40 (both missed) | model |
+| tune_noise_estimate at 100 kHz | (printed) | 0.036 nV/rtHz | 0.037 nV/rtHz at ff_1v98_85 | model, an estimate |
+| model_agreement | at most 15 % | not run in CI | see below | model against extracted core |
 | sequencer_bench_failures, sequencer_bench_checks | 0 failures, at least 20 checks | 0 of 555 | (one run) | RTL and model |
 | sequencer_reset_unknowns | 0 | 0 | (one run) | RTL |
 | sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 0.094 ns (slow corner), 0.207 ns (fast corner) | (the flow's corners) | OpenROAD flow |
 | sequencer_route_violations | 0 | 0 | (one run) | OpenROAD flow |
 | core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 33.0 uA | (CI samples tt_1v80_27 alone) | extracted core |
 
-Every transistor row is met at every corner. The model misses loop_phase_margin at both slow corners (28.5 and 42.7 deg), because the detector's gain there is 2.3 to 2.8 times that of the loop budget (Design notes, "Loop margin at the slow corners"). The stretch rows are met by the model at every corner: 34.5 MHz of bandwidth at the least and 0.16 % of chirp deviation at the most. The model agrees with the transistors on the lock time within the 15 % of model_agreement at every corner, from 1.88 % at tt_1v80_27 to 13.8 % at ff_1v98_85 (model 304.55 ns against 353.30 ns), at start phase 0.375 and -5 MHz (`make model BENCH=agreement` on commit 3d8b042, runs/agreement.csv, 93 CPU-minutes for the four corners with other runs on the machine). That bench is kept out of CI, because its four transistor wake runs would take CI past its 200 CPU-minute limit, so the row stands in signoff/pending. Those rows stand in signoff/pending until they are met, and CI prints that list.
+Every row that CI runs is met at every corner. The loop's feedback network was changed for the detector gain that the pfd deck measures (R1 = 6.6 kOhm, C1 = 6.3 pF, C2 = 0.175 pF and 0.3 pF at FILT; Design notes, "Network for the measured detector gain"), which meets loop_phase_margin at the slow corners (28.5 deg before) and costs the stretch bandwidth at tt_1v80_27 and ff_1v98_85 and the stretch chirp deviation at ss_1v62_m40. Stretch rows gate nothing.
+
+model_agreement is read from the agreement bench, which runs outside CI, because its four transistor wake runs would take CI past its 200 CPU-minute limit, and it has not been run on the present network. The model bench prints the model's lock in the wake bench's case, -5 MHz and start phase 0.375, and in the same CI run the model and the transistors give 362.2 and 422.0 ns at tt_1v80_27 (14.2 % apart), 333.4 and 326.7 ns at ss_1v62_m40 (2.0 %), 340.0 and 326.7 ns at ss_1v62_85 (4.1 %) and 362.2 and 504.0 ns at ff_1v98_85 (28.1 %). At the low-gain corners the transistors overshoot their final value after the saturated start by 6 to 27 mV where the model overshoots by about 4 mV (Design notes, "Lock tail at the typical corner"). The row stands in signoff/pending with these figures; on the earlier network the agreement bench gave 1.88 to 13.8 % (runs/agreement.csv, commit 3d8b042).
+
+CI took 180 CPU-minutes and 65 minutes of wall time (GNU time around `bash .ci/run`, 10630 s user and 183 s system), with two wake runs of another circuit sharing the machine for its last 14 minutes. signoff runs at most four jobs at once (Makefile, SIGNOFF_JOBS), because the same wake deck took 1.65 times its CPU time alone with eight runs at once on this machine's eight cores. The 200 CPU-minute limit is met, the 150 CPU-minute goal is not (signoff/pending, ci_cost).
 
 The wake runs are made at the divider start phase 0.375, the worst of the transistor sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit. The model's sweep of every corner (runs/model_phases.csv) and two transistor runs at other phases are discussed under Model.
 
