@@ -172,7 +172,7 @@ The model takes its parameters from block runs at the corner that it models. `bl
 | OTA with the network, the buffer and the bias, in unity feedback at dc only, and 0.4 V steps at its input | benches/model/ota.sp | ota_gain, ota_isource, ota_isink, filt_min, filt_max |
 | buffer as a follower into its load, ac and 0.8 V steps, then each rail | benches/model/buffer.sp | buffer_bw, buffer_slew, vtune_min, vtune_max |
 | the noise bench | benches/noise.sp | noise_ota, noise_buffer |
-| the pfd bench | benches/pfd.sp | pfd_reset, pfd_charge |
+| the pfd bench, stopped after its offset windows (holds = 0), because the model reads no held-line current | benches/pfd.sp | pfd_reset, pfd_charge |
 
 Capacitances are read at 1 MHz. R1 and C1 are separated exactly from the admittance between X and FILT at 3.16 MHz, near their own corner, once C1 + C2 is known from 10 Hz. The pump samples fall on breakpoints of the ramp, and of the samples held at a rail the latest is kept. The OTA's DC gain is taken at 10 Hz with FILT at 0.3, 0.5, 0.9, 1.3 and 1.5 V, and with the feedback set for 0 and 2 V, so that the table ends at the OTA's own output limits. Its poles are those of the gain from X to FILT with X as an ideal virtual ground: the transconductance from X into FILT held at 0.9 V, over the admittance at FILT of every block there and of the network. ota_pole is the -3 dB frequency of that gain, and ota_pole2 is the single pole that gives the transconductance's own phase lag at the frequency where the gain falls to 1. With the earlier network (R1 = 12.0 kOhm, commit b6f68e5) that frequency was 714 MHz at tt_1v80_27, and a direct ac run of the same circuit driven at X gave the same figures within 0.6 % in the pole and 0.2 % in the unity-gain frequency (run once outside the characterisation); that comparison has not been repeated on the present network. The current limits are the mean current into FILT held at 0.9 V over the last 50 ns of each 500 ns input step, both counted positive, and filt_min and filt_max are FILT over the same windows with FILT free. pfd_reset is the time per period during which UP and DN are both high in the settled window at zero offset, which is 3 to 4 % longer than the mean over the five offsets that the pfd bench prints. The buffer's slew rate is the lower of its rising and falling rates between 20 and 80 % of the step. The noise entries are the largest of the three levels of the noise bench.
 
