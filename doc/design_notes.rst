@@ -263,3 +263,14 @@ Lock tail at the typical corner
 -------------------------------
 
 On the present network the transistors lock at tt_1v80_27, -5 MHz in 422.0 ns and the model in 362.2 ns, 14.2 % apart, against 1.9 % with the earlier network. The per-period means of VTUNE show where (eeb0e89, reltol 1e-4): after the saturated start both undershoot the target, the transistors by 132 mV at 231 ns after the release and the model by 188 mV at 218 ns, and from there the model recovers with a time constant of about 26 ns and the transistors with about 66 ns. The transistors then overshoot by 6.4 mV and take until 422 ns to stay within 2 mV, the model by 3.6 mV. Through the recovery FILT swings from 0.31 to 0.68 V within each reference period on transistors, below the OTA's 0.5 V range for part of every period. A finer OTA gain table (13 levels from 0 to 2 V, gain 123 at 0.3 V against the 200 that the old table interpolated) did not move the model's lock (362.16 ns either way). The model's pump currents come from DC sweeps with the replica loops and dump followers settled, while on transistors the assist pump's replica loop cannot follow FILT within a period; that this is the cause has not been shown. In CI on c7e60f6 the same comparison gives 14.2 % at tt_1v80_27 and 28.1 % at ff_1v98_85, where the transistors overshoot by 26.7 mV at 350 ns after the release and lock at 504.0 ns against 362.2 ns on the model. A larger C1 (8.4 pF, zero at 2.9 MHz), which the model gave 53.3 deg and locks of 349 to 382 ns, locked at 430.9 ns (tt_1v80_27) and 464.1 ns (ff_1v98_85) at -5 MHz on transistors (signoff sim on a copy of 5e48925 with two more C1 units, outside the project's history), 19.0 and 17.7 % from the model, and was not kept. The agreement bench has not been run on the present network (signoff/pending).
+
+Detector charge in the loop
+---------------------------
+
+The model's lock misses the transistors' by 14.2 % at tt_1v80_27 and 28.1 % at ff_1v98_85 (-5 MHz, start phase 0.375, CI on c7e60f6). To find the cause, the wake bench was run at those two cases on a copy of 4e07419 with zero-volt sources in series with the main pump's output, the assist pump's output and the OTA's output, and X saved (signoff sim, outside the project's history; the locks came out at 422.0 and 503.99 ns as in CI, so the probes changed nothing). The model was run with the same per-step record.
+
+In lock the two disagree at the pump lines, not in the network. On transistors DN rises 47 ps (tt_1v80_27) and 83 ps (ff_1v98_85) before UP at the lines, against about 6 ps where the pfd bench, with X and FILT held by sources, gives no net main charge (FILT held at 0.58 V, the locked level), and 10 to 15 ps in the model. The lone DN pulse lifts X, which swings from 0.859 to 0.998 V within each period at tt_1v80_27 (13 mV in the model), FILT from 0.51 to 0.66 V, and the OTA's output current from -135 to +107 uA. The assist pump sinks 72 fC (tt_1v80_27) and 88 fC (ff_1v98_85) a period from FILT, so the OTA supplies 32 and 40 uA on the average and X sits 9 and 15 mV below VMID. The main pump's charge a period against the line offset falls at 0.42 and 0.37 fC/ps in the lock tail against 0.66 to 0.69 fC/ps in the pfd bench at tt_1v80_27. With that lower gain the transistors ring slowly about the target (a half period of about 120 ns at ff_1v98_85 against 87 ns in the model) and overshoot by 27 mV there, which sets their late lock. The offset is also the cause of the locked ripple (see "Locked ripple").
+
+The held-output pfd bench shows the mechanism. With VMID at 0.9 V and X held at 0.8, 0.9 and 1.0 V the main pump's charge a period at zero offset is +45.0, -5.8 and -52.7 fC at tt_1v80_27, about 0.49 pF times the distance of X from VMID, and 0.62 pF at ff_1v98_85 and 0.14 pF at ss_1v62_m40, the corner where model and transistors agree. While a half of the pump is off its steering node sits at the dump level, which the dump follower holds at VMID, and at turn-on that node and the current device's drain move to X. FILT held at 0.3 to 1.3 V moves the main pump's charge at zero offset by 6 fC at most. In the loop the half that turns on second meets X lifted by the first, so part of each picosecond of lead is taken back, and the static tables and the pfd bench's charge at X = VMID, which is all that the model carries, cannot show it.
+
+A model term was tried on a copy of the model, not kept: at each turn-on of a half, a charge C (VMID - X) into X, with C half the per-period figure of the corner. At -5 MHz it brought the model to 408.7 ns at tt_1v80_27 (-3.2 %), 481.8 ns at ff_1v98_85 (-4.4 %) and 331.1 ns at ss_1v62_m40 (+1.4 %), and with the same term on the assist pump against a dump node lagging FILT by 5 ns to 399.8 and 464.1 ns. At +5 MHz it moved the model from 278.0 to 358.2 ns at tt_1v80_27 against 291.0 ns on transistors (-4.5 % to +23 %) and from 325.7 to 436.3 ns at ff_1v98_85 against 382.1 ns. Runs of the pfd bench with a 500 ps lead at X = 0.8 and 1.0 V split the figure by half: the half that turns on first carries 0.36 to 0.41 pF with either half first, the second 0.15 to 0.26 pF, so the charge is not a fixed capacitance per half but also grows while a half conducts alone; with 0.26 pF for the sink half and 0.15 pF for the source half the model gave 415.3 ns (-1.6 %) at -5 MHz and 332.2 ns (+14.2 %) at +5 MHz at tt_1v80_27. A term that holds at both offsets needs the pump's charge characterised against X at turn-on and during the lone pulse, which the block runs do not yet do, so model_agreement stands in signoff/pending. A circuit that keeps the steering nodes at X while a half is off would remove the term at its source. The main dump follower takes VMID as its input, and one driven from X would follow X only as far as its bandwidth allows within a period; it has not been tried.
