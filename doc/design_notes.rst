@@ -185,7 +185,7 @@ The first runs of the model bench (`signoff sim signoff/loopfilter.toml model` a
 Agreement bench outside CI
 --------------------------
 
-The agreement bench runs the same block characterisation and the model's lock as the model bench, then one transistor wake run at the same corner, start phase and offset, and compares the two. At the present wake cost (see "Lock figure and the time grid") its four transistor runs add about 80 CPU-minutes to the 190 that CI takes with the model bench and its fault, which passes the 200 CPU-minute limit. It is therefore run by `make model BENCH=agreement`, which writes runs/agreement.csv with the commit, and the model_agreement row stands in signoff/pending until one wake run costs about 10 CPU-minutes. On bd53825 CI takes 131 CPU-minutes with nothing else on the machine, a wake run about 10 of them with four at once, and the bench's four wake runs and block runs would take CI to about 185 CPU-minutes, past the 150 CPU-minute goal, so it stays outside CI.
+The agreement bench runs the same block characterisation and the model's lock as the model bench, then one transistor wake run at the same corner, start phase and offset, and compares the two. At the present wake cost (see "Lock figure and the time grid") its four transistor runs add about 80 CPU-minutes to the 190 that CI takes with the model bench and its fault, which passes the 200 CPU-minute limit. It is therefore run by `make model BENCH=agreement`, which writes runs/agreement.csv with the commit, and the model_agreement row stands in signoff/pending until one wake run costs about 10 CPU-minutes. On bd53825 and 0046097 CI takes 131 and 148 CPU-minutes with nothing else on the machine, a wake run about 10 to 12 of them with four at once, and the bench's four wake runs and block runs would add about 55 CPU-minutes, past the 150 CPU-minute goal, so it stays outside CI.
 
 Model start from the rails
 --------------------------
