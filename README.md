@@ -57,7 +57,7 @@ Every row that CI runs is met at every corner. The loop's feedback network was c
 
 model_agreement is read from the agreement bench, which runs outside CI, because its four transistor wake runs and block runs would add about 55 CPU-minutes to the 131 to 148 that CI takes, past its 150 CPU-minute goal, and it has not been run on the present network. The model bench prints the model's lock in the wake bench's case, -5 MHz and start phase 0.375, and in the same CI run the model and the transistors give 362.2 and 422.0 ns at tt_1v80_27 (14.2 % apart), 333.4 and 326.7 ns at ss_1v62_m40 (2.0 %), 340.0 and 326.7 ns at ss_1v62_85 (4.1 %) and 362.2 and 504.0 ns at ff_1v98_85 (28.1 %). At the low-gain corners the transistors overshoot their final value after the saturated start by 6 to 27 mV where the model overshoots by about 4 mV (Design notes, "Lock tail at the typical corner"). The row stands in signoff/pending with these figures; on the earlier network the agreement bench gave 1.88 to 13.8 % (runs/agreement.csv, commit 3d8b042).
 
-The model's loop gain takes the detector's slope from the pfd bench, which holds X and FILT. With the pump outputs free, as in the loop, X swings by about 0.14 V each period, the main pump's charge moves with it, and at tt_1v80_27 and ff_1v98_85 the slope at the locked offset is about half the held figure. With that slope the model gives 8.65 to 10.07 MHz and 43.7 to 53.4 deg at those corners, against the 12 MHz and 50 deg rows, which CI reports met. These figures come from runs outside the project's history, listed in signoff/pending (loop_gain_in_situ) and in the Design notes, "Detector charge in the loop".
+loop_bandwidth and loop_phase_margin are met on the model's detector gain, which the pfd bench measures with X and FILT held; with the pump outputs free, as in the loop, the gain at tt_1v80_27 and ff_1v98_85 is about half, and the circuit is likely to miss both rows there (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"; Design notes, "Detector charge in the loop").
 
 CI took 148 CPU-minutes and 45 minutes of wall time on 0046097 (GNU time around `bash .ci/run`, 8760 s user and 107 s system), and 131 CPU-minutes and 40 minutes on bd53825 (7750 s user, 105 s system), each with nothing else on the machine. Both gave the same figures as the run on c7e60f6, which took 180 CPU-minutes with two wake runs of another circuit sharing the machine for its last 14 minutes. signoff runs at most four jobs at once (Makefile, SIGNOFF_JOBS), because the same wake deck took 1.65 times its CPU time alone with eight runs at once on this machine's eight cores. The 150 CPU-minute goal and the 200 CPU-minute limit are met.
 
