@@ -275,7 +275,7 @@ The held-output pfd bench shows the mechanism. With VMID at 0.9 V and X held at 
 
 A model term was tried on a copy of the model, not kept: at each turn-on of a half, a charge C (VMID - X) into X, with C half the per-period figure of the corner. At -5 MHz it brought the model to 408.7 ns at tt_1v80_27 (-3.2 %), 481.8 ns at ff_1v98_85 (-4.4 %) and 331.1 ns at ss_1v62_m40 (+1.4 %), and with the same term on the assist pump against a dump node lagging FILT by 5 ns to 399.8 and 464.1 ns. At +5 MHz it moved the model from 278.0 to 358.2 ns at tt_1v80_27 against 291.0 ns on transistors (-4.5 % to +23 %) and from 325.7 to 436.3 ns at ff_1v98_85 against 382.1 ns. Runs of the pfd bench at tt_1v80_27 with a 500 ps lead at X = 0.8 and 1.0 V split the figure by half: the half that turns on first carries 0.36 to 0.41 pF with either half first, the second 0.15 to 0.26 pF, so the charge is not a fixed capacitance per half but also grows while a half conducts alone; with 0.26 pF for the sink half and 0.15 pF for the source half the model gave 415.3 ns (-1.6 %) at -5 MHz and 332.2 ns (+14.2 %) at +5 MHz at tt_1v80_27.
 
-The pfd bench with its outputs free gives the loop's figures directly. A deck of the pump core with its replica amplifiers and dump followers, the PFD, the OTA, the network, the buffer, the open preset switches and VMID through 1 kOhm, with zero-volt sources at the pump outputs, FILT started at a level by an initial condition and the pfd bench's reference and feedback windows, was run at the four corners (signoff sim on a copy of 4e07419, outside the project's history, 88 to 100 CPU-s a run with eight at once). At tt_1v80_27 and FILT = 0.58 V it puts the main pump's zero at a line offset of -45 ps, its slope at 0.40 fC/ps, the assist pump's charge at -63 to -86 fC a period and X swinging by 0.13 to 0.16 V within a period, as the wake run did; the same deck with VMID held by an ideal source gave the same charges within 1.2 fC. With FILT at 0.5 and 1.3 V, the two ends of the tuning range, and offsets from -120 to +80 ps, the main pump's charge is zero at -54.3 and -22.3 ps with a slope there of 0.36 and 0.51 fC/ps at tt_1v80_27, and at -90.8 and -51.1 ps with 0.30 and 0.32 fC/ps at ff_1v98_85, against 0.67 to 0.69 fC/ps near zero offset in the held-output bench at both corners. At the slow corners, where X moves the charge least, the zero lies at +18.8 to +34.6 ps and the slope is 1.03 to 1.36 fC/ps, close to the held bench's 1.12 and 1.40 fC/ps.
+A pfd deck with the pump outputs free gives the loop's figures directly. A deck of the pump core with its replica amplifiers and dump followers, the PFD, the OTA, the network, the buffer, the open preset switches and VMID through 1 kOhm, with zero-volt sources at the pump outputs, FILT started at a level by an initial condition and the pfd bench's reference and feedback windows, was run at the four corners (signoff sim on a copy of 4e07419, outside the project's history, 88 to 100 CPU-s a run with eight at once). At tt_1v80_27 and FILT = 0.58 V it puts the main pump's zero at a line offset of -45 ps, its slope at 0.40 fC/ps, the assist pump's charge at -63 to -86 fC a period and X swinging by 0.13 to 0.16 V within a period, as the wake run did; the same deck with VMID held by an ideal source gave the same charges within 1.2 fC. With FILT at 0.5 and 1.3 V, the two ends of the tuning range, and offsets from -120 to +80 ps, the main pump's charge is zero at -54.3 and -22.3 ps with a slope there of 0.36 and 0.51 fC/ps at tt_1v80_27, and at -90.8 and -51.1 ps with 0.30 and 0.32 fC/ps at ff_1v98_85, against 0.67 to 0.69 fC/ps near zero offset in the held-output bench at both corners. At the slow corners, where X moves the charge least, the zero lies at +18.8 to +34.6 ps and the slope is 1.03 to 1.36 fC/ps, close to the held bench's 1.12 and 1.40 fC/ps.
 
 The model's loop gain takes the held bench's slope. With the slope and zero of the free-output deck at each end of the range (the gain bench on the corner's parameter file with that table in place of the pfd bench's, outside the project's history) the loop would have 10.07 MHz and 53.4 deg at tt_1v80_27 and 8.65 MHz and 43.7 deg at ff_1v98_85, against the 12 MHz of loop_bandwidth and the 50 deg of loop_phase_margin, and 32.0 to 52.8 MHz with 54.3 to 60.8 deg at the slow corners. The rows are met in CI on the held bench's gain, and the circuit is likely to miss both at tt_1v80_27 and ff_1v98_85; this stands in signoff/pending (loop_gain_in_situ). Two mends are open. The block runs can take the detector from the free-output deck at both ends of the range, for the model's lock and loop gain alike, at about 120 CPU-s more a corner than the held bench, which the R1 fault doubles and which takes CI from its 131 to 148 CPU-minutes to about 150 to 165, at or past the 150 CPU-minute goal. The circuit can lose less of the detector's gain: the charge moves with X because the steering nodes wait at the dump level, which the main dump follower takes from VMID, while X swings by 0.14 V within each period; a follower driven from X would follow it only as far as its bandwidth allows within a period, and it has not been tried.
 
