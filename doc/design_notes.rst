@@ -185,7 +185,7 @@ The first runs of the model bench (`signoff sim signoff/loopfilter.toml model` a
 Agreement bench outside CI
 --------------------------
 
-The agreement bench runs the same block characterisation and the model's lock as the model bench, then one transistor wake run at the same corner, start phase and offset, and compares the two. At the present wake cost (see "Lock figure and the time grid") its four transistor runs add about 80 CPU-minutes to the 190 that CI takes with the model bench and its fault, which passes the 200 CPU-minute limit. It is therefore run by `make model BENCH=agreement`, which writes runs/agreement.csv with the commit, and the model_agreement row stands in signoff/pending until one wake run costs about 10 CPU-minutes. On bd53825 and 0046097 CI takes 131 and 148 CPU-minutes with nothing else on the machine, a wake run about 10 to 12 of them with four at once, and the bench's four wake runs and block runs would add about 55 CPU-minutes, past the 150 CPU-minute goal, so it stays outside CI.
+The agreement bench runs the same block characterisation and the model's lock as the model bench, then one transistor wake run at the same corner, start phase and offset, and compares the two. At the present wake cost (see "Lock figure and the time grid") its four transistor runs add about 80 CPU-minutes to the 190 that CI takes with the model bench and its fault, which passes the 200 CPU-minute limit. It is therefore run by `make model BENCH=agreement`, which writes runs/agreement.csv with the commit, and the model_agreement row stands in signoff/pending until one wake run costs about 10 CPU-minutes. On bd53825, 0046097 and 4681d61 CI took 131, 148 and 152 CPU-minutes with nothing else on the machine, a wake run about 10 to 12 of them with four at once, and the bench's four wake runs and block runs would add about 55 CPU-minutes, past the 150 CPU-minute goal, so it stays outside CI.
 
 Model start from the rails
 --------------------------
@@ -277,6 +277,6 @@ A model term was tried on a copy of the model, not kept: at each turn-on of a ha
 
 A pfd deck with the pump outputs free gives the loop's figures directly. A deck of the pump core with its replica amplifiers and dump followers, the PFD, the OTA, the network, the buffer, the open preset switches and VMID through 1 kOhm, with zero-volt sources at the pump outputs, FILT started at a level by an initial condition and the pfd bench's reference and feedback windows, was run at the four corners (signoff sim on a copy of 4e07419, outside the project's history, 88 to 100 CPU-s a run with eight at once). At tt_1v80_27 and FILT = 0.58 V it puts the main pump's zero at a line offset of -45 ps, its slope at 0.40 fC/ps, the assist pump's charge at -63 to -86 fC a period and X swinging by 0.13 to 0.16 V within a period, as the wake run did; the same deck with VMID held by an ideal source gave the same charges within 1.2 fC. With FILT at 0.5 and 1.3 V, the two ends of the tuning range, and offsets from -120 to +80 ps, the main pump's charge is zero at -54.3 and -22.3 ps with a slope there of 0.36 and 0.51 fC/ps at tt_1v80_27, and at -90.8 and -51.1 ps with 0.30 and 0.32 fC/ps at ff_1v98_85, against 0.67 to 0.69 fC/ps near zero offset in the held-output bench at both corners. At the slow corners, where X moves the charge least, the zero lies at +18.8 to +34.6 ps and the slope is 1.03 to 1.36 fC/ps, close to the held bench's 1.12 and 1.40 fC/ps.
 
-The model's loop gain takes the held bench's slope. With the slope and zero of the free-output deck at each end of the range (the gain bench on the corner's parameter file with that table in place of the pfd bench's, outside the project's history) the loop would have 10.07 MHz and 53.4 deg at tt_1v80_27 and 8.65 MHz and 43.7 deg at ff_1v98_85, against the 12 MHz of loop_bandwidth and the 50 deg of loop_phase_margin, and 32.0 to 52.8 MHz with 54.3 to 60.8 deg at the slow corners. The rows are met in CI on the held bench's gain, and the circuit is likely to miss both at tt_1v80_27 and ff_1v98_85; this stands in signoff/pending (loop_gain_in_situ). Two mends are open. The block runs can take the detector from the free-output deck at both ends of the range, for the model's lock and loop gain alike, at about 120 CPU-s more a corner than the held bench, which the R1 fault doubles and which takes CI from its 131 to 148 CPU-minutes to about 150 to 165, at or past the 150 CPU-minute goal. The circuit can lose less of the detector's gain: the charge moves with X because the steering nodes wait at the dump level, which the main dump follower takes from VMID, while X swings by 0.14 V within each period; a follower driven from X would follow it only as far as its bandwidth allows within a period, and it has not been tried.
+The model's loop gain takes the held bench's slope. With the slope and zero of the free-output deck at each end of the range (the gain bench on the corner's parameter file with that table in place of the pfd bench's, outside the project's history) the loop would have 10.07 MHz and 53.4 deg at tt_1v80_27 and 8.65 MHz and 43.7 deg at ff_1v98_85, against the 12 MHz of loop_bandwidth and the 50 deg of loop_phase_margin, and 32.0 to 52.8 MHz with 54.3 to 60.8 deg at the slow corners. The rows are met in CI on the held bench's gain, and the circuit is likely to miss both at tt_1v80_27 and ff_1v98_85; this stands in signoff/pending (loop_gain_in_situ). Two mends are open. The block runs can take the detector from the free-output deck at both ends of the range, for the model's lock and loop gain alike, at about 120 CPU-s more a corner than the held bench, which the R1 fault doubles and which takes CI from its 131 to 152 CPU-minutes to about 150 to 170, at or past the 150 CPU-minute goal. The circuit can lose less of the detector's gain: the charge moves with X because the steering nodes wait at the dump level, which the main dump follower takes from VMID, while X swings by 0.14 V within each period; a follower driven from X would follow it only as far as its bandwidth allows within a period, and it has not been tried.
 
 A capacitor from X to VSS, which lowers X's swing for the same lone charge, was tried on the free-output deck at FILT = 0.5 V (copies of 4e07419, outside the project's history). With 0.6 pF of MIM (17.3 um square) the main pump's zero moves from -54.3 to -30.2 ps and its slope from 0.36 to 0.55 fC/ps at tt_1v80_27, and from -90.8 to -41.3 ps and 0.30 to 0.43 fC/ps at ff_1v98_85; with 1.8 pF (30 um square) to -21.4 ps and 0.59 fC/ps, and -22.1 ps and 0.53 fC/ps. On the gain bench with that slope and the added capacitance, the 450 MHz end would have 14.64 MHz and 58.4 deg (0.6 pF) and 16.03 MHz and 58.8 deg (1.8 pF) at tt_1v80_27, and 11.39 MHz and 49.3 deg and 13.82 MHz and 52.1 deg at ff_1v98_85. The capacitance slows the OTA's hold on X, and with the pfd bench's gain, as the model bench takes it, the margin at ss_1v62_85 falls from 51.90 to 50.23 deg (0.6 pF), 48.89 deg (1.0 pF) and 45.55 deg (1.8 pF), while the free-output deck puts the slow corners' slope between 16 % below and 2 % above the pfd bench's. A capacitor at X therefore helps only together with the free-output detector in the block runs, so that the model judges every corner by the gain that the loop has; it was not kept.

@@ -141,7 +141,7 @@ The drawn core and the second PFD were reviewed from their netlists, the layout 
    * - 19
      - The CI budget once the model lands: eight wake runs take about 108 CPU-minutes, and the model adds a transistor wake run a corner and a planted fault that reruns its bench at every corner.
      - high
-     - Each wake run ends once the lock has held for 101 ns, runs at reltol 2e-4 on the present network, and signoff runs at most four jobs at once. CI took 131 and 148 CPU-minutes on bd53825 and 0046097 with nothing else on the machine (180 on c7e60f6 with other runs sharing it), within the 150 CPU-minute goal. Still open: a wake run costs 15 to 21 CPU-minutes with eight at once and about 10 to 12 with four, against the 8 CPU-minute aim, and the agreement bench outside CI (signoff/pending).
+     - Each wake run ends once the lock has held for 101 ns, runs at reltol 2e-4 on the present network, and signoff runs at most four jobs at once. CI took 131, 148 and 152 CPU-minutes on bd53825, 0046097 and 4681d61 with nothing else on the machine (180 on c7e60f6 with other runs sharing it), within the 200 CPU-minute limit and around the 150 CPU-minute goal. Still open: a wake run costs 15 to 21 CPU-minutes with eight at once and about 10 to 12 with four, against the 8 CPU-minute aim, the 150 CPU-minute goal, and the agreement bench outside CI (signoff/pending).
      - simulation cost table in the datasheet
    * - 20
      - The steering gates conducted through one device at mid-rail, 0.33 V across the source gate at ss_1v62_m40 and 0.9 V, which stores charge on SP and SN at every break and is the likely cause of finding 17.

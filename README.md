@@ -26,7 +26,7 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-The rows below come from CI on commit 0046097 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-21, exit 0, loopfilter SIGNOFF OPEN with 20 of 21 rows met and model_agreement open, pump_pair SIGNOFF PASS, every planted fault caught), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. signoff's own table calls every figure "on the schematic" because every block but the pump core is a schematic, and the netlists of the runs hold the core as extracted.
+The rows below come from CI on commit 4681d61 (`bash .ci/run` on a clean clone, 2026-12-21, exit 0, loopfilter SIGNOFF OPEN with 20 of 21 rows met and model_agreement open, pump_pair SIGNOFF PASS, every planted fault caught), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. signoff's own table calls every figure "on the schematic" because every block but the pump core is a schematic, and the netlists of the runs hold the core as extracted.
 
 | Row | Limit | tt_1v80_27 | Worst of the four corners | View |
 |---|---|---|---|---|
@@ -55,11 +55,11 @@ The rows below come from CI on commit 0046097 (`bash .ci/run` on a clean clone w
 
 Every row that CI runs is met at every corner. The loop's feedback network was changed for the detector gain that the pfd deck measures (R1 = 6.6 kOhm, C1 = 6.3 pF, C2 = 0.175 pF and 0.3 pF at FILT; Design notes, "Network for the measured detector gain"), which meets loop_phase_margin at the slow corners (28.5 deg before) and costs the stretch bandwidth at tt_1v80_27 and ff_1v98_85 and the stretch chirp deviation at ss_1v62_m40. Stretch rows gate nothing.
 
-model_agreement is read from the agreement bench, which runs outside CI, because its four transistor wake runs and block runs would add about 55 CPU-minutes to the 131 to 148 that CI takes, past its 150 CPU-minute goal, and it has not been run on the present network. The model bench prints the model's lock in the wake bench's case, -5 MHz and start phase 0.375, and in the same CI run the model and the transistors give 362.2 and 422.0 ns at tt_1v80_27 (14.2 % apart), 333.4 and 326.7 ns at ss_1v62_m40 (2.0 %), 340.0 and 326.7 ns at ss_1v62_85 (4.1 %) and 362.2 and 504.0 ns at ff_1v98_85 (28.1 %). At the low-gain corners the transistors overshoot their final value after the saturated start by 6 to 27 mV where the model overshoots by about 4 mV (Design notes, "Lock tail at the typical corner"). The row stands in signoff/pending with these figures; on the earlier network the agreement bench gave 1.88 to 13.8 % (runs/agreement.csv, commit 3d8b042).
+model_agreement is read from the agreement bench, which runs outside CI, because its four transistor wake runs and block runs would add about 55 CPU-minutes to the 131 to 152 that CI takes, past its 150 CPU-minute goal, and it has not been run on the present network. The model bench prints the model's lock in the wake bench's case, -5 MHz and start phase 0.375, and in the same CI run the model and the transistors give 362.2 and 422.0 ns at tt_1v80_27 (14.2 % apart), 333.4 and 326.7 ns at ss_1v62_m40 (2.0 %), 340.0 and 326.7 ns at ss_1v62_85 (4.1 %) and 362.2 and 504.0 ns at ff_1v98_85 (28.1 %). At the low-gain corners the transistors overshoot their final value after the saturated start by 6 to 27 mV where the model overshoots by about 4 mV (Design notes, "Lock tail at the typical corner"). The row stands in signoff/pending with these figures; on the earlier network the agreement bench gave 1.88 to 13.8 % (runs/agreement.csv, commit 3d8b042).
 
 loop_bandwidth and loop_phase_margin are met on the model's detector gain, which the pfd bench measures with X and FILT held; with the pump outputs free, as in the loop, the gain at tt_1v80_27 and ff_1v98_85 is about half, and the circuit is likely to miss both rows there (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"; Design notes, "Detector charge in the loop").
 
-CI took 148 CPU-minutes and 45 minutes of wall time on 0046097 (GNU time around `bash .ci/run`, 8760 s user and 107 s system), and 131 CPU-minutes and 40 minutes on bd53825 (7750 s user, 105 s system), each with nothing else on the machine. Both gave the same figures as the run on c7e60f6, which took 180 CPU-minutes with two wake runs of another circuit sharing the machine for its last 14 minutes. signoff runs at most four jobs at once (Makefile, SIGNOFF_JOBS), because the same wake deck took 1.65 times its CPU time alone with eight runs at once on this machine's eight cores. The 150 CPU-minute goal and the 200 CPU-minute limit are met.
+CI took 152 CPU-minutes and 48 minutes of wall time on 4681d61 (GNU time around `bash .ci/run`, 9004 s user and 118 s system), 148 CPU-minutes and 45 minutes on 0046097 (8760 s user, 107 s system) and 131 CPU-minutes and 40 minutes on bd53825 (7750 s user, 105 s system), each with nothing else on the machine. All three gave the same figures as the run on c7e60f6, which took 180 CPU-minutes with two wake runs of another circuit sharing the machine for its last 14 minutes. signoff runs at most four jobs at once (Makefile, SIGNOFF_JOBS), because the same wake deck took 1.65 times its CPU time alone with eight runs at once on this machine's eight cores. The 200 CPU-minute limit is met in every run, the 150 CPU-minute goal in two of the three, and why the same work varies by 21 CPU-minutes has not been looked into (signoff/pending, ci_cost).
 
 The wake runs are made at the divider start phase 0.375, the worst of the transistor sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit. The model's sweep of every corner (runs/model_phases.csv) and two transistor runs at other phases are discussed under Model.
 
