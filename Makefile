@@ -69,6 +69,14 @@ phase-sweep: build
 	tclsh tcl/phase_sweep.tcl $(CONFIG) $(CORNER) runs/phase_sweep_$(CORNER).csv $(VIEW) $(JOBS) $(PHASES)
 	tclsh tcl/phase_sweep.tcl worst $(wildcard runs/phase_sweep_*.csv)
 
+# fast transistors at 1.98 V and -40 C, a crossing that the four corners leave out: sixteen start phases and the
+# slowest phase of the earlier circuit there
+COLD_PHASES ?= 0.0 0.0625 0.125 0.1875 0.25 0.275 0.3125 0.375 0.4375 0.5 0.5625 0.625 0.6875 0.75 0.8125 0.875 0.9375
+
+.PHONY: phase-sweep-cold
+phase-sweep-cold: build
+	tclsh tcl/phase_sweep.tcl -temp -40 $(CONFIG) ff_1v98_85 runs/phase_sweep_ff_1v98_85_m40.csv $(VIEW) $(JOBS) $(COLD_PHASES)
+
 .PHONY: wake-step
 wake-step: build
 	tclsh tcl/wake_step.tcl $(CONFIG) runs/wake_step.csv $(JOBS) "$(STEP_SETTINGS)" "$(STEP_CORNERS)" "-5e6 5e6"

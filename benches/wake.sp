@@ -85,7 +85,8 @@ let half = vdd / 2
 let edge = 0
 let outside = tpd
 let stop_at = tpd + 120n
-let tstop = 680n
+* long enough for a lock at the 600 ns limit to hold for 101 ns
+let tstop = 740n
 stop when time > $&stop_at
 tran 5p $&tstop 0 $&wake_cap
 let running = 1

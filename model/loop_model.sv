@@ -205,6 +205,10 @@ module loop_model #(
     ota_i = ota_i + (i_target - ota_i) * (pole < 1.0 ? pole : 1.0);
     if (ota_i > ota_isource) ota_i = ota_isource;
     if (ota_i < -ota_isink) ota_i = -ota_isink;
+    // at the end of its range the ota's output device has no drain voltage left to drive filt further, so it
+    // must not reach x through c2 either
+    if (filt >= filt_max && ota_i > 0.0) ota_i = 0.0;
+    if (filt <= filt_min && ota_i < 0.0) ota_i = 0.0;
 
     if (preset) begin
       // x and filt shorted, c1 discharging through r1

@@ -1,25 +1,34 @@
 .subckt filter_network X FILT VSS
 
-* r1: 6.6 kohm at tt, 19 squares; the detector gives 1.4 to 2.8 times the charge of a 500 ua pump per ps
-XR1 X NZ VSS sky130_fd_pr__res_high_po w=0.69 l=12.9
+* r1: 6.3 kohm at tt, 18 squares; the detector gives 1.4 to 2.8 times the charge of a 500 ua pump per ps
+XR1 X NZ VSS sky130_fd_pr__res_high_po w=0.69 l=12.25
 
-* c1: 6.3 pF in six units, zero at 3.8 MHz, bottom plates on FILT
+* c1: 10.5 pF in ten units, zero at 2.4 MHz, bottom plates on FILT. The detector's gain in the loop is lowest at
+* the fast corners, and the low zero gives them their damping.
 XC1A NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1B NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1C NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1D NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1E NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1F NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
+XC1G NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
+XC1H NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
+XC1I NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
+XC1J NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 
-* c2: 0.175 pF, pole near 140 MHz; the larger c2 and cf keep the ota's own margin with the smaller r1
-XC2 X FILT sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15
+* c2: 0.23 pF, pole near 110 MHz; sized with cx for the ota's own margin
+XC2 X FILT sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 * cf: 0.3 pF at the ota output
 XCF FILT VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
+* cx: 0.49 pF at X. A lone pump pulse then lifts X less, so the steering nodes, which wait at the dump level,
+* take less of it back at the next turn-on.
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
 * estimated wire loads
 * x and filt run across the capacitor array to the ota and the pumps
-CWX X VSS 22f
-CWF FILT VSS 48f
-CWZ NZ VSS 12f
+CWX X VSS 28f
+CWF FILT VSS 62f
+CWZ NZ VSS 16f
 .ends

@@ -203,6 +203,12 @@ proc model::chirp_points {averages start ramp count} {
             set sxx [expr {$sxx + ($t - $mean_t) ** 2}]
         }
         set slope [expr {$sxy / $sxx}]
+        # a loop stuck at a rail gives a flat line with no deviation, so each ramp must cover its span, rising
+        # first
+        set covered [expr {$slope * $ramp / $span * ($k % 2 ? -1 : 1)}]
+        if {abs($covered - 1.0) > 0.2} {
+            error [format "model: ramp %d covers %.2f of the span" $k $covered]
+        }
         foreach t $ts v $vs {
             lappend result [list $t $v [expr {($v - $mean_v - $slope * ($t - $mean_t)) / $span * 100.0}]]
         }

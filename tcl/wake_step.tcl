@@ -1,5 +1,6 @@
 # lock time of the wake bench against its time-step setting
 source [file join [file dirname [info script]] csv.tcl]
+source [file join [file dirname [info script]] phase_sweep.tcl]
 namespace eval step {
     variable header "commit,setting,reltol,cap_ps,corner,ref_offset_hz,lock_ns,from_reference_ns,wander_rms_mv,wander_max_mv,data_rows,record_ns,cpu_s"
     variable references {reltol_2.5e-5 reltol_5e-5 reltol_1e-4}
@@ -28,6 +29,17 @@ proc step::parse {text corner offset} {
         return $result
     }
     error "step: no wake run at $corner and $offset Hz in the output"
+}
+
+# start phase of the wake deck
+proc step::deck_phase {{path benches/wake.sp}} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param start_phase=(\S+)\s*$} $text -> phase] || ![string is double -strict $phase]} {
+        error "step: $path sets no start phase"
+    }
+    return $phase
 }
 
 # user and system seconds that GNU time wrote
@@ -142,8 +154,11 @@ proc step::main {config path jobs settings corners offsets} {
             set folder build/wake_step/${name}_${corner}_$offset
             file delete -force $folder
             file mkdir $folder
+            # at the deck's start phase and the corner's own temperature, so that a wake row at another phase or
+            # temperature adds no run
             set command [list /usr/bin/time -o $folder/cpu.txt -f "%U %S" signoff sim $config wake --corner $corner \
-                --at ref_offset=$offset --at wake_reltol=$reltol --at wake_cap=$cap --out $folder/sim]
+                --at ref_offset=$offset --at wake_reltol=$reltol --at wake_cap=$cap --at start_phase=[deck_phase] \
+                --at temp=[sweep::corner_temp $config $corner] --out $folder/sim]
             foreach assignment $extra {
                 set command [linsert $command end-2 --at $assignment]
             }

@@ -135,6 +135,22 @@ test chirp-straight {straight ramps up and down deviate by nothing} -body {
     expr {[model::chirp_dev_pct $averages 1e-6 1e-6 2] < 1e-9}
 } -result 1
 
+test chirp-flat {a loop stuck at a rail fails instead of reading no deviation} -body {
+    set averages {}
+    for {set n 0} {$n <= 2000} {incr n} {
+        lappend averages [list [expr {1e-6 + $n * 1e-9}] 0.024]
+    }
+    model::chirp_dev_pct $averages 1e-6 1e-6 2
+} -returnCodes error -match glob -result {*ramp 0 covers 0.00 of the span*}
+
+test chirp-wrong-way {a ramp that falls where the chirp rises fails} -body {
+    set averages {}
+    for {set n 0} {$n <= 1000} {incr n} {
+        lappend averages [list [expr {1e-6 + $n * 1e-9}] [expr {1.3 - 0.8e-3 * $n}]]
+    }
+    model::chirp_dev_pct $averages 1e-6 1e-6 1
+} -returnCodes error -match glob -result {*ramp 0 covers -1.00 of the span*}
+
 test chirp-short {a ramp with too few periods fails} -body {
     model::chirp_dev_pct {{1e-6 0.5} {1.5e-6 0.9}} 1e-6 1e-6 1
 } -returnCodes error -match glob -result {*reference periods in ramp 0*}

@@ -87,4 +87,18 @@ test csv-garbled {a record with a missing field fails} -body {
     step::read_csv $path
 } -returnCodes error -match glob -result {*has 7 fields*}
 
+test deck-phase {the wake deck's own start phase} -body {
+    step::deck_phase [file join $root benches wake.sp]
+} -result 0.375
+
+test deck-phase-missing {a deck without a start phase fails} -body {
+    set path [file join [temporaryDirectory] no_phase.sp]
+    set channel [open $path w]
+    puts $channel "wake\n.param ref_offset=5e6\n.end"
+    close $channel
+    step::deck_phase $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*sets no start phase*}
+
 cleanupTests
