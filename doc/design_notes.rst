@@ -190,7 +190,7 @@ The agreement bench runs the same block characterisation and the model's lock as
 Model start from the rails
 --------------------------
 
-The model's sweep of start phases (runs/model_phases.csv) did not lock within 900 ns at ff_1v98_85, +5 MHz, at four of the eight phases. After the first pulses X sat at the upper rail and FILT at the lower one, then the two swapped, and VTUNE went from one rail to the other every 60 to 70 ns without settling. The transistors lock in that case at phase 0.0 in 304.0 ns, and at tt_1v80_27, +5 MHz and phase 0.875, the slowest of the model's locking runs at 436.3 ns, in 340.9 ns (`signoff sim` of the wake bench with start_phase set, on the deck of ea9a164). The model takes its pump currents from DC sweeps with the replica loops and dump followers settled, so after X has reached a rail it returns at the full tabled current at once, while on transistors the replica loop and the dump follower must first recover, which the model does not carry. Its phase ranking is therefore not used to move the wake bench's start phase, which stays at 0.375.
+The model's sweep of start phases on the network of 3d8b042 did not lock within 900 ns at ff_1v98_85, +5 MHz, at four of the eight phases. After the first pulses X sat at the upper rail and FILT at the lower one, then the two swapped, and VTUNE went from one rail to the other every 60 to 70 ns without settling. The transistors lock in that case at phase 0.0 in 304.0 ns (`signoff sim` of the wake bench with start_phase set, on the deck of ea9a164). The same state later held the model's chirp at VTUNE = 24 mV for its whole record at ff_1v98_85 with a capacitor at X (see "Late lock at fast transistors and -40 C"), and the chirp figure read 0 %. The cause is in the model: with FILT at its clamp the OTA's limited current was still applied, and its share through C2 kept X at the rail. The OTA's current is now zero where it would drive FILT past its range, and the model then leaves the rails within about 100 ns. The chirp figure also fails where a ramp does not cover its span within 20 %, so a loop stuck at a rail can no longer read as a straight line. With the parameter files of 2bc10c3 the change moves none of the model bench's figures.
 
 R1 fault aimed at the chirp
 ---------------------------
@@ -247,7 +247,7 @@ The first candidate was built (commit c7acd3e). Its lower bandwidth lengthened t
 OTA margin with the smaller R1
 ------------------------------
 
-With R1 at 6.6 kOhm and C2 at 0.135 pF the stability bench read 43.96 deg for the OTA in its network at ff_1v98_85 against the 45 deg row (52.2 deg with the plan's network, CI on b265790), and 47.4 to 50.6 deg at the other corners (signoff sim on eeb0e89). Seen from the OTA, the network's admittance 1/R1 + s C2 between FILT and X, against the 0.31 pF at X, puts a pole and a zero in the OTA's loop gain, at about (cfilt + cx) / (R1 (cfilt cx + C2 (cfilt + cx))) and 1 / (R1 C2), 77 and 179 MHz here. Their lag at the OTA's crossover of a few hundred MHz grows as the smaller R1 moves the pair up towards it. A larger C2 brings the two closer, and a capacitor at FILT lowers the crossover. On copies of eeb0e89 run outside the project's history (stability bench at tt_1v80_27 and ff_1v98_85), C2 = 0.175 pF gave 48.5 deg at ff_1v98_85, 0.2 pF 50.6 deg, 0.3 pF from FILT to VSS alone 46.2 deg, and C2 = 0.175 pF with 0.3 pF at FILT 51.2 deg, for a loop margin of 51.9 deg at ss_1v62_85 on the model against 55.8 deg. The network is now R1 = 6.6 kOhm, C1 = 6.3 pF, C2 = 0.175 pF and CF = 0.3 pF (commit 2bc10c3).
+With R1 at 6.6 kOhm and C2 at 0.135 pF the stability bench read 43.96 deg for the OTA in its network at ff_1v98_85 against the 45 deg row (52.2 deg with the plan's network, CI on b265790), and 47.4 to 50.6 deg at the other corners (signoff sim on eeb0e89). Seen from the OTA, the network's admittance 1/R1 + s C2 between FILT and X, against the 0.31 pF at X, puts a pole and a zero in the OTA's loop gain, at about (cfilt + cx) / (R1 (cfilt cx + C2 (cfilt + cx))) and 1 / (R1 C2), 77 and 179 MHz here. Their lag at the OTA's crossover of a few hundred MHz grows as the smaller R1 moves the pair up towards it. A larger C2 brings the two closer, and a capacitor at FILT lowers the crossover. On copies of eeb0e89 run outside the project's history (stability bench at tt_1v80_27 and ff_1v98_85), C2 = 0.175 pF gave 48.5 deg at ff_1v98_85, 0.2 pF 50.6 deg, 0.3 pF from FILT to VSS alone 46.2 deg, and C2 = 0.175 pF with 0.3 pF at FILT 51.2 deg, for a loop margin of 51.9 deg at ss_1v62_85 on the model against 55.8 deg. The network became R1 = 6.6 kOhm, C1 = 6.3 pF, C2 = 0.175 pF and CF = 0.3 pF (commit 2bc10c3), and was changed again for the fast corners (see "Late lock at fast transistors and -40 C").
 
 Truncation factor of the wake runs
 ----------------------------------
@@ -279,4 +279,44 @@ A pfd deck with the pump outputs free gives the loop's figures directly. A deck 
 
 The model's loop gain takes the held bench's slope. With the slope and zero of the free-output deck at each end of the range (the gain bench on the corner's parameter file with that table in place of the pfd bench's, outside the project's history) the loop would have 10.07 MHz and 53.4 deg at tt_1v80_27 and 8.65 MHz and 43.7 deg at ff_1v98_85, against the 12 MHz of loop_bandwidth and the 50 deg of loop_phase_margin, and 32.0 to 52.8 MHz with 54.3 to 60.8 deg at the slow corners. The rows are met in CI on the held bench's gain, and the circuit is likely to miss both at tt_1v80_27 and ff_1v98_85; this stands in signoff/pending (loop_gain_in_situ). Two mends are open. The block runs can take the detector from the free-output deck at both ends of the range, for the model's lock and loop gain alike, at about 120 CPU-s more a corner than the held bench, which the R1 fault doubles and which takes CI from its 131 to 152 CPU-minutes to about 150 to 170, at or past the 150 CPU-minute goal. The circuit can lose less of the detector's gain: the charge moves with X because the steering nodes wait at the dump level, which the main dump follower takes from VMID, while X swings by 0.14 V within each period; a follower driven from X would follow it only as far as its bandwidth allows within a period, and it has not been tried.
 
-A capacitor from X to VSS, which lowers X's swing for the same lone charge, was tried on the free-output deck at FILT = 0.5 V (copies of 4e07419, outside the project's history). With 0.6 pF of MIM (17.3 um square) the main pump's zero moves from -54.3 to -30.2 ps and its slope from 0.36 to 0.55 fC/ps at tt_1v80_27, and from -90.8 to -41.3 ps and 0.30 to 0.43 fC/ps at ff_1v98_85; with 1.8 pF (30 um square) to -21.4 ps and 0.59 fC/ps, and -22.1 ps and 0.53 fC/ps. On the gain bench with that slope and the added capacitance, the 450 MHz end would have 14.64 MHz and 58.4 deg (0.6 pF) and 16.03 MHz and 58.8 deg (1.8 pF) at tt_1v80_27, and 11.39 MHz and 49.3 deg and 13.82 MHz and 52.1 deg at ff_1v98_85. The capacitance slows the OTA's hold on X, and with the pfd bench's gain, as the model bench takes it, the margin at ss_1v62_85 falls from 51.90 to 50.23 deg (0.6 pF), 48.89 deg (1.0 pF) and 45.55 deg (1.8 pF), while the free-output deck puts the slow corners' slope between 16 % below and 2 % above the pfd bench's. A capacitor at X therefore helps only together with the free-output detector in the block runs, so that the model judges every corner by the gain that the loop has; it was not kept.
+A capacitor from X to VSS, which lowers X's swing for the same lone charge, was tried on the free-output deck at FILT = 0.5 V (copies of 4e07419, outside the project's history). With 0.6 pF of MIM (17.3 um square) the main pump's zero moves from -54.3 to -30.2 ps and its slope from 0.36 to 0.55 fC/ps at tt_1v80_27, and from -90.8 to -41.3 ps and 0.30 to 0.43 fC/ps at ff_1v98_85; with 1.8 pF (30 um square) to -21.4 ps and 0.59 fC/ps, and -22.1 ps and 0.53 fC/ps. On the gain bench with that slope and the added capacitance, the 450 MHz end would have 14.64 MHz and 58.4 deg (0.6 pF) and 16.03 MHz and 58.8 deg (1.8 pF) at tt_1v80_27, and 11.39 MHz and 49.3 deg and 13.82 MHz and 52.1 deg at ff_1v98_85. The capacitance slows the OTA's hold on X, and with the pfd bench's gain, as the model bench takes it, the margin at ss_1v62_85 falls from 51.90 to 50.23 deg (0.6 pF), 48.89 deg (1.0 pF) and 45.55 deg (1.8 pF), while the free-output deck puts the slow corners' slope between 16 % below and 2 % above the pfd bench's. A capacitor at X therefore helps only together with the free-output detector in the block runs, so that the model judges every corner by the gain that the loop has; it was not kept then. A smaller one, with a larger C2 for the OTA's own margin and a lower R1 for the margin at ss_1v62_85, was later kept (see "Late lock at fast transistors and -40 C").
+
+Late lock at fast transistors and -40 C
+---------------------------------------
+
+The four corners take fast transistors only at 85 C. At fast transistors, 1.98 V and -40 C, with the kit's low resistors and capacitors as at ff_1v98_85, the wake bench on b22db62 with its record raised to 740 ns locked 611.9 ns after the release at +5 MHz and start phase 0.625 (`signoff sim ... wake --corner ff_1v98_85 --at temp=-40`, 528 CPU-s alone). Runs of the same deck at -5 MHz, made outside the project's history, locked between 535.0 and 581.6 ns at start phases 0.26 to 0.30. In every late run the per-period mean of VTUNE rang at about 4 MHz after the acquisition, and whether its second swing left the 2 mV band decided the lock to within about 100 ns. With the pump outputs free the loop keeps 0.29 to 0.32 fC/ps of detector gain at the fast corners against 0.68 fC/ps held (see "Detector charge in the loop"), so it crossed unity near its R1-C1 zero and was poorly damped.
+
+The model, given a detector table with the free-output slope and balance in place of the pfd bench's, ranks networks for this case in seconds (copies of the parameter files, outside the project's history). With the parameters of ff_1v98_85 on b22db62 it put the slowest of 16 start phases at 695 ns (-5 MHz) and 647 ns (+5 MHz). For the network below it gives 528 ns at worst over 16 phases at -5 MHz and 462 ns at +5 MHz and phase 0.625, where the transistors at -40 C lock in 466.6 ns. C1 alone at 10.5 pF gave 575 ns at worst over eight phases. A capacitor from X to VSS lowers X's swing for the same lone charge, so the steering nodes take back less of it, and the earlier free-output deck put the gain at ff_1v98_85 at 0.43 fC/ps with 0.6 pF against 0.30 without.
+
+The first network built with a capacitor at X (1.05 pF, one C1 unit, with C1 at 9.5 pF and R1 5 % lower) lost the OTA's own margin: 38.6 deg at ff_1v98_85 and 41.9 deg at tt_1v80_27 on the stability bench, against the 45 deg row. In the OTA's loop the capacitor and R1 put a pole at 1 / (2 pi R1 (Cx + C2)), near 16 MHz, ahead of the zero at 1 / (2 pi R1 C2), near 140 MHz, whose lag reaches about 53 deg between them. Raising C2 with the capacitor narrows the pair. The stability bench on copies with C1 at eight units and R1 at 12.25 um gave, at ff_1v98_85 and tt_1v80_27 (signoff sim outside the project's history):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - Capacitor at X
+     - C2 = 0.20 pF
+     - C2 = 0.23 pF
+     - C2 = 0.26 pF
+   * - none (C2 = 0.175 pF, R1 at 12.9 um, C1 at ten units)
+     - 51.0 and 55.1 deg
+     -
+     -
+   * - 0.30 pF
+     - 49.6 and 53.9 deg
+     - 52.6 and 57.1 deg
+     - 55.4 and 59.7 deg
+   * - 0.49 pF
+     - 46.7 and 50.3 deg
+     - 49.8 and 53.9 deg
+     - 52.8 and 57.1 deg
+   * - 0.70 pF
+     - 44.1 and 47.6 deg
+     - 47.2 and 51.1 deg
+     - 50.2 and 54.3 deg
+
+A larger C2 lowers the loop's own margin at ss_1v62_85, where the held gain of 1.42 fC/ps puts the crossover highest, and a lower R1 restores it at the cost of bandwidth. The network built is R1 = 6.3 kOhm (12.25 um), C1 = 10.5 pF in ten units (zero at 2.4 MHz), C2 = 0.23 pF, CF = 0.3 pF and 0.49 pF from X to VSS. The stability bench gives the OTA 49.7 deg at ff_1v98_85 and the model bench 51.15 deg at ss_1v62_85. The free-output deck, rebuilt on a copy of 1db2988 outside the project's history from the pfd deck with the OTA, the network, the buffer and its load in place of the held sources, reproduced the earlier deck's figure on the previous network (0.286 fC/ps and -92.7 ps at ff_1v98_85, FILT = 0.5 V, against 0.30 fC/ps and -90.8 ps) and gives 0.476 and 0.621 fC/ps at tt_1v80_27 and 0.428 and 0.572 fC/ps at ff_1v98_85 with FILT at 0.5 and 1.3 V. With those slopes the gain bench gives 11.15 MHz and 64.0 deg at tt_1v80_27 and 9.63 MHz and 57.9 deg at ff_1v98_85, both at the 450 MHz end.
+
+At fast transistors, 1.98 V and -40 C the wake bench on 1db2988 locks in 466.6 ns at +5 MHz and phase 0.625, and `make phase-sweep-cold` (17 start phases at both offsets, runs/phase_sweep_ff_1v98_85_m40.csv, 220 CPU-minutes for 34 runs with eight at once and other runs sharing the machine) puts every lock between 404.3 and 528.4 ns at -5 MHz and between 390.8 and 488.3 ns at +5 MHz, the slowest at -5 MHz and phase 0.275. At reltol 5e-5 the +5 MHz, phase 0.625 case locks at the same 466.64 ns, but the -5 MHz, phase 0.275 case locks at 495.13 ns, 33.2 ns earlier than at the CI setting, because its tail meets the 2 mV band at a shallow angle (signoff sim on a copy of 1db2988). At the four corners and phase 0.375 the locks are 323.6 to 455.2 ns, and at phase 0.625 342.2 to 424.2 ns.
+
+The larger C1 has costs. Its slower tail lengthens the lock at start phase 0.375 at the slow corners from 306.2 to 326.7 ns to 362.6 to 391.0 ns and at tt_1v80_27, +5 MHz from 291.0 to 377.8 ns, the model's chirp deviation rises from 0.21 to 0.64 % at tt_1v80_27 (limit 1 %), the model's bandwidth falls from 17.6 to 15.6 MHz at ff_1v98_85 (limit 12 MHz), and the tuning-noise estimate rises from 0.036 to 0.059 nV/rtHz. The capacitor at X lowers the static offset that the loop needs (the free-output deck's balance moves from -92.7 to -48.2 ps at ff_1v98_85, FILT = 0.5 V), so the locked ripple at the four corners falls from 87.1 to 54.9 mV at its worst (90.7 mV at -40 C, -5 MHz), and the model's lock moves to within 0.6 % of the transistors' at tt_1v80_27 and 25.8 % at ff_1v98_85 (14.2 and 28.1 % before).

@@ -210,3 +210,8 @@ The feedback network was changed after the model's first runs, because the detec
      - medium
      - None yet. Wake runs with probes at the pump and OTA outputs (tt_1v80_27 and ff_1v98_85, outside the project's history) put the cause at the pump lines: the main pump's charge a period moves with X against VMID by 0.49 to 0.62 pF, so the transistors lock with DN 47 to 83 ps ahead and a detector gain about half of the pfd bench's, which the model's tables do not carry. A model term for it met -5 MHz within 4.4 % but missed +5 MHz by 23 % at tt_1v80_27 and was not kept. A deck with the pump outputs free reproduces the loop's offset, and its slope would put the model's bandwidth at 8.65 to 10.07 MHz and its margin at 43.7 to 53.4 deg at tt_1v80_27 and ff_1v98_85 (signoff/pending, loop_gain_in_situ).
      - wake bench and the model bench's model_lock_ns at every corner; Design notes, "Lock tail at the typical corner" and "Detector charge in the loop"; the agreement bench has not been run on this network (signoff/pending)
+   * - 31
+     - Fast transistors, 1.98 V, -40 C, +5 MHz, phase 0.625: lock 611.9 ns, the in-loop detector gain crossing at the R1-C1 zero.
+     - medium
+     - CX 0.49 pF, C2 0.23 pF, C1 10.5 pF, R1 6.3 kOhm.
+     - row lock_fast_cold; make phase-sweep-cold

@@ -422,11 +422,21 @@ proc datasheet::limit_text {row} {
 
 # the condition of a run as printed: reference offset in MHz, samples counted
 proc datasheet::condition_text {condition} {
-    if {[regexp {^ref_offset[_=]([-+0-9.eE]+)$} $condition -> offset]} {
-        return [format "%+g MHz" [expr {$offset / 1e6}]]
-    }
     if {[regexp {^\w+sigma of ([0-9]+) samples$} $condition -> count]} {
         return "$count samples"
+    }
+    # offset, start phase and temperature, as signoff writes them in a where or a run folder's name
+    set parts {}
+    set rest $condition
+    while {[regexp {^(ref_offset|start_phase|temp)[_=]([-+0-9.eE]+)(?:[_ ]+(.*))?$} $rest -> name value rest]} {
+        switch -- $name {
+            ref_offset {lappend parts [format "%+g MHz" [expr {$value / 1e6}]]}
+            start_phase {lappend parts "phase [format %g $value]"}
+            temp {lappend parts "[format %g $value] C"}
+        }
+    }
+    if {$rest eq "" && [llength $parts] > 0} {
+        return [join $parts ", "]
     }
     return [string map {_ " "} $condition]
 }

@@ -121,6 +121,11 @@ test where-text {offsets in MHz and samples counted} -body {
         [datasheet::where_text "tt_1v80_27, 3sigma of 30 samples"] [datasheet::where_text ff_1v98_85]
 } -result {{ss_1v62_85, +5 MHz} {tt_1v80_27, -5 MHz} {tt_1v80_27, 30 samples} ff_1v98_85}
 
+test where-text-crossing {a run at another start phase and temperature names both, in either spelling} -body {
+    list [datasheet::where_text "ff_1v98_85 ref_offset=5000000.0 start_phase=0.625 temp=-40.0"] \
+        [datasheet::condition_text ref_offset_-5000000.0_start_phase_0.25_temp_85.0] [datasheet::condition_text temp_-40_vdd_1.98]
+} -result {{ff_1v98_85, +5 MHz, phase 0.625, -40 C} {-5 MHz, phase 0.25, 85 C} {temp -40 vdd 1.98}}
+
 test limit-text {the bound and unit of a row, and none for an estimate} -body {
     list [datasheet::limit_text [datasheet::find_row $rows lock]] [datasheet::limit_text [datasheet::find_row $rows bias_startup_margin]] \
         [datasheet::limit_text [datasheet::find_row $rows tune_noise_estimate]]

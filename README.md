@@ -53,15 +53,15 @@ The rows below come from CI on commit 4681d61 (`bash .ci/run` on a clean clone, 
 | sequencer_route_violations | 0 | 0 | (one run) | OpenROAD flow |
 | core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 33.0 uA | (CI samples tt_1v80_27 alone) | extracted core |
 
-Every row that CI runs is met at every corner. The loop's feedback network was changed for the detector gain that the pfd deck measures (R1 = 6.6 kOhm, C1 = 6.3 pF, C2 = 0.175 pF and 0.3 pF at FILT; Design notes, "Network for the measured detector gain"), which meets loop_phase_margin at the slow corners (28.5 deg before) and costs the stretch bandwidth at tt_1v80_27 and ff_1v98_85 and the stretch chirp deviation at ss_1v62_m40. Stretch rows gate nothing.
+Every row that CI runs is met at every corner. The feedback network was sized first for the detector gain that the pfd deck measures, which meets loop_phase_margin at the slow corners (Design notes, "Network for the measured detector gain"), and then for the loop's own detector gain at the fast corners, where the lock at -40 C came late (R1 = 6.3 kOhm, C1 = 10.5 pF, C2 = 0.23 pF, CF = 0.3 pF and CX = 0.49 pF; Design notes, "Late lock at fast transistors and -40 C"). Both steps cost the stretch rows, which gate nothing.
 
 model_agreement is read from the agreement bench, which runs outside CI, because its four transistor wake runs and block runs would add about 55 CPU-minutes to the 131 to 152 that CI takes, past its 150 CPU-minute goal, and it has not been run on the present network. The model bench prints the model's lock in the wake bench's case, -5 MHz and start phase 0.375, and in the same CI run the model and the transistors give 362.2 and 422.0 ns at tt_1v80_27 (14.2 % apart), 333.4 and 326.7 ns at ss_1v62_m40 (2.0 %), 340.0 and 326.7 ns at ss_1v62_85 (4.1 %) and 362.2 and 504.0 ns at ff_1v98_85 (28.1 %). At the low-gain corners the transistors overshoot their final value after the saturated start by 6 to 27 mV where the model overshoots by about 4 mV (Design notes, "Lock tail at the typical corner"). The row stands in signoff/pending with these figures; on the earlier network the agreement bench gave 1.88 to 13.8 % (runs/agreement.csv, commit 3d8b042).
 
-loop_bandwidth and loop_phase_margin are met on the model's detector gain, which the pfd bench measures with X and FILT held; with the pump outputs free, as in the loop, the gain at tt_1v80_27 and ff_1v98_85 is about half, and the circuit is likely to miss both rows there (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"; Design notes, "Detector charge in the loop").
+loop_bandwidth and loop_phase_margin are met on the model's detector gain, which the pfd bench measures with X and FILT held. With the pump outputs free, as in the loop, the gain at tt_1v80_27 and ff_1v98_85 is 63 to 90 % of it, for which the model gives 11.15 and 9.63 MHz, below the 12 MHz of loop_bandwidth, and 64.0 and 57.9 deg of margin (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"; Design notes, "Detector charge in the loop").
 
 CI took 152 CPU-minutes and 48 minutes of wall time on 4681d61 (GNU time around `bash .ci/run`, 9004 s user and 118 s system), 148 CPU-minutes and 45 minutes on 0046097 (8760 s user, 107 s system) and 131 CPU-minutes and 40 minutes on bd53825 (7750 s user, 105 s system), each with nothing else on the machine. All three gave the same figures as the run on c7e60f6, which took 180 CPU-minutes with two wake runs of another circuit sharing the machine for its last 14 minutes. signoff runs at most four jobs at once (Makefile, SIGNOFF_JOBS), because the same wake deck took 1.65 times its CPU time alone with eight runs at once on this machine's eight cores. The 200 CPU-minute limit is met in every run, the 150 CPU-minute goal in two of the three, and why the same work varies by 21 CPU-minutes has not been looked into (signoff/pending, ci_cost).
 
-The wake runs are made at the divider start phase 0.375, the worst of the transistor sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit. The model's sweep of every corner (runs/model_phases.csv) and two transistor runs at other phases are discussed under Model.
+The wake runs are made at the divider start phase 0.375, the worst of the transistor sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit. The row lock_fast_cold runs the wake bench once more at the transistors and passives of ff_1v98_85 at -40 C, +5 MHz and start phase 0.625, a crossing that the four corners leave out and where the network before locked late. The model's sweep of every corner (runs/model_phases.csv) and two transistor runs at other phases are discussed under Model.
 
 The datasheet, which `make datasheet` writes into doc/ from the last signoff run and whose first line names that run, gives every row with its typical and worst figure and the netlist that it comes from, the wake-up figures at every corner (reset width, ripple, line skew and supply current) and the main curves. It also holds the detector gain of the pfd bench, the stability by both injection methods, the crossed corners and the simulation cost, each with the run that it comes from.
 
@@ -91,7 +91,7 @@ One subcircuit a file in spice/. The top level spice/loop_filter.spice holds the
 | ota | VDD VSS EN INP INN OUT IB | current-mirror OTA, lvt NMOS input pair |
 | tune_buffer | VDD VSS EN INP INN OUT IB | two-stage Miller amplifier, complementary input |
 | bias | VDD VSS EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA IB_PFD | mirrors from IBIAS, gated by BIAS_EN |
-| filter_network | X FILT VSS | R1 = 6.6 kOhm of res_high_po, C1 = 6.3 pF and C2 = 0.175 pF of cap_mim_m3_1, bottom plates on FILT, CF = 0.3 pF from FILT to VSS, with the wire loads of X, FILT and the R1 to C1 node |
+| filter_network | X FILT VSS | R1 = 6.3 kOhm of res_high_po, C1 = 10.5 pF and C2 = 0.23 pF of cap_mim_m3_1, bottom plates on FILT, CF = 0.3 pF from FILT to VSS and CX = 0.49 pF from X to VSS, with the wire loads of X, FILT and the R1 to C1 node |
 
 The PFD has a second enable, INEN, because BIAS_EN ungates its inputs while PUMP_EN releases only its reset. The tuning buffer and the dump follower bring out their inverting input (INN), and the replica amplifier the far end of its compensation capacitor (COMP), which the top level ties back, so that the stability testbench can break each loop at a gate. In power-down X and VTUNE are tied to VMID and FILT to X, and once BIAS_EN rises only the FILT to X switch stays closed until PRESET falls, so the enabled OTA holds FILT and X at VMID as a follower (see Design notes).
 
@@ -113,7 +113,7 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| wake | transient of the whole macro from power-down release at reltol 2e-4 and a 50 ps step cap, stopped once locked for 101 ns (680 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv |
+| wake | transient of the whole macro from power-down release at reltol 2e-4 and a 50 ps step cap, stopped once locked for 101 ns (740 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv |
 | pump | FILT ramped 0.5 to 1.3 V at 0.1 V/ms in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua |
 | noise | .noise of the OTA and of the buffer as followers at 0.5, 0.9 and 1.3 V | input_nv (ota_nv and buffer_nv) |
 | stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V, each by combined voltage and current injection at the amplifier's input gate | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
@@ -122,7 +122,7 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 | agreement | command bench, outside CI (`make model BENCH=agreement`): the model bench's block runs, the model's lock and one transistor wake run at the wake bench's start phase and -5 MHz | model_lock_ns, transistor_lock_ns, lock_error_pct |
 | pfd | the PFD driving the extracted core at 456.25 MHz, replica loops and dump followers closed, X and FILT held at 0.9 V, FB offset by -40, -20, 0, 20 and 40 ps, then each input stopped in turn | gain_fc_per_ps, gain_ratio, pump_sink_ua, pump_source_ua, reset_ps, skew_ps (no row) |
 
-Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). The deck checks averages between the same crossings of REF every 20 ns of simulated time and stops once they have stayed within 1.7 mV for 101 ns, because its averages while the run is stopped can differ from those of the finished record by up to 0.25 mV (Design notes, "Wake run stopped before its lock had held"). A lock that leaves less than 100 ns of locked record gives no figure, so a lock later than 560 ns after the release fails the row although the limit is 600 ns. The wander figures are the rms and the largest deviation of the averages from their target after lock. The supply current is averaged over the last 46 locked reference periods, and it carries an estimate of the clock power of the co-simulated sequencer, which draws no supply current of its own: twelve dfrtp clock pins at 0.041 pJ a cycle each from the kit's tt_025C_1v80 Liberty (about 12.5 fF of switched capacitance), scaled with the supply, about 0.12 mA at 1.8 V. The run starts from the state that a long power-down leaves, with FILT at the VMID level and C1 discharged (Design notes, "Wake start from a floating FILT"). tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width, ripple and line skew, after each wake run. The line skew is the largest mean offset, over the locked periods, between an edge of UP or DN and the opposite edge of its complement, positive where the complement is late. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
+Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). The deck checks averages between the same crossings of REF every 20 ns of simulated time and stops once they have stayed within 1.7 mV for 101 ns, because its averages while the run is stopped can differ from those of the finished record by up to 0.25 mV (Design notes, "Wake run stopped before its lock had held"). A lock that leaves less than 100 ns of locked record gives no figure, and the 740 ns record leaves that for a lock up to about 615 ns after the release. The wander figures are the rms and the largest deviation of the averages from their target after lock. The supply current is averaged over the last 46 locked reference periods, and it carries an estimate of the clock power of the co-simulated sequencer, which draws no supply current of its own: twelve dfrtp clock pins at 0.041 pJ a cycle each from the kit's tt_025C_1v80 Liberty (about 12.5 fF of switched capacitance), scaled with the supply, about 0.12 mA at 1.8 V. The run starts from the state that a long power-down leaves, with FILT at the VMID level and C1 discharged (Design notes, "Wake start from a floating FILT"). tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width, ripple and line skew, after each wake run. The line skew is the largest mean offset, over the locked periods, between an edge of UP or DN and the opposite edge of its complement, positive where the complement is late. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
 
 The time-step setting of the wake bench is recorded in runs/wake_step.csv, which `make wake-step` writes from wake runs at tt_1v80_27 and ss_1v62_m40 at both offsets for each setting in STEP_SETTINGS (name, reltol, step cap and other deck parameters such as device bypass), with the lock, its distance from the run at the finest reference setting of the same commit, the wander, the data rows and the CPU time of each run from GNU time. Runs of other commits stay in the file, so each row names its commit. See Design notes, "Lock figure and the time grid".
 
@@ -130,7 +130,7 @@ The pfd bench runs the PFD into the extracted core with the pump outputs held at
 
 The pump bench ramps FILT slowly in one transient rather than sweeping it at DC, because in the HSPICE compatibility mode of the sign-off runs every DC point starts cold and needs gmin stepping. The 27 points lie on the PWL corners of the ramp, at every 0.1 V, and match the DC sweep within 0.01 uA.
 
-The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. runs/phase_sweep_tt_1v80_27.csv (lock from 217 to 329 ns) and runs/phase_sweep_ff_1v98_85.csv (214 to 380 ns) were made on commit a179cff with the merged extracted core, and the wake bench runs their worst phase, 0.375 of a divided period (ff_1v98_85, -5 MHz). The two sweeps took 417 CPU-minutes for 32 runs, with `make crossed` sharing the machine. In one run of the sweep at tt_1v80_27 (+5 MHz, phase 0.0) the figure script failed, because it was being edited while the simulation ran. The script as committed then was run again on the same waveforms, and the record was written from the sweep's output with that line replaced, by the procedures of tcl/phase_sweep.tcl.
+The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. runs/phase_sweep_tt_1v80_27.csv (lock from 217 to 329 ns) and runs/phase_sweep_ff_1v98_85.csv (214 to 380 ns) were made on commit a179cff with the merged extracted core, and the wake bench runs their worst phase, 0.375 of a divided period (ff_1v98_85, -5 MHz). The two sweeps took 417 CPU-minutes for 32 runs, with `make crossed` sharing the machine. In one run of the sweep at tt_1v80_27 (+5 MHz, phase 0.0) the figure script failed, because it was being edited while the simulation ran. The script as committed then was run again on the same waveforms, and the record was written from the sweep's output with that line replaced, by the procedures of tcl/phase_sweep.tcl. `make phase-sweep-cold` runs the same sweep at the transistors and passives of ff_1v98_85 at -40 C, at 16 start phases and at 0.275, and records it in runs/phase_sweep_ff_1v98_85_m40.csv. On 1db2988 every run locks, between 404.3 and 528.4 ns at -5 MHz and between 390.8 and 488.3 ns at +5 MHz, the slowest at -5 MHz and phase 0.275 (220 CPU-minutes for the 34 runs with eight at once and other runs sharing the machine). The row lock_fast_cold keeps the case +5 MHz, phase 0.625, where the network before locked at 611.9 ns.
 
 ## Planted faults
 
@@ -140,7 +140,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|---|
 | clock_gate_open | the sequencer clock gate's power-down input tied to VSS, so REF clocks the sequencer's clock pins in power-down | powerdown_current |
 | assist_sink_finger | two fingers of the assist pump's NMOS sinks drawn at L = 0.8 um | lvs of signoff/pump_pair.toml |
-| r1_short | R1 drawn at a tenth of its length, about 1.1 kOhm with its contact ends | loop_phase_margin (9.1 to 22.4 deg on the model with the parameter files of 2bc10c3 and R1 scaled by that ratio; Design notes, "R1 fault aimed at the chirp") |
+| r1_short | R1 drawn at a tenth of its length, about 1.1 kOhm with its contact ends | loop_phase_margin (13.8 to 30.5 deg on the model with the parameter files of this network and R1 scaled by that ratio; Design notes, "R1 fault aimed at the chirp") |
 | pumps_before_preset | the end of the pump wait decoded before the end of the bias wait, so PUMP_EN rises before PRESET falls | sequencer_bench_failures |
 
 ## Model
@@ -160,9 +160,9 @@ model/loop_model.sv is a real-number model of the whole loop in SystemVerilog, r
 
 The model bench (tcl/model_bench.tcl) makes the block runs below at its corner, writes params.txt, and runs model/gain_bench.sv (the loop gain from 100 kHz to 1 GHz at 450 and 462.5 MHz, from which tcl/model_figures.tcl takes the crossover phase margin and the closed-loop -3 dB bandwidth) and model/chirp_bench.sv (four 1 us ramps between 450 and 462.5 MHz after 1.2 us at 450 MHz, and the largest deviation of the per-period means of VTUNE from each ramp's least-squares line over its central 80 %, in % of the 0.8 V span). It leaves loop_gain_low.txt, loop_gain_high.txt and chirp.txt for the datasheet. model/lock_bench.sv runs the sequencer and the model from PD release as the wake deck does, through model/sequenced_loop.sv, which gives the sequencer's outputs 0.9 ns after the clock edge and which the chirp bench shares, and its lock is taken by the wake bench's rule. `make model BENCH=lock|chirp|gain CORNER=...` runs one of them from model/params_CORNER.txt, and `make model BENCH=phases` sweeps eight start phases at both offsets at every corner into runs/model_phases.csv.
 
-With the parameter files of 2bc10c3 the model locks at start phase 0.375 in 362.2, 333.4, 340.0 and 362.2 ns at -5 MHz and in 278.0, 282.4, 267.2 and 325.7 ns at +5 MHz (tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85, `make model BENCH=lock`). The model bench runs the -5 MHz case at its corner and prints it as model_lock_ns, which no row reads, for the datasheet's plot beside the transistors.
+With the parameter files of the present network the model locks at start phase 0.375 in 388.8, 413.1, 402.1 and 337.8 ns at -5 MHz and in 353.9, 358.2, 323.6 and 310.5 ns at +5 MHz (tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85, `make model BENCH=lock`). The model bench runs the -5 MHz case at its corner and prints it as model_lock_ns, which no row reads, for the datasheet's plot beside the transistors.
 
-The model's sweep of start phases (runs/model_phases.csv, committed with 3d8b042, 12 CPU-minutes) is of the earlier network (R1 = 12.0 kOhm) and has not been run again. On that network it ranked tt_1v80_27 at +5 MHz and phase 0.875 slowest among the runs that lock (436.3 ns), and at ff_1v98_85 and +5 MHz it did not lock within 900 ns at phases 0.0, 0.625, 0.75 and 0.875: FILT swings from rail to rail in a limit cycle. The transistors lock at ff_1v98_85, +5 MHz and phase 0.0 in 304.0 ns (`signoff sim ... wake --at start_phase=0` on the wake deck of ea9a164), and at tt_1v80_27, +5 MHz and phase 0.875 in 340.9 ns, where the model gave 436.3 ns. The model's start from the rails is therefore not trusted to rank the phases, and the wake bench stays at 0.375 (Design notes, "Model start from the rails").
+The model's sweep of start phases (runs/model_phases.csv, `make model BENCH=phases` with the parameter files of 1db2988, 4.5 CPU-minutes) locks in every run, from 236.8 to 437.5 ns, the slowest at ss_1v62_m40, -5 MHz and phase 0.25. On the earlier network the model did not lock within 900 ns at ff_1v98_85 and +5 MHz at four phases, because its OTA drove X through C2 while FILT sat at its clamp, which the model no longer does (Design notes, "Model start from the rails"). The model's ranking has not been compared with the transistors' on this network, and the wake bench stays at phase 0.375.
 
 The model takes its parameters from block runs at the corner that it models. `blocks::characterise` in tcl/model_blocks.tcl writes each deck of the table below into a folder, with the corner's header and netlist included after its title line, runs it in ngspice on one thread and writes the parameter file (one entry a line, tables as repeated names). The pump core is the merged extraction and every other block is its schematic, as in the sign-off benches. A failed run, an error in a log, a missing column or figure and a number that does not parse each stop it with an error. `make model-params CORNER=...` runs it once through a configuration of its own, build/model/params_CORNER.toml, which copies the include, library, cells and spice settings of signoff/loopfilter.toml and adds one command bench that no row reads. It writes model/params_CORNER.txt.
 
@@ -180,17 +180,17 @@ Capacitances are read at 1 MHz. R1 and C1 are separated exactly from the admitta
 
 ota.sp leaves out the pumps, replica amplifiers and dump followers, which draw no DC current at FILT while the pumps idle, because with them each operating point there cost 1.5 to 4 CPU-s. Their admittance at FILT comes from nodes.sp.
 
-The figures below are from `make model-params` on commit 2bc10c3, whose parameter files 5d89625 commits. The pump currents are at 0.9 V. The slope and the balance of pfd_charge are its least-squares fit against the phase offset and the offset at which the fit gives no charge, and they agree with the pfd bench (Results). cfilt holds the 0.3 pF capacitor CF of the network.
+The figures below are from `make model-params` on commit 1db2988, the committed parameter files. The pump currents are at 0.9 V. The slope and the balance of pfd_charge are its least-squares fit against the phase offset and the offset at which the fit gives no charge, and they agree with the pfd bench (Results). cx holds the 0.49 pF capacitor CX of the network and cfilt its 0.3 pF capacitor CF.
 
 | Parameter | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
 |---|---|---|---|---|
-| r1 | 6.61 kOhm | 7.21 kOhm | 7.64 kOhm | 5.92 kOhm |
-| c1, c2 | 6.293, 0.173 pF | 7.075, 0.197 pF | 7.075, 0.197 pF | 5.554, 0.151 pF |
-| cx, cfilt | 310, 714 fF | 323, 808 fF | 320, 787 fF | 296, 655 fF |
+| r1 | 6.31 kOhm | 6.87 kOhm | 7.28 kOhm | 5.64 kOhm |
+| c1, c2 | 10.49, 0.227 pF | 11.79, 0.257 pF | 11.79, 0.257 pF | 9.257, 0.198 pF |
+| cx, cfilt | 808, 729 fF | 884, 824 fF | 880, 803 fF | 735, 671 fF |
 | main pump sink (up) and source (dn) | 526.7, 526.8 uA | 502.1, 501.2 uA | 525.2, 524.5 uA | 533.1, 533.3 uA |
 | ota_gm | 3.65 mS | 4.31 mS | 3.18 mS | 2.82 mS |
 | ota_gain at 0.3, 0.5, 0.9, 1.3, 1.5 V | 123, 333, 305, 228, 145 | 218, 355, 306, 180, 12 | 101, 311, 279, 149, 9 | 86, 267, 268, 219, 180 |
-| ota_pole, ota_pole2 | 250 kHz, 568 MHz | 258 kHz, 608 MHz | 209 kHz, 469 MHz | 251 kHz, 573 MHz |
+| ota_pole, ota_pole2 | 156 kHz, 579 MHz | 162 kHz, 623 MHz | 131 kHz, 479 MHz | 157 kHz, 584 MHz |
 | ota_isource, ota_isink | 381, 341 uA | 271, 315 uA | 320, 310 uA | 379, 342 uA |
 | filt_min, filt_max | 0.00, 1.800 V | 0.00, 1.620 V | 0.00, 1.620 V | 0.00, 1.980 V |
 | buffer_bw, buffer_slew | 454 MHz, 90 V/us | 532 MHz, 70 V/us | 374 MHz, 81 V/us | 336 MHz, 109 V/us |
@@ -225,8 +225,8 @@ tb/wake_sequencer_reset_tb.sv starts three sequencers with every output unknown 
 |---|---|
 | checks | 555 |
 | failures | 0 |
-| lock at 461.25 MHz | 418.97 ns after the release (READY at 137.13 ns) |
-| lock at 451.25 MHz | 335.18 ns after the release (READY at 140.17 ns) |
+| lock at 461.25 MHz | 453.66 ns after the release (READY at 137.13 ns) |
+| lock at 451.25 MHz | 379.50 ns after the release (READY at 140.17 ns) |
 | reset_unknowns | 0 |
 | CPU time | 68 to 86 s for the bench, nearly all of it in the model's 5 ps steps, under 0.1 s for the reset test |
 
@@ -266,6 +266,7 @@ The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icar
 | `make lvs` | DRC, LVS and extraction of the pump core through signoff |
 | `make layout-png` | the picture doc/pump_pair_layout.png, through KLayout |
 | `make phase-sweep CORNER=tt_1v80_27` | the start-phase sweep |
+| `make phase-sweep-cold JOBS=8` | the start-phase sweep at fast transistors, 1.98 V and -40 C, runs/phase_sweep_ff_1v98_85_m40.csv |
 | `make crossed` | the crossed corners |
 | `make model-params CORNER=tt_1v80_27` | the block runs of the loop model at one corner, model/params_CORNER.txt |
 | `make model BENCH=lock CORNER=tt_1v80_27` | the model's lock from model/params_CORNER.txt (OFFSET=-5e6, PHASE=0.375); BENCH=chirp and BENCH=gain print the chirp deviation and the loop figures |
