@@ -49,7 +49,7 @@ NVCO VTUNE FB VDD 0 vcodiv
 
 * power-down held long: the preset has discharged C1 and holds FILT at VMID. The co-simulated sequencer's outputs
 * start at 0, so without this the preset is open in the operating point and FILT floats.
-.ic v(xdut.filt)=0.9
+.ic v(xdut.xcore.filt)=0.9
 
 * time-step setting: reltol, step cap, device bypass and the truncation factor (0: the 1 that ngspice sets with
 * xspice devices); runs/wake_step.csv holds the convergence record
@@ -66,7 +66,7 @@ NVCO VTUNE FB VDD 0 vcodiv
 .csparam vdd={vdd}
 
 .control
-save v(vtune) v(ref) v(pd) v(xdut.up) v(xdut.dn) v(xdut.upb) v(xdut.dnb) v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc) i(vdd)
+save v(vtune) v(ref) v(pd) v(xdut.xcore.up) v(xdut.xcore.dn) v(xdut.xcore.upb) v(xdut.xcore.dnb) v(xdut.preset) v(xdut.xcore.pg_m) v(xdut.xcore.pg_a) v(xdut.xcore.dmp_m) v(vmid) v(xdut.xcore.dmp_a) v(xdut.xcore.filt) v(xdut.xcore.nb) v(xdut.xcore.nc) i(vdd)
 option reltol=$&wake_reltol
 if wake_bypass > 0
   option bypass=1
@@ -138,7 +138,7 @@ echo "data_rows = $&data_rows"
 rusage totcputime
 set wr_singlescale
 set wr_vecnames
-wrdata wake_lock.txt v(ref) v(pd) v(vtune) v(xdut.up) v(xdut.dn) v(xdut.upb) v(xdut.dnb)
-wrdata wake_start.txt v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.nb) v(xdut.nc)
+wrdata wake_lock.txt v(ref) v(pd) v(vtune) v(xdut.xcore.up) v(xdut.xcore.dn) v(xdut.xcore.upb) v(xdut.xcore.dnb)
+wrdata wake_start.txt v(xdut.preset) v(xdut.xcore.pg_m) v(xdut.xcore.pg_a) v(xdut.xcore.dmp_m) v(vmid) v(xdut.xcore.dmp_a) v(xdut.xcore.filt) v(xdut.xcore.nb) v(xdut.xcore.nc)
 .endc
 .end

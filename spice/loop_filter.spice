@@ -18,6 +18,20 @@ XBEB BIAS_EN VSS VSS VDD VDD BIAS_ENB sky130_fd_sc_hd__inv_2
 XBU PUMA VSS VSS VDD VDD PUMP_EN sky130_fd_sc_hd__buf_2
 XBR RDYA VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_4
 
+XCORE VDD VSS REF FB IBIAS VMID VTUNE BIAS_EN BIAS_ENB PUMP_EN PRESET PRESETB loop_core
+
+* estimated wire loads of the sequencer outputs
+CWE BIAS_EN VSS 40f
+CWP PRESET VSS 30f
+CWPB PRESETB VSS 30f
+CWQ PUMP_EN VSS 20f
+CWEB BIAS_ENB VSS 20f
+.ends
+
+* the analog loop with its enables as ports; the step bench drives them in lock
+.subckt loop_core VDD VSS REF FB IBIAS VMID VTUNE BIAS_EN BIAS_ENB PUMP_EN PRESET PRESETB
+
+
 XBIAS VDD VSS BIAS_EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA IB_PFD bias
 XPFD VDD VSS BIAS_EN PUMP_EN REF FB UP UPB DN DNB IB_PFD pfd
 
@@ -69,9 +83,4 @@ CWNB NB VSS 3f
 CWNC NC VSS 3f
 CWR REF VSS 20f
 CWB FB VSS 20f
-CWE BIAS_EN VSS 40f
-CWP PRESET VSS 30f
-CWPB PRESETB VSS 30f
-CWQ PUMP_EN VSS 20f
-CWEB BIAS_ENB VSS 20f
 .ends

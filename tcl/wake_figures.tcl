@@ -64,7 +64,7 @@ proc wake::reset_ps {table vdd} {
     lassign [locked_window $table $vdd] first last periods
     set times [waveform::column $table time]
     set half [expr {0.5 * $vdd}]
-    set lines [dict create UP [waveform::column $table v(xdut.up)] DN [waveform::column $table v(xdut.dn)]]
+    set lines [dict create UP [waveform::column $table v(xdut.xcore.up)] DN [waveform::column $table v(xdut.xcore.dn)]]
 
     # every locked period must carry a pulse on each line
     dict for {name values} $lines {
@@ -90,8 +90,8 @@ proc wake::skew_ps {table vdd} {
     set half [expr {0.5 * $vdd}]
     set worst 0.0
     foreach {line complement} {UP UPB DN DNB} {
-        set values [waveform::column $table v(xdut.[string tolower $line])]
-        set inverse [waveform::column $table v(xdut.[string tolower $complement])]
+        set values [waveform::column $table v(xdut.xcore.[string tolower $line])]
+        set inverse [waveform::column $table v(xdut.xcore.[string tolower $complement])]
         foreach {direction opposite} {rise fall fall rise} {
             set others [waveform::crossings $times $inverse $half $opposite]
             if {[llength $others] == 0} {
@@ -157,10 +157,10 @@ proc wake::bias_margin_ns {table vdd} {
     }
     set stop [expr {[lindex $release 0] - $release_lead}]
     set signals [dict create]
-    foreach name {v(xdut.pg_m) v(xdut.pg_a) v(xdut.nb) v(xdut.nc)} {
+    foreach name {v(xdut.xcore.pg_m) v(xdut.xcore.pg_a) v(xdut.xcore.nb) v(xdut.xcore.nc)} {
         dict set signals $name [waveform::column $table $name]
     }
-    foreach {follower input} {v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt) v(xdut.filt) v(vmid)} {
+    foreach {follower input} {v(xdut.xcore.dmp_m) v(vmid) v(xdut.xcore.dmp_a) v(xdut.xcore.filt) v(xdut.xcore.filt) v(vmid)} {
         dict set signals "$follower-$input" [lmap a [waveform::column $table $follower] b [waveform::column $table $input] {expr {$a - $b}}]
     }
     set latest ""

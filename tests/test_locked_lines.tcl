@@ -13,8 +13,8 @@ proc line_level {tau on off} {
 # ripple, and pump lines that switch from the acquisition pulses to the locked pulses at 200 ns, each with
 # its complement delayed by skew
 proc locked_table {locked_up locked_dn {skew 0.0}} {
-    set lines {v(xdut.up) v(xdut.dn)}
-    set complements {v(xdut.upb) v(xdut.dnb)}
+    set lines {v(xdut.xcore.up) v(xdut.xcore.dn)}
+    set complements {v(xdut.xcore.upb) v(xdut.xcore.dnb)}
     set fref 461.25e6
     set pi [expr {acos(-1)}]
     set target [waveform::tune_target $fref]
@@ -82,8 +82,8 @@ test reset-flat-line {a pump line that never rises in lock fails} -body {
 } -returnCodes error -match glob -result {*DN rises 0 times*}
 
 test reset-missing-line {a record without the DN line fails} -body {
-    wake::reset_ps [dict remove $base v(xdut.dn)] 1.8
-} -returnCodes error -match glob -result {*no column v(xdut.dn)*}
+    wake::reset_ps [dict remove $base v(xdut.xcore.dn)] 1.8
+} -returnCodes error -match glob -result {*no column v(xdut.xcore.dn)*}
 
 test skew-aligned {complements that switch with their lines read no skew} -body {
     near [wake::skew_ps $base 1.8] 0 0.5
@@ -99,13 +99,13 @@ test skew-early {complements 20 ps early read -20 ps} -body {
 
 test skew-stuck-complement {a complement that never switches fails} -body {
     set table $base
-    dict set table v(xdut.dnb) [lrepeat [llength [dict get $base time]] 1.8]
+    dict set table v(xdut.xcore.dnb) [lrepeat [llength [dict get $base time]] 1.8]
     wake::skew_ps $table 1.8
 } -returnCodes error -match glob -result {*DNB never switches*}
 
 test skew-missing-complement {a record without UPB fails} -body {
-    wake::skew_ps [dict remove $base v(xdut.upb)] 1.8
-} -returnCodes error -match glob -result {*no column v(xdut.upb)*}
+    wake::skew_ps [dict remove $base v(xdut.xcore.upb)] 1.8
+} -returnCodes error -match glob -result {*no column v(xdut.xcore.upb)*}
 
 # the locked periods start at 226.5 ns, where the settling term is 2 mV
 test ripple-locked {50 mV of ripple in lock reads 100 mV peak to peak plus the last 2 mV of settling} -body {

@@ -60,21 +60,21 @@ test period-average {mean of a ramp over each period is its midpoint} -body {
 # preset falls at 100 ns; each signal settles exponentially from its start time
 proc start_table {tau_m tau_a} {
     set table [dict create]
-    foreach name {time v(xdut.preset) v(xdut.pg_m) v(xdut.pg_a) v(xdut.nb) v(xdut.nc) v(xdut.dmp_m) v(vmid) v(xdut.dmp_a) v(xdut.filt)} {
+    foreach name {time v(xdut.preset) v(xdut.xcore.pg_m) v(xdut.xcore.pg_a) v(xdut.xcore.nb) v(xdut.xcore.nc) v(xdut.xcore.dmp_m) v(vmid) v(xdut.xcore.dmp_a) v(xdut.xcore.filt)} {
         dict set table $name {}
     }
     for {set k 0} {$k <= 1500} {incr k} {
         set t [expr {$k * 0.1e-9}]
         dict lappend table time $t
         dict lappend table v(xdut.preset) [expr {$t < 100e-9 ? 1.8 : 0.0}]
-        dict lappend table v(xdut.pg_m) [expr {0.7 + 1.0 * exp(-$t / $tau_m)}]
-        dict lappend table v(xdut.pg_a) [expr {0.7 + 1.0 * exp(-$t / $tau_a)}]
-        dict lappend table v(xdut.nb) 0.75
-        dict lappend table v(xdut.nc) 0.95
-        dict lappend table v(xdut.dmp_m) 0.9
+        dict lappend table v(xdut.xcore.pg_m) [expr {0.7 + 1.0 * exp(-$t / $tau_m)}]
+        dict lappend table v(xdut.xcore.pg_a) [expr {0.7 + 1.0 * exp(-$t / $tau_a)}]
+        dict lappend table v(xdut.xcore.nb) 0.75
+        dict lappend table v(xdut.xcore.nc) 0.95
+        dict lappend table v(xdut.xcore.dmp_m) 0.9
         dict lappend table v(vmid) 0.9
-        dict lappend table v(xdut.dmp_a) 0.9
-        dict lappend table v(xdut.filt) 0.9
+        dict lappend table v(xdut.xcore.dmp_a) 0.9
+        dict lappend table v(xdut.xcore.filt) 0.9
     }
     return $table
 }
@@ -97,25 +97,25 @@ test margin-negative {a loop still moving at the preset release gives a negative
 test margin-dump-difference {a dump node is judged against its own input, not against ground} -body {
     set table [start_table 2e-9 2e-9]
     set times [dict get $table time]
-    dict set table v(xdut.dmp_a) [lmap t $times {expr {0.9 + 1.0 * exp(-$t / 8e-9)}}]
-    dict set table v(xdut.filt) [lmap t $times {expr {0.9}}]
+    dict set table v(xdut.xcore.dmp_a) [lmap t $times {expr {0.9 + 1.0 * exp(-$t / 8e-9)}}]
+    dict set table v(xdut.xcore.filt) [lmap t $times {expr {0.9}}]
     near [wake::bias_margin_ns $table 1.8] $margin_slow 0.3
 } -result 1
 
 test margin-follows-input {a dump node that tracks a moving input is settled} -body {
     set table [start_table 2e-9 2e-9]
     set times [dict get $table time]
-    dict set table v(xdut.dmp_m) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
+    dict set table v(xdut.xcore.dmp_m) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
     dict set table v(vmid) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
-    dict set table v(xdut.filt) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
-    dict set table v(xdut.dmp_a) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
+    dict set table v(xdut.xcore.filt) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
+    dict set table v(xdut.xcore.dmp_a) [lmap t $times {expr {0.9 + 0.3 * exp(-$t / 8e-9)}}]
     near [wake::bias_margin_ns $table 1.8] [expr {100 - 0.5 - 2 * log(200) - 10}] 0.3
 } -result 1
 
 test margin-release-step {a step that the preset switch puts on FILT just before PRESET crosses mid-supply is not counted} -body {
     set table [start_table 8e-9 2e-9]
     set times [dict get $table time]
-    dict set table v(xdut.filt) [lmap t $times {expr {$t < 99.8e-9 ? 0.9 : 0.88}}]
+    dict set table v(xdut.xcore.filt) [lmap t $times {expr {$t < 99.8e-9 ? 0.9 : 0.88}}]
     near [wake::bias_margin_ns $table 1.8] $margin_slow 0.3
 } -result 1
 
