@@ -320,3 +320,46 @@ A larger C2 lowers the loop's own margin at ss_1v62_85, where the held gain of 1
 At fast transistors, 1.98 V and -40 C the wake bench on 1db2988 locks in 466.6 ns at +5 MHz and phase 0.625, and `make phase-sweep-cold` (17 start phases at both offsets, runs/phase_sweep_ff_1v98_85_m40.csv, 220 CPU-minutes for 34 runs with eight at once and other runs sharing the machine) puts every lock between 404.3 and 528.4 ns at -5 MHz and between 390.8 and 488.3 ns at +5 MHz, the slowest at -5 MHz and phase 0.275. At reltol 5e-5 the +5 MHz, phase 0.625 case locks at the same 466.64 ns, but the -5 MHz, phase 0.275 case locks at 495.13 ns, 33.2 ns earlier than at the CI setting, because its tail meets the 2 mV band at a shallow angle (signoff sim on a copy of 1db2988). At the four corners and phase 0.375 the locks are 323.6 to 455.2 ns, and at phase 0.625 342.2 to 424.2 ns.
 
 The larger C1 has costs. Its slower tail lengthens the lock at start phase 0.375 at the slow corners from 306.2 to 326.7 ns to 362.6 to 391.0 ns and at tt_1v80_27, +5 MHz from 291.0 to 377.8 ns, the model's chirp deviation rises from 0.21 to 0.64 % at tt_1v80_27 (limit 1 %), the model's bandwidth falls from 17.6 to 15.6 MHz at ff_1v98_85 (limit 12 MHz), and the tuning-noise estimate rises from 0.036 to 0.059 nV/rtHz. The capacitor at X lowers the static offset that the loop needs (the free-output deck's balance moves from -92.7 to -48.2 ps at ff_1v98_85, FILT = 0.5 V), so the locked ripple at the four corners falls from 87.1 to 54.9 mV at its worst (90.7 mV at -40 C, -5 MHz), and the model's lock moves to within 0.6 % of the transistors' at tt_1v80_27 and 25.8 % at ff_1v98_85 (14.2 and 28.1 % before).
+
+Loop margin of the circuit at ss_1v62_85
+----------------------------------------
+
+The model bench judges loop_phase_margin with the detector gain of the pfd bench, which holds X and FILT, and gave 51.15 deg at ss_1v62_85 on d2feddd. The step bench measures the loop itself: the whole loop on transistors with the extracted pump core is locked at 462.1 or 450.4 MHz, REF steps by 0.4 MHz to the end of the tuning range, and the per-period means of VTUNE over the next 260 ns give the closed loop H and the loop gain H / (1 - H). On 11b2faa it read 45.56 deg at the 1.3 V end and 47.92 deg at the 0.5 V end at ss_1v62_85, crossing over at 23.5 and 24.0 MHz (signoff sim of the step bench; 45.40 deg at reltol 5e-5). At ss_1v62_m40 it read 52.67 and 55.91 deg (signoff sim on a copy with the same circuit).
+
+The cause is the detector. At ss_1v62_85 the pfd bench gave 1.42 fC/ps of charge per picosecond of phase error against 0.69 fC/ps at tt_1v80_27. Its reset lasted 202 ps there, so each line pulse was little wider than its own edges. The difference of the UP and DN high times then moved by 1.73 ps for each picosecond of phase error, and the pump core gave 1.55 times its current per picosecond of pulse difference. The crossover sat near 24 MHz, where the detector and the pumps lag by more than the half period that the model allows for them.
+
+The ramp capacitor of the PFD sets the reset width. The pfd bench at each size (signoff sim of the pfd bench at the four corners on 11b2faa with each ramp):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 19 19
+
+   * - Ramp capacitor
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ss_1v62_85
+     - ff_1v98_85
+   * - 4 um square (built before)
+     - 0.693 fC/ps, 222 ps
+     - 1.135 fC/ps, 245 ps
+     - 1.419 fC/ps, 202 ps
+     - 0.681 fC/ps, 225 ps
+   * - 4.8 um square
+     - 0.649 fC/ps, 264 ps
+     - 0.752 fC/ps, 300 ps
+     - 0.894 fC/ps, 259 ps
+     - 0.657 fC/ps, 261 ps
+   * - 5 um square (built)
+     - 0.641 fC/ps, 275 ps
+     - 0.705 fC/ps, 314 ps
+     - 0.818 fC/ps, 272 ps
+     - 0.654 fC/ps, 270 ps
+   * - 5.6 um square
+     - 0.625 fC/ps, 308 ps
+     - 0.623 fC/ps, 356 ps
+     - 0.689 fC/ps, 310 ps
+     - 0.647 fC/ps, 300 ps
+
+The wider ramp also lowers the gain at tt_1v80_27 and ff_1v98_85 by 7.5 and 4 %. The loop's speed there sets its chirp deviation, so R1 went from 12.25 to 13.3 um (6.3 to 6.8 kOhm at tt_1v80_27) to restore it. With R1 at 12.8 um the step bench gave 53.26 deg at ss_1v62_85 and an in-situ bandwidth at the 1.3 V end of 14.13 MHz at tt_1v80_27 and 11.95 MHz at ff_1v98_85, against 16.08 and 13.03 MHz before the change. The larger R1 puts the zero further below the crossover, which also raises the margin at ss_1v62_85.
+
+With the 5 um ramp and R1 at 13.3 um, `make step-sweep` (runs/step_margin.csv) gives 54.90 to 63.34 deg at the four corners, the least at ss_1v62_85 and the 1.3 V end. The closed-loop bandwidth at the 0.5 V end, which loop_gain_in_situ in signoff/pending lists, reads 11.95 MHz at tt_1v80_27 and 9.51 MHz at ff_1v98_85, against 11.92 and 9.30 MHz before the change on the same bench. At the 1.3 V end it reads 14.89 and 12.36 MHz, against 16.08 and 13.03 MHz. The reset now lasts 270 to 314 ps on the pfd bench, against the 150 to 250 ps of the architecture (signoff/pending, pfd_reset_window). The OTA keeps 50.1 deg in its network at ff_1v98_85 (stability bench).

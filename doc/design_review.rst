@@ -215,3 +215,8 @@ The feedback network was changed after the model's first runs, because the detec
      - medium
      - CX 0.49 pF, C2 0.23 pF, C1 10.5 pF, R1 6.3 kOhm.
      - row lock_fast_cold; make phase-sweep-cold
+   * - 32
+     - Transistor loop margin 45.6 deg at ss_1v62_85: twice the typical detector charge per ps, pulses little wider than their edges.
+     - high
+     - 5 um ramp capacitor (reset 270 to 314 ps), R1 13.3 um: 54.9 deg.
+     - row loop_margin_in_situ; make step-sweep

@@ -1,9 +1,9 @@
 .subckt filter_network X FILT VSS
 
-* r1: 6.3 kohm at tt, 18 squares; the detector gives 1.4 to 2.8 times the charge of a 500 ua pump per ps
-XR1 X NZ VSS sky130_fd_pr__res_high_po w=0.69 l=12.25
+* r1: 6.8 kohm at tt, 19.3 squares; the detector gives 1.3 times the charge of a 500 ua pump per ps at tt and ff
+XR1 X NZ VSS sky130_fd_pr__res_high_po w=0.69 l=13.3
 
-* c1: 10.5 pF in ten units, zero at 2.4 MHz, bottom plates on FILT. The detector's gain in the loop is lowest at
+* c1: 10.5 pF in ten units, zero at 2.2 MHz, bottom plates on FILT. The detector's gain in the loop is lowest at
 * the fast corners, and the low zero gives them their damping.
 XC1A NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1B NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75

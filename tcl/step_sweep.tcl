@@ -1,7 +1,7 @@
 # loop crossover and margin of the step bench at each corner and both ends of the tuning range
 source [file join [file dirname [info script]] csv.tcl]
 namespace eval stepsweep {
-    variable fields {crossover_mhz margin_deg peaking_db}
+    variable fields {crossover_mhz margin_deg peaking_db bandwidth_mhz}
 }
 
 # one record a run: {corner offset crossover margin peaking}, "none" for each figure of a run that gave none

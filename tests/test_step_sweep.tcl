@@ -5,7 +5,7 @@ set output [slurp [file join $cases step_sweep_output.txt]]
 
 test parse-runs {each run's figures, none for the run that gave none} -body {
     stepsweep::parse $output
-} -result {{ss_1v62_85 -5850000.0 21.40 45.80 2.80} {ss_1v62_85 5850000.0 20.80 47.20 2.60} {tt_1v80_27 5850000.0 none none none}}
+} -result {{ss_1v62_85 -5850000.0 21.40 45.80 2.80 55.95} {ss_1v62_85 5850000.0 20.80 47.20 2.60 51.13} {tt_1v80_27 5850000.0 none none none none}}
 
 test worst-failed {a run without a figure is the worst} -body {
     stepsweep::worst [stepsweep::parse $output]
@@ -27,6 +27,6 @@ test write-sorted {the record file is sorted by corner and offset} -body {
     set path [file join [temporaryDirectory] step.csv]
     stepsweep::write $path [lreverse [stepsweep::parse $output]]
     lrange [split [string trim [slurp $path]] \n] 1 end
-} -result {corner,ref_offset_hz,crossover_mhz,margin_deg,peaking_db ss_1v62_85,-5850000.0,21.40,45.80,2.80 ss_1v62_85,5850000.0,20.80,47.20,2.60 tt_1v80_27,5850000.0,none,none,none}
+} -result {corner,ref_offset_hz,crossover_mhz,margin_deg,peaking_db,bandwidth_mhz ss_1v62_85,-5850000.0,21.40,45.80,2.80,55.95 ss_1v62_85,5850000.0,20.80,47.20,2.60,51.13 tt_1v80_27,5850000.0,none,none,none,none}
 
 cleanupTests

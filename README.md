@@ -91,7 +91,7 @@ One subcircuit a file in spice/. The top level spice/loop_filter.spice holds the
 | ota | VDD VSS EN INP INN OUT IB | current-mirror OTA, lvt NMOS input pair |
 | tune_buffer | VDD VSS EN INP INN OUT IB | two-stage Miller amplifier, complementary input |
 | bias | VDD VSS EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA IB_PFD | mirrors from IBIAS, gated by BIAS_EN |
-| filter_network | X FILT VSS | R1 = 6.3 kOhm of res_high_po, C1 = 10.5 pF and C2 = 0.23 pF of cap_mim_m3_1, bottom plates on FILT, CF = 0.3 pF from FILT to VSS and CX = 0.49 pF from X to VSS, with the wire loads of X, FILT and the R1 to C1 node |
+| filter_network | X FILT VSS | R1 = 6.8 kOhm of res_high_po, C1 = 10.5 pF and C2 = 0.23 pF of cap_mim_m3_1, bottom plates on FILT, CF = 0.3 pF from FILT to VSS and CX = 0.49 pF from X to VSS, with the wire loads of X, FILT and the R1 to C1 node |
 
 The PFD has a second enable, INEN, because BIAS_EN ungates its inputs while PUMP_EN releases only its reset. The tuning buffer and the dump follower bring out their inverting input (INN), and the replica amplifier the far end of its compensation capacitor (COMP), which the top level ties back, so that the stability testbench can break each loop at a gate. In power-down X and VTUNE are tied to VMID and FILT to X, and once BIAS_EN rises only the FILT to X switch stays closed until PRESET falls, so the enabled OTA holds FILT and X at VMID as a follower (see Design notes).
 
@@ -114,6 +114,7 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 | Bench | What it runs | Figures |
 |---|---|---|
 | wake | transient of the whole macro from power-down release at reltol 2e-4 and a 50 ps step cap, stopped once locked for 101 ns (740 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv |
+| step | the analog loop (loop_core) with the sequencer's locked outputs, started near lock at 462.1 or 450.4 MHz, REF stepped by 0.4 MHz to the end of the tuning range after 160 periods and 260 ns recorded, reltol 2e-4 | crossover_mhz, margin_deg, peaking_db and bandwidth_mhz of H / (1 - H), where H is the transform of the per-period means of VTUNE after the step (tcl/step_figures.tcl) |
 | pump | FILT ramped 0.5 to 1.3 V at 0.1 V/ms in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua |
 | noise | .noise of the OTA and of the buffer as followers at 0.5, 0.9 and 1.3 V | input_nv (ota_nv and buffer_nv) |
 | stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V, each by combined voltage and current injection at the amplifier's input gate | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
@@ -140,7 +141,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|---|
 | clock_gate_open | the sequencer clock gate's power-down input tied to VSS, so REF clocks the sequencer's clock pins in power-down | powerdown_current |
 | assist_sink_finger | two fingers of the assist pump's NMOS sinks drawn at L = 0.8 um | lvs of signoff/pump_pair.toml |
-| r1_short | R1 drawn at a tenth of its length, about 1.1 kOhm with its contact ends | loop_phase_margin (13.8 to 30.5 deg on the model with the parameter files of this network and R1 scaled by that ratio; Design notes, "R1 fault aimed at the chirp") |
+| r1_short | R1 drawn at a tenth of its length, about 1.2 kOhm with its contact ends | loop_phase_margin (13.8 to 30.5 deg on the model with the parameter files of this network and R1 scaled by that ratio; Design notes, "R1 fault aimed at the chirp") |
 | pumps_before_preset | the end of the pump wait decoded before the end of the bias wait, so PUMP_EN rises before PRESET falls | sequencer_bench_failures |
 
 ## Model
@@ -267,6 +268,7 @@ The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icar
 | `make layout-png` | the picture doc/pump_pair_layout.png, through KLayout |
 | `make phase-sweep CORNER=tt_1v80_27` | the start-phase sweep |
 | `make phase-sweep-cold JOBS=8` | the start-phase sweep at fast transistors, 1.98 V and -40 C, runs/phase_sweep_ff_1v98_85_m40.csv |
+| `make step-sweep JOBS=8` | the step bench at every corner and both ends of the tuning range, runs/step_margin.csv |
 | `make crossed` | the crossed corners |
 | `make model-params CORNER=tt_1v80_27` | the block runs of the loop model at one corner, model/params_CORNER.txt |
 | `make model BENCH=lock CORNER=tt_1v80_27` | the model's lock from model/params_CORNER.txt (OFFSET=-5e6, PHASE=0.375); BENCH=chirp and BENCH=gain print the chirp deviation and the loop figures |
