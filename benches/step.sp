@@ -45,7 +45,9 @@ NVCO VTUNE FB VDD 0 vcodiv
 * the locked state: network discharged to X at VMID, FILT and VTUNE at the tuning voltage of f1
 .ic v(xdut.x)=0.9 v(xdut.xnet.nz)=0.9 v(xdut.filt)={vtune0} v(vtune)={vtune0}
 
-.param step_reltol=2e-4
+* time-step setting: at ss_1v62_85 and the 1.3 V end the margin reads 54.90, 53.35, 53.05 and 52.94 deg at reltol
+* 2e-4, 1e-4, 5e-5 and 2.5e-5
+.param step_reltol=1e-4
 .param step_cap=50p
 .param step_trtol=1
 .csparam step_reltol={step_reltol}

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] wake_figures.tcl]
 source [file join [file dirname [info script]] model_figures.tcl]
+source [file join [file dirname [info script]] csv.tcl]
 
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -462,7 +463,7 @@ proc datasheet::list_table {widths header rows} {
     return [join $lines \n]
 }
 
-proc datasheet::status_text {row} {
+proc datasheet::status_text {row {circuit {}}} {
     set status [dict get $row status]
     if {$status eq "not measured"} {
         set status "no figure"
@@ -470,10 +471,71 @@ proc datasheet::status_text {row} {
     if {[dict get $row stretch]} {
         append status " (stretch)"
     }
+    set name [dict get $row name]
+    if {[dict exists $circuit $name]} {
+        append status [dict get $circuit $name]
+    }
     return $status
 }
 
-proc datasheet::results_table {rows} {
+# the step bench's record of the locked loop on transistors: {corner column value ...} for each run, from
+# runs/step_margin.csv
+proc datasheet::step_records {path} {
+    set records {}
+    foreach fields [csv::records $path corner,ref_offset_hz,crossover_mhz,margin_deg,peaking_db,bandwidth_mhz] {
+        lassign $fields corner offset crossover margin peaking bandwidth
+        foreach value [list $margin $bandwidth] {
+            if {![string is double -strict $value]} {
+                error "datasheet: $path: '$value' is not a number"
+            }
+        }
+        lappend records [dict create corner $corner offset $offset margin_deg $margin bandwidth_mhz $bandwidth]
+    }
+    if {[llength $records] == 0} {
+        error "datasheet: $path holds no runs"
+    }
+    return $records
+}
+
+# words for the status of the model's loop rows that the step bench also reads on transistors: the corners where
+# the circuit misses the row's bound, each at its least figure, or its least figure where it meets it everywhere
+proc datasheet::circuit_status {rows records source} {
+    set result [dict create]
+    foreach row $rows {
+        set name [dict get $row name]
+        set columns {loop_bandwidth {bandwidth_mhz MHz} loop_phase_margin {margin_deg deg}}
+        if {![dict exists $columns $name] || [dict get $row min] eq ""} {
+            continue
+        }
+        lassign [dict get $columns $name] column unit
+        set least [dict create]
+        foreach record $records {
+            set corner [dict get $record corner]
+            set value [dict get $record $column]
+            if {![dict exists $least $corner] || $value < [dict get $least $corner]} {
+                dict set least $corner $value
+            }
+        }
+        set missed {}
+        set lowest ""
+        dict for {corner value} $least {
+            if {$value < [dict get $row min]} {
+                lappend missed "[format %.2f $value] $unit at $corner"
+            }
+            if {$lowest eq "" || $value < [lindex $lowest 0]} {
+                set lowest [list $value $corner]
+            }
+        }
+        if {[llength $missed] > 0} {
+            dict set result $name " on the model; missed by the circuit, [join $missed {, }] ($source)"
+        } else {
+            dict set result $name [format "; by the circuit too, %.2f %s at worst at %s (%s)" [lindex $lowest 0] $unit [lindex $lowest 1] $source]
+        }
+    }
+    return $result
+}
+
+proc datasheet::results_table {rows {circuit {}}} {
     variable typical
     set lines {}
     foreach row $rows {
@@ -487,7 +549,7 @@ proc datasheet::results_table {rows} {
             set typical_figure "not run at $typical"
         }
         lappend lines [list "``[dict get $row name]``" [dict get $row about] [limit_text $row] \
-            $typical_figure $worst $where [dict get $row view] [status_text $row]]
+            $typical_figure $worst $where [dict get $row view] [status_text $row $circuit]]
     }
     return [list_table "12 30 10 9 9 12 10 8" {Row Description Limit Typical Worst "Worst at" View Status} $lines]
 }
@@ -571,8 +633,10 @@ proc datasheet::wake_table {runs} {
 
 # the model's lock at -5 MHz from the model bench against the wake run of the same corner and offset, in % of
 # the transistors' figure; no row reads it
-proc datasheet::model_lock_table {runs model_spec corners} {
-    set lines {}
+# the wake bench's and the model bench's lock at -5 MHz, corner by corner: {corner transistor_ns model_ns}, ""
+# where a run gave no figure
+proc datasheet::model_lock_pairs {runs model_spec corners} {
+    set pairs {}
     foreach corner $corners {
         set name [dict get $corner name]
         set transistor ""
@@ -587,6 +651,15 @@ proc datasheet::model_lock_table {runs model_spec corners} {
         if {[file isdirectory $folder]} {
             set model [dict get [run_figures $folder model_lock_ns] model_lock_ns]
         }
+        lappend pairs [list $name $transistor $model]
+    }
+    return $pairs
+}
+
+proc datasheet::model_lock_table {runs model_spec corners} {
+    set lines {}
+    foreach pair [model_lock_pairs $runs $model_spec $corners] {
+        lassign $pair name transistor model
         if {$transistor eq "" || $model eq ""} {
             lappend lines [list $name [expr {$transistor eq "" ? "no figure" : [figure $transistor ns]}] \
                 [expr {$model eq "" ? "no figure" : [figure $model ns]}] "none"]
@@ -596,6 +669,26 @@ proc datasheet::model_lock_table {runs model_spec corners} {
             [format "%.1f %%" [expr {100.0 * ($model - $transistor) / $transistor}]]]
     }
     return [list_table "25 25 25 25" {Corner Transistors Model Difference} $lines]
+}
+
+# words for model_agreement from the same comparison: the largest difference and whether it passes the bound
+proc datasheet::agreement_status {pairs bound} {
+    set worst ""
+    foreach pair $pairs {
+        lassign $pair name transistor model
+        if {$transistor eq "" || $model eq ""} {
+            continue
+        }
+        set error [expr {100.0 * abs($model - $transistor) / $transistor}]
+        if {$worst eq "" || $error > [lindex $worst 0]} {
+            set worst [list $error $name]
+        }
+    }
+    if {$worst eq ""} {
+        return ""
+    }
+    set verdict [expr {[lindex $worst 0] > $bound ? "missed" : "met"}]
+    return [format "; %s in the model bench's lock against the wake bench's, %.1f %% at %s" $verdict {*}$worst]
 }
 
 # range of each figure over the wake runs against its aim
@@ -933,7 +1026,12 @@ proc datasheet::main {run output configurations {curves ""} {curves_run ""}} {
     set work [file join $root build datasheet]
     file mkdir $work $output
 
-    set parts [dict create run $run made $made results [results_table $rows] open [open_rows $rows $pending] \
+    set circuit [circuit_status $rows [step_records [file join $root runs step_margin.csv]] "step bench, make step-sweep"]
+    set agreement [find_row $rows model_agreement]
+    set pairs [model_lock_pairs [run_folders [dict get [find_row $rows lock] spec] wake $corners] \
+        [dict get [find_row $rows loop_bandwidth] spec] $corners]
+    dict set circuit model_agreement [agreement_status $pairs [dict get $agreement max]]
+    set parts [dict create run $run made $made results [results_table $rows $circuit] open [open_rows $rows $pending] \
         corners [corners_table $corners]]
 
     # wake runs and the slowest lock

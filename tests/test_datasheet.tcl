@@ -137,6 +137,28 @@ test results-no-figure {a row without a figure says so, and a stretch row says i
         [regexp {     - missed\n} $text] [regexp {     - measured \(stretch\)$} $text] [regexp {     - not run\n} $text]
 } -result {1 1 1 1}
 
+test circuit-status {the loop rows with the step bench's figures: corners that miss at their least figure, else the worst} -body {
+    set loop [list [dict create name loop_bandwidth min 12] [dict create name loop_phase_margin min 50] [dict create name lock min ""]]
+    datasheet::circuit_status $loop [datasheet::step_records [file join $cases step_margin.csv]] "step bench"
+} -result {loop_bandwidth { on the model; missed by the circuit, 9.51 MHz at ff_1v98_85, 11.95 MHz at tt_1v80_27 (step bench)} loop_phase_margin {; by the circuit too, 54.90 deg at worst at ss_1v62_85 (step bench)}}
+
+test circuit-status-text {the circuit's words follow the row's status} -body {
+    datasheet::status_text [dict create name loop_bandwidth status met stretch 0] [dict create loop_bandwidth " on the model; missed"]
+} -result {met on the model; missed}
+
+test step-records-garbled {a margin that is not a number fails} -body {
+    set path [file join [temporaryDirectory] step_margin.csv]
+    set channel [open $path w]
+    puts $channel "# record\ncorner,ref_offset_hz,crossover_mhz,margin_deg,peaking_db,bandwidth_mhz\ntt_1v80_27,5850000.0,9.19,none,1.47,14.89"
+    close $channel
+    datasheet::step_records $path
+} -returnCodes error -match glob -result {*'none' is not a number*}
+
+test agreement-status {the largest model lock difference against its bound, corners without both figures left out} -body {
+    set pairs {{tt_1v80_27 386.54 388.76} {ss_1v62_85 "" 402.05} {ff_1v98_85 455.24 337.79}}
+    list [datasheet::agreement_status $pairs 15] [datasheet::agreement_status [lrange $pairs 0 1] 15] [datasheet::agreement_status [lrange $pairs 1 1] 15]
+} -result {{; missed in the model bench's lock against the wake bench's, 25.8 % at ff_1v98_85} {; met in the model bench's lock against the wake bench's, 0.6 % at tt_1v80_27} {}}
+
 test open-rows {every row that is not met, with its pending reason or the lack of one} -body {
     datasheet::open_rows [lmap row $rows {dict set row config loop}] [dict create loop:spec:loop_bandwidth "the model is not built yet"]
 } -result "- ``bias_startup_margin`` missed: it is not on the pending list.\n- ``loop_bandwidth`` has no figure: the model is not built yet.\n- ``input_noise`` was not run: it is not on the pending list."

@@ -72,7 +72,7 @@ The datasheet, which `make datasheet` writes into doc/ from the last signoff run
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for the analog blocks, the PFD and the sequencer |
 | REF | input | reference clock, 450 to 462.5 MHz, CMOS levels |
 | FB | input | divided clock of the VCO array |
-| PD | input | power-down, active high, asynchronous |
+| PD | input | power-down, active high, asynchronous. PD must be high while the supply comes up, or be raised once after it, because the sequencer has no power-on reset. |
 | IBIAS | input | 20 uA sunk by the macro; a series switch opens the pin in power-down |
 | VMID | input | 0.9 V reference of the OTA, the main dump follower and the power-down preset; it draws only switch and gate current |
 | VTUNE | output | buffered tuning voltage, 0.5 to 1.3 V into 6 pF |
@@ -114,7 +114,7 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 | Bench | What it runs | Figures |
 |---|---|---|
 | wake | transient of the whole macro from power-down release at reltol 2e-4 and a 50 ps step cap, stopped once locked for 101 ns (740 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv |
-| step | the analog loop (loop_core) with the sequencer's locked outputs, started near lock at 462.1 or 450.4 MHz, REF stepped by 0.4 MHz to the end of the tuning range after 160 periods and 260 ns recorded, reltol 2e-4 | crossover_mhz, margin_deg, peaking_db and bandwidth_mhz of H / (1 - H), where H is the transform of the per-period means of VTUNE after the step (tcl/step_figures.tcl) |
+| step | the analog loop (loop_core) with the sequencer's locked outputs, started near lock at 462.1 or 450.4 MHz, REF stepped by 0.4 MHz to the end of the tuning range after 160 periods and 260 ns recorded, reltol 1e-4 | crossover_mhz, margin_deg, peaking_db and bandwidth_mhz of H / (1 - H), where H is the transform of the per-period means of VTUNE after the step (tcl/step_figures.tcl) |
 | pump | FILT ramped 0.5 to 1.3 V at 0.1 V/ms in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua |
 | noise | .noise of the OTA and of the buffer as followers at 0.5, 0.9 and 1.3 V | input_nv (ota_nv and buffer_nv) |
 | stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V, each by combined voltage and current injection at the amplifier's input gate | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
@@ -161,9 +161,9 @@ model/loop_model.sv is a real-number model of the whole loop in SystemVerilog, r
 
 The model bench (tcl/model_bench.tcl) makes the block runs below at its corner, writes params.txt, and runs model/gain_bench.sv (the loop gain from 100 kHz to 1 GHz at 450 and 462.5 MHz, from which tcl/model_figures.tcl takes the crossover phase margin and the closed-loop -3 dB bandwidth) and model/chirp_bench.sv (four 1 us ramps between 450 and 462.5 MHz after 1.2 us at 450 MHz, and the largest deviation of the per-period means of VTUNE from each ramp's least-squares line over its central 80 %, in % of the 0.8 V span). It leaves loop_gain_low.txt, loop_gain_high.txt and chirp.txt for the datasheet. model/lock_bench.sv runs the sequencer and the model from PD release as the wake deck does, through model/sequenced_loop.sv, which gives the sequencer's outputs 0.9 ns after the clock edge and which the chirp bench shares, and its lock is taken by the wake bench's rule. `make model BENCH=lock|chirp|gain CORNER=...` runs one of them from model/params_CORNER.txt, and `make model BENCH=phases` sweeps eight start phases at both offsets at every corner into runs/model_phases.csv.
 
-With the parameter files of the present network the model locks at start phase 0.375 in 388.8, 413.1, 402.1 and 337.8 ns at -5 MHz and in 353.9, 358.2, 323.6 and 310.5 ns at +5 MHz (tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85, `make model BENCH=lock`). The model bench runs the -5 MHz case at its corner and prints it as model_lock_ns, which no row reads, for the datasheet's plot beside the transistors.
+With the parameter files of 102ac35 the model locks at start phase 0.375 in 415.4, 455.2, 455.2 and 353.3 ns at -5 MHz and in 375.6, 403.8, 399.4 and 325.7 ns at +5 MHz (tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85, `make model BENCH=phases`). The model bench runs the -5 MHz case at its corner and prints it as model_lock_ns, which no row reads, for the datasheet's plot beside the transistors.
 
-The model's sweep of start phases (runs/model_phases.csv, `make model BENCH=phases` with the parameter files of 1db2988, 4.5 CPU-minutes) locks in every run, from 236.8 to 437.5 ns, the slowest at ss_1v62_m40, -5 MHz and phase 0.25. On the earlier network the model did not lock within 900 ns at ff_1v98_85 and +5 MHz at four phases, because its OTA drove X through C2 while FILT sat at its clamp, which the model no longer does (Design notes, "Model start from the rails"). The model's ranking has not been compared with the transistors' on this network, and the wake bench stays at phase 0.375.
+The model's sweep of start phases (runs/model_phases.csv, `make model BENCH=phases` with the parameter files of 102ac35, 5.2 CPU-minutes) locks in every run, from 213.7 to 477.5 ns, the slowest at ss_1v62_m40 and ss_1v62_85, +5 MHz and phase 0.875. On the earlier network the model did not lock within 900 ns at ff_1v98_85 and +5 MHz at four phases, because its OTA drove X through C2 while FILT sat at its clamp, which the model no longer does (Design notes, "Model start from the rails"). The model's ranking has not been compared with the transistors' on this network, and the wake bench stays at phase 0.375.
 
 The model takes its parameters from block runs at the corner that it models. `blocks::characterise` in tcl/model_blocks.tcl writes each deck of the table below into a folder, with the corner's header and netlist included after its title line, runs it in ngspice on one thread and writes the parameter file (one entry a line, tables as repeated names). The pump core is the merged extraction and every other block is its schematic, as in the sign-off benches. A failed run, an error in a log, a missing column or figure and a number that does not parse each stop it with an error. `make model-params CORNER=...` runs it once through a configuration of its own, build/model/params_CORNER.toml, which copies the include, library, cells and spice settings of signoff/loopfilter.toml and adds one command bench that no row reads. It writes model/params_CORNER.txt.
 
@@ -181,23 +181,23 @@ Capacitances are read at 1 MHz. R1 and C1 are separated exactly from the admitta
 
 ota.sp leaves out the pumps, replica amplifiers and dump followers, which draw no DC current at FILT while the pumps idle, because with them each operating point there cost 1.5 to 4 CPU-s. Their admittance at FILT comes from nodes.sp.
 
-The figures below are from `make model-params` on commit 1db2988, the committed parameter files. The pump currents are at 0.9 V. The slope and the balance of pfd_charge are its least-squares fit against the phase offset and the offset at which the fit gives no charge, and they agree with the pfd bench (Results). cx holds the 0.49 pF capacitor CX of the network and cfilt its 0.3 pF capacitor CF.
+The figures below are from `make model-params` on commit 102ac35, the committed parameter files. The pump currents are at 0.9 V. The slope and the balance of pfd_charge are its least-squares fit against the phase offset and the offset at which the fit gives no charge, and they agree with the pfd bench (Results). cx holds the 0.49 pF capacitor CX of the network and cfilt its 0.3 pF capacitor CF.
 
 | Parameter | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
 |---|---|---|---|---|
-| r1 | 6.31 kOhm | 6.87 kOhm | 7.28 kOhm | 5.64 kOhm |
+| r1 | 6.80 kOhm | 7.41 kOhm | 7.86 kOhm | 6.09 kOhm |
 | c1, c2 | 10.49, 0.227 pF | 11.79, 0.257 pF | 11.79, 0.257 pF | 9.257, 0.198 pF |
-| cx, cfilt | 808, 729 fF | 884, 824 fF | 880, 803 fF | 735, 671 fF |
+| cx, cfilt | 807, 730 fF | 883, 825 fF | 880, 804 fF | 735, 671 fF |
 | main pump sink (up) and source (dn) | 526.7, 526.8 uA | 502.1, 501.2 uA | 525.2, 524.5 uA | 533.1, 533.3 uA |
 | ota_gm | 3.65 mS | 4.31 mS | 3.18 mS | 2.82 mS |
 | ota_gain at 0.3, 0.5, 0.9, 1.3, 1.5 V | 123, 333, 305, 228, 145 | 218, 355, 306, 180, 12 | 101, 311, 279, 149, 9 | 86, 267, 268, 219, 180 |
-| ota_pole, ota_pole2 | 156 kHz, 579 MHz | 162 kHz, 623 MHz | 131 kHz, 479 MHz | 157 kHz, 584 MHz |
+| ota_pole, ota_pole2 | 155 kHz, 579 MHz | 161 kHz, 623 MHz | 130 kHz, 479 MHz | 156 kHz, 584 MHz |
 | ota_isource, ota_isink | 381, 341 uA | 271, 315 uA | 320, 310 uA | 379, 342 uA |
 | filt_min, filt_max | 0.00, 1.800 V | 0.00, 1.620 V | 0.00, 1.620 V | 0.00, 1.980 V |
 | buffer_bw, buffer_slew | 454 MHz, 90 V/us | 532 MHz, 70 V/us | 374 MHz, 81 V/us | 336 MHz, 109 V/us |
 | vtune_min, vtune_max | 10 mV, 1.796 V | 8 mV, 1.619 V | 16 mV, 1.609 V | 24 mV, 1.958 V |
-| pfd_reset | 229.2 ps | 255.2 ps | 215.2 ps | 231.5 ps |
-| pfd_charge slope, balance | 0.693 fC/ps, -9.4 ps | 1.135 fC/ps, 35.2 ps | 1.419 fC/ps, 32.2 ps | 0.681 fC/ps, -6.0 ps |
+| pfd_reset | 281.5 ps | 321.9 ps | 280.9 ps | 276.7 ps |
+| pfd_charge slope, balance | 0.641 fC/ps, -6.6 ps | 0.705 fC/ps, 10.9 ps | 0.818 fC/ps, 9.4 ps | 0.654 fC/ps, -0.9 ps |
 | noise_ota, noise_buffer | 18.3, 17.0 nV/rtHz | 17.2, 14.9 nV/rtHz | 18.9, 19.8 nV/rtHz | 21.4, 19.6 nV/rtHz |
 
 ## Sequencer bench and flow
