@@ -362,6 +362,10 @@ The ramp capacitor of the PFD sets the reset width. The pfd bench at each size (
 
 The wider ramp also lowers the gain at tt_1v80_27 and ff_1v98_85 by 7.5 and 4 %. The loop's speed there sets its chirp deviation, so R1 went from 12.25 to 13.3 um (6.3 to 6.8 kOhm at tt_1v80_27) to restore it. With R1 at 12.8 um the step bench gave 53.26 deg at ss_1v62_85 and an in-situ bandwidth at the 1.3 V end of 14.13 MHz at tt_1v80_27 and 11.95 MHz at ff_1v98_85, against 16.08 and 13.03 MHz before the change. The larger R1 puts the zero further below the crossover, which also raises the margin at ss_1v62_85.
 
-With the 5 um ramp and R1 at 13.3 um, `make step-sweep` (runs/step_margin.csv) gives 54.90 to 63.34 deg at the four corners, the least at ss_1v62_85 and the 1.3 V end. The closed-loop bandwidth at the 0.5 V end, which loop_gain_in_situ in signoff/pending lists, reads 11.95 MHz at tt_1v80_27 and 9.51 MHz at ff_1v98_85, against 11.92 and 9.30 MHz before the change on the same bench. At the 1.3 V end it reads 14.89 and 12.36 MHz, against 16.08 and 13.03 MHz. The reset now lasts 270 to 314 ps on the pfd bench, against the 150 to 250 ps of the architecture (signoff/pending, pfd_reset_window). The OTA keeps 50.1 deg in its network at ff_1v98_85 (stability bench).
+With the 5 um ramp and R1 at 13.3 um, `make step-sweep` at reltol 2e-4 on 102ac35 gives 54.90 to 63.34 deg at the four corners, the least at ss_1v62_85 and the 1.3 V end. The closed-loop bandwidth at the 0.5 V end, which loop_gain_in_situ in signoff/pending lists, reads 11.95 MHz at tt_1v80_27 and 9.51 MHz at ff_1v98_85, against 11.92 and 9.30 MHz before the change on the same bench. At the 1.3 V end it reads 14.89 and 12.36 MHz, against 16.08 and 13.03 MHz. The reset now lasts 270 to 314 ps on the pfd bench, against the 150 to 250 ps of the architecture (signoff/pending, pfd_reset_window). The OTA keeps 50.1 deg in its network at ff_1v98_85 (stability bench).
 
-Before the change the margin at ss_1v62_85 and the 1.3 V end read 45.56 deg at reltol 2e-4 and 45.40 deg at 5e-5. After it, the same case reads 54.90, 53.35, 53.05 and 52.94 deg at reltol 2e-4, 1e-4, 5e-5 and 2.5e-5 (signoff sim of the step bench on 102ac35), so the bench now runs at 1e-4, within 0.41 deg of the finest setting. The first runs of the bench took ngspice's truncation factor of 7, which it keeps without XSPICE devices, and their per-period means wandered by 3 to 5 mV in lock, which read as 27.4 to 50.1 deg on the circuit before the change; the bench sets the factor to 1, as the wake runs have it.
+Before the change the margin at ss_1v62_85 and the 1.3 V end read 45.56 deg at reltol 2e-4 and 45.40 deg at 5e-5. After it, the same case reads 54.90, 53.35, 53.05 and 52.94 deg at reltol 2e-4, 1e-4, 5e-5 and 2.5e-5 (signoff sim of the step bench on 102ac35), so the bench now runs at 1e-4, within 0.41 deg of the finest setting. At that setting `make step-sweep` on c54a479 gives 53.35 to 63.22 deg, and a closed-loop bandwidth at the 0.5 V end of 11.87 MHz at tt_1v80_27 and 9.53 MHz at ff_1v98_85. The first runs of the bench took ngspice's truncation factor of 7, which it keeps without XSPICE devices, and their per-period means wandered by 3 to 5 mV in lock, which read as 27.4 to 50.1 deg on the circuit before the change; the bench sets the factor to 1, as the wake runs have it.
+
+At fast transistors, 1.98 V and -40 C every start phase still locks: `make phase-sweep-cold` on 102ac35 gives 390.76 to 523.94 ns over the 34 runs, the slowest at -5 MHz and phase 0.275 (runs/phase_sweep_ff_1v98_85_m40.csv; 528.37 ns before). The chirp has not been run on transistors. Its ramp from 0.5 V starts where the step bench's bandwidth at ff_1v98_85 moved from 9.30 to 9.51 MHz at reltol 2e-4, and the model's deviation there fell from 0.56 to 0.51 %.
+
+In CI on c54a479 the wake bench locks at phase 0.375 in 345.2 to 453.0 ns (323.6 to 455.2 ns on 1db2988), and the model bench's lock at -5 MHz is within 0.5 to 2.5 % of the transistors' at three corners and 19.7 % short at ff_1v98_85 (25.8 % on 1db2988). The wider reset costs locked ripple: both pumps conduct for longer in each period, and the worst of the four corners rose from 54.9 mV (tt_1v80_27, -5 MHz) to 61.6 mV (ss_1v62_m40, -5 MHz, where the reset is longest), against the 20 mV aim; the +5 MHz cases read 8.2 to 13.8 mV. The line skew in lock is -12.4 to -41.3 ps (signoff/pending, vtune_ripple and pfd_line_skew).

@@ -124,7 +124,7 @@ proc datasheet::toml_tables {path kind} {
 }
 
 # rows of a limits file in their order: name, figure, bench, bound (min, max or none), about and stretch
-proc datasheet::limits {path} {
+proc datasheet::limits {path {required 1}} {
     set rows {}
     foreach table [toml_tables $path spec] {
         if {![dict exists $table name]} {
@@ -152,7 +152,7 @@ proc datasheet::limits {path} {
         dict set row stretch [expr {[dict get $row stretch] eq "true"}]
         lappend rows $row
     }
-    if {[llength $rows] == 0} {
+    if {$required && [llength $rows] == 0} {
         error "datasheet: $path holds no rows"
     }
     return $rows
@@ -999,7 +999,13 @@ proc datasheet::all_rows {root configurations} {
         set spec [file join $folder spec]
         set table [spec_table [file join $spec table.md]]
         set values [values [file join $spec values.csv]]
-        foreach row [rows [limits [file join $root signoff $name.limits.toml]] $table $values] {
+        # the specification's rows, then the configuration's own
+        set limits [limits [file join $root signoff $name.limits.toml]]
+        set own [file join $root signoff $name.toml]
+        if {[file exists $own]} {
+            lappend limits {*}[limits $own 0]
+        }
+        foreach row [rows $limits $table $values] {
             dict set row config $name
             dict set row spec $spec
             dict set row view [view $spec [dict get $row bench]]

@@ -137,6 +137,15 @@ test results-no-figure {a row without a figure says so, and a stretch row says i
         [regexp {     - missed\n} $text] [regexp {     - measured \(stretch\)$} $text] [regexp {     - not run\n} $text]
 } -result {1 1 1 1}
 
+test own-rows {a configuration's own rows are read, and a configuration without any gives none} -body {
+    set own [datasheet::limits [file join $cases datasheet_config.toml] 0]
+    set path [file join [temporaryDirectory] bare.toml]
+    set channel [open $path w]
+    puts $channel "include = \"signoff/loop.limits.toml\"\n\n\[\[bench\]\]\nname = \"wake\""
+    close $channel
+    list [llength $own] [dict get [lindex $own 0] name] [dict get [lindex $own 0] max] [datasheet::limits $path 0]
+} -result {1 lock_cold 600 {}}
+
 test circuit-status {the loop rows with the step bench's figures: corners that miss at their least figure, else the worst} -body {
     set loop [list [dict create name loop_bandwidth min 12] [dict create name loop_phase_margin min 50] [dict create name lock min ""]]
     datasheet::circuit_status $loop [datasheet::step_records [file join $cases step_margin.csv]] "step bench"

@@ -26,42 +26,44 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-The rows below come from CI on commit 4681d61 (`bash .ci/run` on a clean clone, 2026-12-21, exit 0, loopfilter SIGNOFF OPEN with 20 of 21 rows met and model_agreement open, pump_pair SIGNOFF PASS, every planted fault caught), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. signoff's own table calls every figure "on the schematic" because every block but the pump core is a schematic, and the netlists of the runs hold the core as extracted.
+The rows below come from CI on commit c54a479 (`bash .ci/run` on a clean clone, 2026-12-23, exit 0, loopfilter SIGNOFF OPEN with 22 of 23 rows met and model_agreement open, pump_pair SIGNOFF PASS, every planted fault caught), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. signoff's own table calls every figure "on the schematic" because every block but the pump core is a schematic, and the netlists of the runs hold the core as extracted. The model's rows take the detector gain of the pfd bench, which holds X and FILT; the step bench reads the loop's own gain on transistors.
 
 | Row | Limit | tt_1v80_27 | Worst of the four corners | View |
 |---|---|---|---|---|
-| lock_typical | at most 600 ns | 422.0 ns (-5 MHz), 291.0 ns (+5 MHz) | (typical only) | extracted core |
-| lock | at most 600 ns | 422.0 ns | 504.0 ns at ff_1v98_85, -5 MHz | extracted core |
-| bias_startup_margin | at least 0 ns | 37.9 ns | 17.4 ns at ss_1v62_85, +5 MHz | extracted core |
-| supply_current | at most 6 mA | 5.90 mA | (typical only) | extracted core |
-| powerdown_current | at most 10 uA | (fast corner only) | 0.34 uA at ff_1v98_85 | extracted core |
+| lock_typical | at most 600 ns | 413.1 ns (-5 MHz), 399.4 ns (+5 MHz) | (typical only) | extracted core |
+| lock | at most 600 ns | 413.1 ns | 453.0 ns at ss_1v62_m40, -5 MHz | extracted core |
+| lock_fast_cold | at most 600 ns | (ff_1v98_85 at -40 C only) | 464.5 ns at +5 MHz, phase 0.625 | extracted core |
+| bias_startup_margin | at least 0 ns | 37.8 ns | 16.9 ns at ss_1v62_85, +5 MHz | extracted core |
+| supply_current | at most 6 mA | 5.94 mA | (typical only) | extracted core |
+| powerdown_current | at most 10 uA | (fast corner only) | 0.36 uA at ff_1v98_85 | extracted core |
 | pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 26.5 uA | 30.3 uA at ss_1v62_m40 | extracted core |
 | input_noise at 100 kHz | at most 40 nV/rtHz | 25.0 | 29.0 at ff_1v98_85 | schematic |
-| ota_phase_margin | at least 45 deg | 55.0 | 51.2 at ff_1v98_85 | extracted core |
-| buffer_phase_margin | at least 45 deg | 68.3 | 57.0 at ff_1v98_85 | extracted core |
-| replica_phase_margin | at least 45 deg | 81.8 | 67.8 at ff_1v98_85 | extracted core |
-| dump_phase_margin | at least 45 deg | 51.3 | 49.2 at ff_1v98_85 | extracted core |
-| loop_bandwidth | at least 12 MHz | 18.9 MHz | 17.6 MHz at ff_1v98_85 | model |
-| loop_phase_margin | at least 50 deg | 60.3 deg | 51.9 deg at ss_1v62_85 | model |
-| chirp_linearity | at most 1 % | 0.21 % | 0.39 % at ss_1v62_m40 | model |
-| loop_bandwidth_stretch, chirp_linearity_stretch | at least 20 MHz, at most 0.3 % | 18.9 MHz, 0.21 % | 17.6 MHz at ff_1v98_85, 0.39 % at ss_1v62_m40 (both missed) | model |
-| tune_noise_estimate at 100 kHz | (printed) | 0.036 nV/rtHz | 0.037 nV/rtHz at ff_1v98_85 | model, an estimate |
-| model_agreement | at most 15 % | not run in CI | see below | model against extracted core |
+| ota_phase_margin | at least 45 deg | 54.5 | 50.1 at ff_1v98_85 | extracted core |
+| buffer_phase_margin | at least 45 deg | 69.3 | 57.9 at ff_1v98_85 | extracted core |
+| replica_phase_margin | at least 45 deg | 81.8 | 67.9 at ff_1v98_85 | extracted core |
+| dump_phase_margin | at least 45 deg | 51.4 | 49.3 at ff_1v98_85 | extracted core |
+| loop_bandwidth | at least 12 MHz | 17.0 MHz | 16.0 MHz at ff_1v98_85; missed by the circuit at 450.4 MHz: 11.87 MHz at tt_1v80_27 and 9.53 MHz at ff_1v98_85 (step bench, runs/step_margin.csv) | model (held-output gain); step bench on the extracted core |
+| loop_phase_margin | at least 50 deg | 65.8 deg | 61.7 deg at ss_1v62_85 | model (held-output gain) |
+| loop_margin_in_situ | at least 50 deg | (ss_1v62_85 only in CI; 61.5 deg in runs/step_margin.csv) | 53.4 deg at ss_1v62_85, 462.1 MHz | extracted core |
+| chirp_linearity | at most 1 % | 0.67 % | 0.67 % at tt_1v80_27 | model (held-output gain, with which the model's loop is faster than the circuit's at tt_1v80_27 and ff_1v98_85; the circuit's own deviation is larger and has not been run on transistors) |
+| loop_bandwidth_stretch, chirp_linearity_stretch | at least 20 MHz, at most 0.3 % | 17.0 MHz, 0.67 % | 16.0 MHz at ff_1v98_85, 0.67 % at tt_1v80_27 (both missed) | model |
+| tune_noise_estimate at 100 kHz | (printed) | 0.064 nV/rtHz | 0.064 nV/rtHz at tt_1v80_27 | model, an estimate |
+| model_agreement | at most 15 % | not run in CI | missed in the model bench's lock against the wake bench's, 19.7 % at ff_1v98_85 (see below) | model against extracted core |
 | sequencer_bench_failures, sequencer_bench_checks | 0 failures, at least 20 checks | 0 of 555 | (one run) | RTL and model |
 | sequencer_reset_unknowns | 0 | 0 | (one run) | RTL |
 | sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 0.094 ns (slow corner), 0.207 ns (fast corner) | (the flow's corners) | OpenROAD flow |
 | sequencer_route_violations | 0 | 0 | (one run) | OpenROAD flow |
 | core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 33.0 uA | (CI samples tt_1v80_27 alone) | extracted core |
 
-Every row that CI runs is met at every corner. The feedback network was sized first for the detector gain that the pfd deck measures, which meets loop_phase_margin at the slow corners (Design notes, "Network for the measured detector gain"), and then for the loop's own detector gain at the fast corners, where the lock at -40 C came late (R1 = 6.3 kOhm, C1 = 10.5 pF, C2 = 0.23 pF, CF = 0.3 pF and CX = 0.49 pF; Design notes, "Late lock at fast transistors and -40 C"). Both steps cost the stretch rows, which gate nothing.
+Every row that CI runs is met at every corner, the model's rows on the held-output detector gain of the pfd bench. loop_bandwidth is missed by the circuit at tt_1v80_27 and ff_1v98_85, where the loop's own gain is lower (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"). The feedback network was sized first for the detector gain that the pfd deck measures (Design notes, "Network for the measured detector gain") and then for the loop's own detector gain at the fast corners, where the lock at -40 C came late (Design notes, "Late lock at fast transistors and -40 C"). The PFD's reset ramp was then widened so that the detector gives 0.64 to 0.82 fC/ps over the corners, and R1 raised to 6.8 kOhm, for the loop's own margin at ss_1v62_85 (Design notes, "Loop margin of the circuit at ss_1v62_85"). The network is R1 = 6.8 kOhm, C1 = 10.5 pF, C2 = 0.23 pF, CF = 0.3 pF and CX = 0.49 pF. These steps cost the stretch rows, which gate nothing.
 
-model_agreement is read from the agreement bench, which runs outside CI, because its four transistor wake runs and block runs would add about 55 CPU-minutes to the 131 to 152 that CI takes, past its 150 CPU-minute goal, and it has not been run on the present network. The model bench prints the model's lock in the wake bench's case, -5 MHz and start phase 0.375, and in the same CI run the model and the transistors give 362.2 and 422.0 ns at tt_1v80_27 (14.2 % apart), 333.4 and 326.7 ns at ss_1v62_m40 (2.0 %), 340.0 and 326.7 ns at ss_1v62_85 (4.1 %) and 362.2 and 504.0 ns at ff_1v98_85 (28.1 %). At the low-gain corners the transistors overshoot their final value after the saturated start by 6 to 27 mV where the model overshoots by about 4 mV (Design notes, "Lock tail at the typical corner"). The row stands in signoff/pending with these figures; on the earlier network the agreement bench gave 1.88 to 13.8 % (runs/agreement.csv, commit 3d8b042).
+model_agreement is read from the agreement bench, which runs outside CI and has not been run on the present circuit. The model bench prints the model's lock in the wake bench's case, -5 MHz and start phase 0.375, and in the same CI run the model and the transistors give 415.35 and 413.13 ns at tt_1v80_27 (0.5 % apart), 455.24 and 453.02 ns at ss_1v62_m40 (0.5 %), 455.24 and 444.16 ns at ss_1v62_85 (2.5 %) and 353.30 and 439.73 ns at ff_1v98_85 (19.7 %), so the row is missed in that comparison at ff_1v98_85. The row stands in signoff/pending with these figures; on an earlier network the agreement bench gave 1.88 to 13.8 % (runs/agreement.csv, commit 3d8b042).
 
-loop_bandwidth and loop_phase_margin are met on the model's detector gain, which the pfd bench measures with X and FILT held. With the pump outputs free, as in the loop, the gain at tt_1v80_27 and ff_1v98_85 is 63 to 90 % of it, for which the model gives 11.15 and 9.63 MHz, below the 12 MHz of loop_bandwidth, and 64.0 and 57.9 deg of margin (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"; Design notes, "Detector charge in the loop").
+loop_bandwidth and loop_phase_margin are met on the model's detector gain, which the pfd bench measures with X and FILT held. The step bench reads the locked loop on transistors (`make step-sweep` on c54a479, runs/step_margin.csv): a closed-loop bandwidth at 450.4 MHz of 11.87 MHz at tt_1v80_27 and 9.53 MHz at ff_1v98_85, below the 12 MHz of loop_bandwidth, and 14.66 and 12.51 MHz at 462.1 MHz, with a margin of 53.35 to 63.22 deg over the four corners (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"; Design notes, "Detector charge in the loop").
 
-CI took 152 CPU-minutes and 48 minutes of wall time on 4681d61 (GNU time around `bash .ci/run`, 9004 s user and 118 s system), 148 CPU-minutes and 45 minutes on 0046097 (8760 s user, 107 s system) and 131 CPU-minutes and 40 minutes on bd53825 (7750 s user, 105 s system), each with nothing else on the machine. All three gave the same figures as the run on c7e60f6, which took 180 CPU-minutes with two wake runs of another circuit sharing the machine for its last 14 minutes. signoff runs at most four jobs at once (Makefile, SIGNOFF_JOBS), because the same wake deck took 1.65 times its CPU time alone with eight runs at once on this machine's eight cores. The 200 CPU-minute limit is met in every run, the 150 CPU-minute goal in two of the three, and why the same work varies by 21 CPU-minutes has not been looked into (signoff/pending, ci_cost).
+CI took 77 CPU-minutes and 25 minutes of wall time on c54a479 (GNU time around `bash .ci/run` on a clean clone, 4544 s user and 73 s system, nothing else on the machine), with nine wake runs, two step runs, the model bench at four corners and again under the R1 fault, and the other benches. Earlier runs of less work took 131 to 152 CPU-minutes (bd53825, 0046097 and 4681d61), and why this run took half as much has not been looked into. signoff runs at most four jobs at once (Makefile, SIGNOFF_JOBS), because the same wake deck took 1.65 times its CPU time alone with eight runs at once on this machine's eight cores.
 
-The wake runs are made at the divider start phase 0.375, the worst of the transistor sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit. The row lock_fast_cold runs the wake bench once more at the transistors and passives of ff_1v98_85 at -40 C, +5 MHz and start phase 0.625, a crossing that the four corners leave out and where the network before locked late. The model's sweep of every corner (runs/model_phases.csv) and two transistor runs at other phases are discussed under Model.
+The wake runs are made at the divider start phase 0.375, the worst of the transistor sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit. The row lock_fast_cold runs the wake bench once more at the transistors and passives of ff_1v98_85 at -40 C, +5 MHz and start phase 0.625, a crossing that the four corners leave out, and `make phase-sweep-cold` locks every start phase there within 523.94 ns (runs/phase_sweep_ff_1v98_85_m40.csv, on 102ac35). The model's sweep of every corner (runs/model_phases.csv) is discussed under Model.
 
 The datasheet, which `make datasheet` writes into doc/ from the last signoff run and whose first line names that run, gives every row with its typical and worst figure and the netlist that it comes from, the wake-up figures at every corner (reset width, ripple, line skew and supply current) and the main curves. It also holds the detector gain of the pfd bench, the stability by both injection methods, the crossed corners and the simulation cost, each with the run that it comes from.
 
@@ -131,7 +133,7 @@ The pfd bench runs the PFD into the extracted core with the pump outputs held at
 
 The pump bench ramps FILT slowly in one transient rather than sweeping it at DC, because in the HSPICE compatibility mode of the sign-off runs every DC point starts cold and needs gmin stepping. The 27 points lie on the PWL corners of the ramp, at every 0.1 V, and match the DC sweep within 0.01 uA.
 
-The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. runs/phase_sweep_tt_1v80_27.csv (lock from 217 to 329 ns) and runs/phase_sweep_ff_1v98_85.csv (214 to 380 ns) were made on commit a179cff with the merged extracted core, and the wake bench runs their worst phase, 0.375 of a divided period (ff_1v98_85, -5 MHz). The two sweeps took 417 CPU-minutes for 32 runs, with `make crossed` sharing the machine. In one run of the sweep at tt_1v80_27 (+5 MHz, phase 0.0) the figure script failed, because it was being edited while the simulation ran. The script as committed then was run again on the same waveforms, and the record was written from the sweep's output with that line replaced, by the procedures of tcl/phase_sweep.tcl. `make phase-sweep-cold` runs the same sweep at the transistors and passives of ff_1v98_85 at -40 C, at 16 start phases and at 0.275, and records it in runs/phase_sweep_ff_1v98_85_m40.csv. On 1db2988 every run locks, between 404.3 and 528.4 ns at -5 MHz and between 390.8 and 488.3 ns at +5 MHz, the slowest at -5 MHz and phase 0.275 (220 CPU-minutes for the 34 runs with eight at once and other runs sharing the machine). The row lock_fast_cold keeps the case +5 MHz, phase 0.625, where the network before locked at 611.9 ns.
+The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. runs/phase_sweep_tt_1v80_27.csv (lock from 217 to 329 ns) and runs/phase_sweep_ff_1v98_85.csv (214 to 380 ns) were made on commit a179cff with the merged extracted core, and the wake bench runs their worst phase, 0.375 of a divided period (ff_1v98_85, -5 MHz). The two sweeps took 417 CPU-minutes for 32 runs, with `make crossed` sharing the machine. In one run of the sweep at tt_1v80_27 (+5 MHz, phase 0.0) the figure script failed, because it was being edited while the simulation ran. The script as committed then was run again on the same waveforms, and the record was written from the sweep's output with that line replaced, by the procedures of tcl/phase_sweep.tcl. `make phase-sweep-cold` runs the same sweep at the transistors and passives of ff_1v98_85 at -40 C, at 16 start phases and at 0.275, and records it in runs/phase_sweep_ff_1v98_85_m40.csv. On 102ac35 every run locks, between 399.8 and 523.9 ns at -5 MHz and between 390.8 and 484.0 ns at +5 MHz, the slowest at -5 MHz and phase 0.275 (268 CPU-minutes for the 34 runs with eight at once and the step sweep sharing the machine). The row lock_fast_cold keeps the case +5 MHz, phase 0.625, where an earlier network locked at 611.9 ns.
 
 ## Planted faults
 
@@ -141,7 +143,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|---|
 | clock_gate_open | the sequencer clock gate's power-down input tied to VSS, so REF clocks the sequencer's clock pins in power-down | powerdown_current |
 | assist_sink_finger | two fingers of the assist pump's NMOS sinks drawn at L = 0.8 um | lvs of signoff/pump_pair.toml |
-| r1_short | R1 drawn at a tenth of its length, about 1.2 kOhm with its contact ends | loop_phase_margin (13.8 to 30.5 deg on the model with the parameter files of this network and R1 scaled by that ratio; Design notes, "R1 fault aimed at the chirp") |
+| r1_short | R1 drawn at a tenth of its length, about 1.2 kOhm with its contact ends | loop_phase_margin (14.08 to 24.38 deg on the model in CI on c54a479; Design notes, "R1 fault aimed at the chirp") |
 | pumps_before_preset | the end of the pump wait decoded before the end of the bias wait, so PUMP_EN rises before PRESET falls | sequencer_bench_failures |
 
 ## Model
@@ -222,12 +224,14 @@ The two lock runs come first, so that the divider phase of the model at each rel
 
 tb/wake_sequencer_reset_tb.sv starts three sequencers with every output unknown and raises PD with REF stopped, in the high half of a running REF and in its low half. It samples the outputs 1 ps after each PD edge, at 8 edges with PD held and at every edge of the sequence after the release, and reset_unknowns counts the output bits found x or z. PD rises after time zero in both benches, because in simulation the reset acts on the edge of PD.
 
+The seq bench in CI on c54a479, with the model's parameters at tt_1v80_27:
+
 | Figure | Value |
 |---|---|
 | checks | 555 |
 | failures | 0 |
-| lock at 461.25 MHz | 453.66 ns after the release (READY at 137.13 ns) |
-| lock at 451.25 MHz | 379.50 ns after the release (READY at 140.17 ns) |
+| lock at 461.25 MHz | 481.84 ns after the release (READY at 137.13 ns) |
+| lock at 451.25 MHz | 406.09 ns after the release (READY at 140.17 ns) |
 | reset_unknowns | 0 |
 | CPU time | 68 to 86 s for the bench, nearly all of it in the model's 5 ps steps, under 0.1 s for the reset test |
 
