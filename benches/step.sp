@@ -11,7 +11,8 @@ closed-loop step of the locked loop: a small reference step read as the loop gai
 .param first_edge=1n
 .param step_at={first_edge + settle_periods / f1}
 .param record=262n
-* fb led by ref by this much at the start, near the detector's balance
+* fb this much after ref at the start, within 30 ps of each corner's balance (-7 to +11 ps); the loop
+* settles it before the step, which the figure script checks
 .param start_lag=20p
 .param vtune0={0.5 + (16 * f1 - 7.2e9) / 250e6}
 

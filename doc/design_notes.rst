@@ -369,3 +369,8 @@ Before the change the margin at ss_1v62_85 and the 1.3 V end read 45.56 deg at r
 At fast transistors, 1.98 V and -40 C every start phase still locks: `make phase-sweep-cold` on 102ac35 gives 390.76 to 523.94 ns over the 34 runs, the slowest at -5 MHz and phase 0.275 (runs/phase_sweep_ff_1v98_85_m40.csv; 528.37 ns before). The chirp has not been run on transistors. Its ramp from 0.5 V starts where the step bench's bandwidth at ff_1v98_85 moved from 9.30 to 9.51 MHz at reltol 2e-4, and the model's deviation there fell from 0.56 to 0.51 %.
 
 In CI on c54a479 the wake bench locks at phase 0.375 in 345.2 to 453.0 ns (323.6 to 455.2 ns on 1db2988), and the model bench's lock at -5 MHz is within 0.5 to 2.5 % of the transistors' at three corners and 19.7 % short at ff_1v98_85 (25.8 % on 1db2988). The wider reset costs locked ripple: both pumps conduct for longer in each period, and the worst of the four corners rose from 54.9 mV (tt_1v80_27, -5 MHz) to 61.6 mV (ss_1v62_m40, -5 MHz, where the reset is longest), against the 20 mV aim; the +5 MHz cases read 8.2 to 13.8 mV. The line skew in lock is -12.4 to -41.3 ps (signoff/pending, vtune_ripple and pfd_line_skew).
+
+Datasheet and the configuration's own rows
+------------------------------------------
+
+`make datasheet` on the CI run of c54a479 stopped with "the table's row 'Lock after power-down release at fast transistors, 1.98 V and -40 C, ...' is in no limits file". The generator took its rows from the limits file alone, and lock_fast_cold and loop_margin_in_situ are rows of the configuration, which signoff's table holds with the others. It now reads the configuration's rows after those of the limits file.

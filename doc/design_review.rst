@@ -218,5 +218,5 @@ The feedback network was changed after the model's first runs, because the detec
    * - 32
      - Transistor loop margin 45.6 deg at ss_1v62_85: twice the typical detector charge per ps, pulses little wider than their edges.
      - high
-     - 5 um ramp capacitor (reset 270 to 314 ps), R1 13.3 um: 54.9 deg.
+     - 5 um ramp capacitor (reset 270 to 314 ps), R1 13.3 um: 53.4 deg.
      - row loop_margin_in_situ; make step-sweep

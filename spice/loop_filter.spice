@@ -31,7 +31,6 @@ CWEB BIAS_ENB VSS 20f
 * the analog loop with its enables as ports; the step bench drives them in lock
 .subckt loop_core VDD VSS REF FB IBIAS VMID VTUNE BIAS_EN BIAS_ENB PUMP_EN PRESET PRESETB
 
-
 XBIAS VDD VSS BIAS_EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA IB_PFD bias
 XPFD VDD VSS BIAS_EN PUMP_EN REF FB UP UPB DN DNB IB_PFD pfd
 

@@ -58,8 +58,9 @@ XRD RAMP2 QD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=
 * precharge within about 0.1 ns
 XPU RAMP QU VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPD RAMP QD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 60 ff with junctions and the detector gate, for a reset of 270 to 315 ps: at ss the line pulses are
-* then well wider than their own edges, and the charge per ps of phase error stays within 1.3 of its tt figure.
+* 53 ff of mim at tt, more with junctions and the detector gate, for a reset of 270 to 315 ps: at ss the line
+* pulses are then well wider than their own edges, and the charge per ps of phase error stays within 1.3 of
+* its tt figure.
 XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * reset detector, held high while EN is low

@@ -1032,7 +1032,7 @@ proc datasheet::main {run output configurations {curves ""} {curves_run ""}} {
     set work [file join $root build datasheet]
     file mkdir $work $output
 
-    set circuit [circuit_status $rows [step_records [file join $root runs step_margin.csv]] "step bench, make step-sweep"]
+    set circuit [circuit_status $rows [step_records [file join $root runs step_margin.csv]] "step bench, runs/step_margin.csv"]
     set agreement [find_row $rows model_agreement]
     set pairs [model_lock_pairs [run_folders [dict get [find_row $rows lock] spec] wake $corners] \
         [dict get [find_row $rows loop_bandwidth] spec] $corners]

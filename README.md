@@ -113,17 +113,19 @@ PD high resets the sequencer (rtl/wake_sequencer.sv) at once: BIAS_EN, PUMP_EN a
 
 ## Testbenches
 
-| Bench | What it runs | Figures |
-|---|---|---|
-| wake | transient of the whole macro from power-down release at reltol 2e-4 and a 50 ps step cap, stopped once locked for 101 ns (740 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv |
-| step | the analog loop (loop_core) with the sequencer's locked outputs, started near lock at 462.1 or 450.4 MHz, REF stepped by 0.4 MHz to the end of the tuning range after 160 periods and 260 ns recorded, reltol 1e-4 | crossover_mhz, margin_deg, peaking_db and bandwidth_mhz of H / (1 - H), where H is the transform of the per-period means of VTUNE after the step (tcl/step_figures.tcl) |
-| pump | FILT ramped 0.5 to 1.3 V at 0.1 V/ms in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua |
-| noise | .noise of the OTA and of the buffer as followers at 0.5, 0.9 and 1.3 V | input_nv (ota_nv and buffer_nv) |
-| stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V, each by combined voltage and current injection at the amplifier's input gate | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg |
-| standby | 200 ns with PD high, REF running at 462.5 MHz and IBIAS fed from a PMOS mirror, averaged over 46 whole REF periods | pd_ua |
-| model | command bench: the block runs of the model's parameters at the corner, then the model's loop gain at 450 and 462.5 MHz, a 500 kHz triangular chirp from 450 to 462.5 MHz and the wake case at -5 MHz in Icarus | bandwidth_mhz, phase_margin_deg, chirp_dev_pct, tune_noise_nv, model_lock_ns (no row) |
-| agreement | command bench, outside CI (`make model BENCH=agreement`): the model bench's block runs, the model's lock and one transistor wake run at the wake bench's start phase and -5 MHz | model_lock_ns, transistor_lock_ns, lock_error_pct |
-| pfd | the PFD driving the extracted core at 456.25 MHz, replica loops and dump followers closed, X and FILT held at 0.9 V, FB offset by -40, -20, 0, 20 and 40 ps, then each input stopped in turn | gain_fc_per_ps, gain_ratio, pump_sink_ua, pump_source_ua, reset_ps, skew_ps (no row) |
+CPU times are GNU time around `signoff sim` of one run, where a cell does not say otherwise (the datasheet, "Simulation cost").
+
+| Bench | What it runs | Figures | CPU a run |
+|---|---|---|---|
+| wake | transient of the whole macro from power-down release at reltol 2e-4 and a 50 ps step cap, stopped once locked for 101 ns (740 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv | 287 s at tt_1v80_27, -5 MHz (560 ns of record), alone, on 445937c |
+| step | the analog loop (loop_core) with the sequencer's locked outputs, started near lock at 462.1 or 450.4 MHz, REF stepped by 0.4 MHz to the end of the tuning range after 160 periods and 260 ns recorded, reltol 1e-4 | crossover_mhz, margin_deg, peaking_db and bandwidth_mhz of H / (1 - H), where H is the transform of the per-period means of VTUNE after the step (tcl/step_figures.tcl) | 350 s at ss_1v62_85, 1.3 V end, alone, on c54a479 |
+| pump | FILT ramped 0.5 to 1.3 V at 0.1 V/ms in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua | about 3.6 s a sample on the merged core (109 s for 30 samples at tt_1v80_27 on 2495e27) |
+| noise | .noise of the OTA and of the buffer as followers at 0.5, 0.9 and 1.3 V | input_nv (ota_nv and buffer_nv) | 1 to 2 s (wall time of each ngspice run in CI) |
+| stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V, each by combined voltage and current injection at the amplifier's input gate | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg | 26 s at tt_1v80_27, alone, on 445937c |
+| standby | 200 ns with PD high, REF running at 462.5 MHz and IBIAS fed from a PMOS mirror, averaged over 46 whole REF periods | pd_ua | 52 s at ff_1v98_85, alone, on 445937c |
+| model | command bench: the block runs of the model's parameters at the corner, then the model's loop gain at 450 and 462.5 MHz, a 500 kHz triangular chirp from 450 to 462.5 MHz and the wake case at -5 MHz in Icarus | bandwidth_mhz, phase_margin_deg, chirp_dev_pct, tune_noise_nv, model_lock_ns (no row) | 68 s at tt_1v80_27, alone, on 445937c |
+| agreement | command bench, outside CI (`make model BENCH=agreement`): the model bench's block runs, the model's lock and one transistor wake run at the wake bench's start phase and -5 MHz | model_lock_ns, transistor_lock_ns, lock_error_pct | about 23 min a corner (93 min for four on 3d8b042, with CI sharing the machine) |
+| pfd | the PFD driving the extracted core at 456.25 MHz, replica loops and dump followers closed, X and FILT held at 0.9 V, FB offset by -40, -20, 0, 20 and 40 ps, then each input stopped in turn | gain_fc_per_ps, gain_ratio, pump_sink_ua, pump_source_ua, reset_ps, skew_ps (no row) | 31 s at ss_1v62_85, alone, on 445937c |
 
 Lock is taken from VTUNE averaged over each reference period: the time after PD falls from which every such average stays within 2 mV of 0.5 V + (16 fREF - 7.2 GHz)/(250 MHz/V). The deck checks averages between the same crossings of REF every 20 ns of simulated time and stops once they have stayed within 1.7 mV for 101 ns, because its averages while the run is stopped can differ from those of the finished record by up to 0.25 mV (Design notes, "Wake run stopped before its lock had held"). A lock that leaves less than 100 ns of locked record gives no figure, and the 740 ns record leaves that for a lock up to about 615 ns after the release. The wander figures are the rms and the largest deviation of the averages from their target after lock. The supply current is averaged over the last 46 locked reference periods, and it carries an estimate of the clock power of the co-simulated sequencer, which draws no supply current of its own: twelve dfrtp clock pins at 0.041 pJ a cycle each from the kit's tt_025C_1v80 Liberty (about 12.5 fF of switched capacitance), scaled with the supply, about 0.12 mA at 1.8 V. The run starts from the state that a long power-down leaves, with FILT at the VMID level and C1 discharged (Design notes, "Wake start from a floating FILT"). tcl/wake_figures.tcl computes it, and the bias start-up margin, reset width, ripple and line skew, after each wake run. The line skew is the largest mean offset, over the locked periods, between an edge of UP or DN and the opposite edge of its complement, positive where the complement is late. The start-up margin is the time between the moment NB, NC, both PG nodes, both dump nodes (against their inputs) and FILT (against VMID) last moved by more than 5 mV and the fall of PRESET, less 10 ns that they must stay quiet. PRESET is taken rather than PUMP_EN because its release moves FILT by about 20 mV by design, and the dump follower of the assist pump tracks that step in the four cycles before the pumps start.
 
