@@ -77,11 +77,18 @@ COLD_PHASES ?= 0.0 0.0625 0.125 0.1875 0.25 0.275 0.3125 0.375 0.4375 0.5 0.5625
 phase-sweep-cold: build
 	tclsh tcl/phase_sweep.tcl -temp -40 $(CONFIG) ff_1v98_85 runs/phase_sweep_ff_1v98_85_m40.csv $(VIEW) $(JOBS) $(COLD_PHASES)
 
-# loop crossover and margin from a reference step at both ends of the tuning range, every corner
+# the locked loop on transistors at every corner: crossover and margin from a reference step at both ends of
+# the tuning range, and the linearity under the triangular chirp
+SWEEP_CORNERS ?= tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_85
 STEP_OFFSETS ?= -5.85e6 5.85e6
 .PHONY: step-sweep
 step-sweep: build
-	tclsh tcl/step_sweep.tcl $(CONFIG) runs/step_margin.csv $(JOBS) "tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_85" "$(STEP_OFFSETS)"
+	tclsh tcl/step_sweep.tcl step $(CONFIG) runs/step_margin.csv $(JOBS) "$(SWEEP_CORNERS)" "$(STEP_OFFSETS)"
+
+# the triangular reference chirp on transistors, every corner
+.PHONY: chirp-sweep
+chirp-sweep: build
+	tclsh tcl/step_sweep.tcl chirp $(CONFIG) runs/chirp_circuit.csv $(JOBS) "$(SWEEP_CORNERS)" ""
 
 .PHONY: wake-step
 wake-step: build

@@ -1,24 +1,43 @@
-# loop crossover and margin of the step bench at each corner and both ends of the tuning range
+# a bench of the locked loop at each corner, its figures recorded in runs/: the step bench at both ends of the
+# tuning range (crossover and margin), the chirp bench under the triangular reference (linearity)
 source [file join [file dirname [info script]] csv.tcl]
 namespace eval stepsweep {
-    variable fields {crossover_mhz margin_deg peaking_db bandwidth_mhz}
+    # each bench's --at parameter and its column (none for the chirp), its figures, and the figure whose worst
+    # the sweep prints, with the direction in which it worsens
+    variable benches {
+        step {key ref_offset column ref_offset_hz fields {crossover_mhz margin_deg peaking_db bandwidth_mhz}
+            worst {margin_deg low} target step-sweep}
+        chirp {key "" column "" fields {rise_dev_pct fall_dev_pct dev_pct} worst {dev_pct high} target chirp-sweep}
+    }
 }
 
-# one record a run: {corner offset crossover margin peaking}, "none" for each figure of a run that gave none
-proc stepsweep::parse {text} {
-    variable fields
+proc stepsweep::bench {name} {
+    variable benches
+    if {![dict exists $benches $name]} {
+        error "stepsweep: no sweep of the $name bench"
+    }
+    return [dict get $benches $name]
+}
+
+# one record a run: {corner ?key? figure ...}, "none" for each figure of a run that gave none
+proc stepsweep::parse {name text} {
+    set spec [bench $name]
+    set key [dict get $spec key]
     set records {}
     foreach line [split $text \n] {
-        if {![regexp {^step (\S+) ([^:]*): (.*)$} $line -> corner where figures]} {
+        if {![regexp "^$name (\[^ :\]+)(?: (\[^:\]*))?: (.*)\$" $line -> corner where figures]} {
             continue
         }
-        if {![regexp {(?:^| )ref_offset=([-0-9.eE+]+)} $where -> offset] || ![string is double -strict $offset]} {
-            error "stepsweep: no offset in '$line'"
+        set record [list $corner]
+        if {$key ne ""} {
+            if {![regexp "(?:^| )$key=(\[-0-9.eE+\]+)" $where -> value] || ![string is double -strict $value]} {
+                error "stepsweep: no $key in '$line'"
+            }
+            lappend record $value
         }
-        set record [list $corner $offset]
-        foreach name $fields {
+        foreach field [dict get $spec fields] {
             set value none
-            if {[regexp "$name=(\[^, \]+)" $figures -> value] && ![string is double -strict $value]} {
+            if {[regexp "$field=(\[^, \]+)" $figures -> value] && ![string is double -strict $value]} {
                 error "stepsweep: '$value' is not a number in '$line'"
             }
             lappend record $value
@@ -26,50 +45,72 @@ proc stepsweep::parse {text} {
         lappend records $record
     }
     if {[llength $records] == 0} {
-        error "stepsweep: no step runs in the output"
+        error "stepsweep: no $name runs in the output"
     }
     return $records
 }
 
-proc stepsweep::write {path records} {
-    variable fields
+proc stepsweep::write {name path records commit} {
+    set spec [bench $name]
+    set columns [list corner]
+    if {[dict get $spec key] ne ""} {
+        lappend columns [dict get $spec column]
+        set records [lsort -real -index 1 $records]
+    }
     file mkdir [file dirname $path]
     set channel [open $path w]
-    puts $channel "# written by tcl/step_sweep.tcl (make step-sweep) from step runs on the extracted core"
-    puts $channel [join [list corner ref_offset_hz {*}$fields] ,]
-    foreach record [lsort -index 0 [lsort -real -index 1 $records]] {
+    puts $channel "# written by tcl/step_sweep.tcl (make [dict get $spec target]) on $commit from $name runs on the extracted core"
+    puts $channel [join [concat $columns [dict get $spec fields]] ,]
+    foreach record [lsort -index 0 $records] {
         puts $channel [join $record ,]
     }
     close $channel
 }
 
-# the lowest margin, a run without a figure being lower than any
-proc stepsweep::worst {records} {
+# the worst run by the bench's own figure, a run without a figure being worse than any
+proc stepsweep::worst {name records} {
+    set spec [bench $name]
+    lassign [dict get $spec worst] field direction
+    set column [expr {[lsearch [dict get $spec fields] $field] + ([dict get $spec key] eq "" ? 1 : 2)}]
+    set sign [expr {$direction eq "low" ? 1 : -1}]
     set worst ""
     foreach record $records {
-        set margin [lindex $record 3]
-        set key [expr {$margin eq "none" ? "-Inf" : $margin}]
-        if {$worst eq "" || $key < [lindex $worst end]} {
-            set worst [list [lindex $record 0] [lindex $record 1] $key]
+        set value [lindex $record $column]
+        set rank [expr {$value eq "none" ? "-Inf" : $sign * $value}]
+        if {$worst eq "" || $rank < [lindex $worst end]} {
+            set worst [list {*}[lrange $record 0 [expr {[dict get $spec key] eq "" ? 0 : 1}]] $rank]
         }
     }
+    lset worst end [expr {[lindex $worst end] eq "-Inf" ? "none" : $sign * [lindex $worst end]}]
     return $worst
 }
 
-proc stepsweep::main {config path jobs corners offsets} {
-    set command [list signoff sim $config step --corner [join $corners ,] --at ref_offset=[join $offsets ,] \
-        -j $jobs --out build/step_sweep]
+# the commit of the checkout, and whether its tracked files differ from it
+proc stepsweep::commit {} {
+    set hash [exec git rev-parse --short HEAD]
+    if {[catch {exec git diff --quiet HEAD --}]} {
+        return "commit $hash with uncommitted changes"
+    }
+    return "commit $hash"
+}
+
+proc stepsweep::main {name config path jobs corners values} {
+    set spec [bench $name]
+    set command [list signoff sim $config $name --corner [join $corners ,] -j $jobs --out build/${name}_sweep]
+    if {[dict get $spec key] ne ""} {
+        lappend command --at [dict get $spec key]=[join $values ,]
+    }
     # a failed run still prints its line, and is recorded as such
     catch {exec {*}$command 2>@1} output
     puts $output
-    set records [parse $output]
-    write $path $records
-    puts "lowest margin: [worst $records]"
+    set records [parse $name $output]
+    write $name $path $records [commit]
+    puts "worst [lindex [dict get $spec worst] 0]: [worst $name $records]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 5} {
-        puts stderr "usage: tclsh step_sweep.tcl CONFIG CSV JOBS CORNERS OFFSETS"
+    if {[llength $argv] != 6} {
+        puts stderr "usage: tclsh step_sweep.tcl BENCH CONFIG CSV JOBS CORNERS VALUES"
         exit 1
     }
     if {[catch {stepsweep::main {*}$argv} message]} {

@@ -119,6 +119,7 @@ CPU times are GNU time around `signoff sim` of one run, where a cell does not sa
 |---|---|---|---|
 | wake | transient of the whole macro from power-down release at reltol 2e-4 and a 50 ps step cap, stopped once locked for 101 ns (740 ns at most), REF offset +5 and -5 MHz from the 0.9 V preset, VCO array and divider in Verilog-A | lock_ns, bias_margin_ns, supply_ma, reset_ps, ripple_mv, skew_ps, wander_rms_mv, wander_max_mv | 287 s at tt_1v80_27, -5 MHz (560 ns of record), alone, on 445937c |
 | step | the analog loop (loop_core) with the sequencer's locked outputs, started near lock at 462.1 or 450.4 MHz, REF stepped by 0.4 MHz to the end of the tuning range after 160 periods and 260 ns recorded, reltol 1e-4 | crossover_mhz, margin_deg, peaking_db and bandwidth_mhz of H / (1 - H), where H is the transform of the per-period means of VTUNE after the step (tcl/step_figures.tcl) | 350 s at ss_1v62_85, 1.3 V end, alone, on c54a479 |
+| chirp | the analog loop (loop_core) with the sequencer's locked outputs, started in lock at 456.25 MHz, REF from a copy of the array model whose input follows a 500 kHz triangle from 450 to 462.5 MHz, 100 ns at the centre, then down to 450 MHz and a rising and a falling ramp of 1 us each, reltol 2e-4 and a 50 ps step cap | rise_dev_pct, fall_dev_pct and dev_pct: the per-period means of VTUNE over the central 80 % of each ramp against the ramp's least-squares line, in % of the 0.8 V span, as the model bench takes them (tcl/chirp_figures.tcl) | 1224 s at ff_1v98_85 with eight runs at once |
 | pump | FILT ramped 0.5 to 1.3 V at 0.1 V/ms in the UP, DN and both states, X at VMID, replica loops and dump followers closed, 30 mismatch samples | net_ua | about 3.6 s a sample on the merged core (109 s for 30 samples at tt_1v80_27 on 2495e27) |
 | noise | .noise of the OTA and of the buffer as followers at 0.5, 0.9 and 1.3 V | input_nv (ota_nv and buffer_nv) | 1 to 2 s (wall time of each ngspice run in CI) |
 | stability | loop gain of the OTA in its network, the buffer with its load, both replica loops and both dump followers, FILT at 0.5 and 1.3 V, each by combined voltage and current injection at the amplifier's input gate | ota_pm_deg, buffer_pm_deg, replica_pm_deg, dump_pm_deg | 26 s at tt_1v80_27, alone, on 445937c |
@@ -275,6 +276,7 @@ The machine needs the sky130A PDK under $PDK_ROOT, ngspice with d_cosim and Icar
 | `make phase-sweep CORNER=tt_1v80_27` | the start-phase sweep |
 | `make phase-sweep-cold JOBS=8` | the start-phase sweep at fast transistors, 1.98 V and -40 C, runs/phase_sweep_ff_1v98_85_m40.csv |
 | `make step-sweep JOBS=8` | the step bench at every corner and both ends of the tuning range, runs/step_margin.csv |
+| `make chirp-sweep JOBS=8` | the chirp bench at every corner, runs/chirp_circuit.csv |
 | `make crossed` | the crossed corners |
 | `make model-params CORNER=tt_1v80_27` | the block runs of the loop model at one corner, model/params_CORNER.txt |
 | `make model BENCH=lock CORNER=tt_1v80_27` | the model's lock from model/params_CORNER.txt (OFFSET=-5e6, PHASE=0.375); BENCH=chirp and BENCH=gain print the chirp deviation and the loop figures |
