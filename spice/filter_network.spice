@@ -4,8 +4,9 @@
 * and this length keeps their closed-loop bandwidth at 462.1 MHz above 12 MHz on transistors
 XR1 X NZ VSS sky130_fd_pr__res_high_po w=0.69 l=13.3
 
-* c1: 10.5 pF in ten units, zero at 2.2 MHz, bottom plates on FILT. The detector's gain in the loop is lowest at
-* the fast corners, and the low zero gives them their damping.
+* c1: 8.4 pF in eight units, zero at 2.8 MHz, bottom plates on FILT. The detector's gain in the loop is lowest at
+* the fast corners: the zero gives them their damping, and its time constant sets the tail of their settling after
+* each reversal of the chirp's slope.
 XC1A NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1B NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1C NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
@@ -14,8 +15,6 @@ XC1E NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1F NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1G NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1H NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
-XC1I NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
-XC1J NZ FILT sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 
 * c2: 0.23 pF, pole near 110 MHz; sized with cx for the ota's own margin
 XC2 X FILT sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
