@@ -497,39 +497,71 @@ proc datasheet::step_records {path} {
     return $records
 }
 
-# words for the status of the model's loop rows that the step bench also reads on transistors: the corners where
-# the circuit misses the row's bound, each at its least figure, or its least figure where it meets it everywhere
-proc datasheet::circuit_status {rows records source} {
+# the chirp bench's record of the locked loop on transistors: {corner dev_pct value} for each run, from
+# runs/chirp_circuit.csv
+proc datasheet::chirp_records {path} {
+    set records {}
+    foreach fields [csv::records $path corner,rise_dev_pct,fall_dev_pct,dev_pct] {
+        lassign $fields corner rising falling deviation
+        if {![string is double -strict $deviation]} {
+            error "datasheet: $path: '$deviation' is not a number"
+        }
+        lappend records [dict create corner $corner dev_pct $deviation]
+    }
+    if {[llength $records] == 0} {
+        error "datasheet: $path holds no runs"
+    }
+    return $records
+}
+
+# words for the status of the model's rows that a bench also reads on transistors: the corners where the circuit
+# misses the row's bound, each at its worst figure, or its worst figure where it meets it everywhere. columns maps
+# a row's name to the record's column, unit and format.
+proc datasheet::circuit_status {rows records source columns} {
     set result [dict create]
     foreach row $rows {
         set name [dict get $row name]
-        set columns {loop_bandwidth {bandwidth_mhz MHz} loop_phase_margin {margin_deg deg}}
-        if {![dict exists $columns $name] || [dict get $row min] eq ""} {
+        if {![dict exists $columns $name]} {
             continue
         }
-        lassign [dict get $columns $name] column unit
-        set least [dict create]
+        set min [expr {[dict exists $row min] ? [dict get $row min] : ""}]
+        set max [expr {[dict exists $row max] ? [dict get $row max] : ""}]
+        if {$min ne ""} {
+            set sign 1.0
+            set bound $min
+        } elseif {$max ne ""} {
+            set sign -1.0
+            set bound $max
+        } else {
+            continue
+        }
+        lassign [dict get $columns $name] column unit shown
+        if {$shown eq ""} {
+            set shown %.2f
+        }
+        # the worst figure of each corner, lowest for a minimum and highest for a maximum
+        set worst [dict create]
         foreach record $records {
             set corner [dict get $record corner]
             set value [dict get $record $column]
-            if {![dict exists $least $corner] || $value < [dict get $least $corner]} {
-                dict set least $corner $value
+            if {![dict exists $worst $corner] || $sign * $value < $sign * [dict get $worst $corner]} {
+                dict set worst $corner $value
             }
         }
         set missed {}
         set lowest ""
-        dict for {corner value} $least {
-            if {$value < [dict get $row min]} {
-                lappend missed "[format %.2f $value] $unit at $corner"
+        dict for {corner value} $worst {
+            if {$sign * $value < $sign * $bound} {
+                lappend missed "[format $shown $value] $unit at $corner"
             }
-            if {$lowest eq "" || $value < [lindex $lowest 0]} {
+            if {$lowest eq "" || $sign * $value < $sign * [lindex $lowest 0]} {
                 set lowest [list $value $corner]
             }
         }
         if {[llength $missed] > 0} {
             dict set result $name " on the model; missed by the circuit, [join $missed {, }] ($source)"
         } else {
-            dict set result $name [format "; by the circuit too, %.2f %s at worst at %s (%s)" [lindex $lowest 0] $unit [lindex $lowest 1] $source]
+            dict set result $name [format "; by the circuit too, $shown %s at worst at %s (%s)" [lindex $lowest 0] $unit [lindex $lowest 1] $source]
         }
     }
     return $result
@@ -1032,7 +1064,10 @@ proc datasheet::main {run output configurations {curves ""} {curves_run ""}} {
     set work [file join $root build datasheet]
     file mkdir $work $output
 
-    set circuit [circuit_status $rows [step_records [file join $root runs step_margin.csv]] "step bench, runs/step_margin.csv"]
+    set circuit [circuit_status $rows [step_records [file join $root runs step_margin.csv]] \
+        "step bench, runs/step_margin.csv" {loop_bandwidth {bandwidth_mhz MHz} loop_phase_margin {margin_deg deg}}]
+    set circuit [dict merge $circuit [circuit_status $rows [chirp_records [file join $root runs chirp_circuit.csv]] \
+        "chirp bench, runs/chirp_circuit.csv" {chirp_linearity {dev_pct % %.3f}}]]
     set agreement [find_row $rows model_agreement]
     set pairs [model_lock_pairs [run_folders [dict get [find_row $rows lock] spec] wake $corners] \
         [dict get [find_row $rows loop_bandwidth] spec] $corners]

@@ -85,10 +85,11 @@ proc stepsweep::worst {name records} {
     return $worst
 }
 
-# the commit of the checkout, and whether its tracked files differ from it
+# the commit of the checkout, and whether its tracked files outside runs/, where sweeps write their records,
+# differ from it
 proc stepsweep::commit {} {
     set hash [exec git rev-parse --short HEAD]
-    if {[catch {exec git diff --quiet HEAD --}]} {
+    if {[catch {exec git diff --quiet HEAD -- . :!runs}]} {
         return "commit $hash with uncommitted changes"
     }
     return "commit $hash"

@@ -148,8 +148,27 @@ test own-rows {a configuration's own rows are read, and a configuration without 
 
 test circuit-status {the loop rows with the step bench's figures: corners that miss at their least figure, else the worst} -body {
     set loop [list [dict create name loop_bandwidth min 12] [dict create name loop_phase_margin min 50] [dict create name lock min ""]]
-    datasheet::circuit_status $loop [datasheet::step_records [file join $cases step_margin.csv]] "step bench"
+    datasheet::circuit_status $loop [datasheet::step_records [file join $cases step_margin.csv]] "step bench" \
+        {loop_bandwidth {bandwidth_mhz MHz} loop_phase_margin {margin_deg deg}}
 } -result {loop_bandwidth { on the model; missed by the circuit, 9.51 MHz at ff_1v98_85, 11.95 MHz at tt_1v80_27 (step bench)} loop_phase_margin {; by the circuit too, 54.90 deg at worst at ss_1v62_85 (step bench)}}
+
+test circuit-status-chirp {a row with a maximum: the corners above it at their highest figure, else the highest} -body {
+    set chirp [list [dict create name chirp_linearity min "" max 1] [dict create name lock min "" max 600]]
+    set records [datasheet::chirp_records [file join $cases chirp_circuit.csv]]
+    set met [lmap record $records {expr {[dict get $record corner] eq "ff_1v98_85" ? [dict set record dev_pct 0.711] : $record}}]
+    list [datasheet::circuit_status $chirp $records "chirp bench" {chirp_linearity {dev_pct % %.3f}}] \
+        [datasheet::circuit_status $chirp $met "chirp bench" {chirp_linearity {dev_pct % %.3f}}]
+} -result {{chirp_linearity { on the model; missed by the circuit, 1.166 % at ff_1v98_85 (chirp bench)}} {chirp_linearity {; by the circuit too, 0.975 % at worst at tt_1v80_27 (chirp bench)}}}
+
+test chirp-records-garbled {a deviation that is not a number fails} -body {
+    set path [file join [temporaryDirectory] chirp_circuit.csv]
+    set channel [open $path w]
+    puts $channel "# record\ncorner,rise_dev_pct,fall_dev_pct,dev_pct\nff_1v98_85,none,none,none"
+    close $channel
+    datasheet::chirp_records $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*'none' is not a number*}
 
 test circuit-status-text {the circuit's words follow the row's status} -body {
     datasheet::status_text [dict create name loop_bandwidth status met stretch 0] [dict create loop_bandwidth " on the model; missed"]
