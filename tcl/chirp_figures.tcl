@@ -25,13 +25,7 @@ proc chirp::ramp_deviations {averages apex ramp} {
 }
 
 proc chirp::main {directory vdd} {
-    set table [waveform::read_table [file join $directory chirp_vtune.txt]]
-    set channel [open [file join $directory run.log]]
-    set log [read $channel]
-    close $channel
-    set times [waveform::column $table time]
-    set edges [waveform::crossings $times [waveform::column $table v(ref)] [expr {0.5 * $vdd}] rise]
-    set averages [waveform::period_averages $times [waveform::column $table v(vtune)] $edges]
+    lassign [waveform::record_means $directory chirp_vtune.txt $vdd] log edges averages
     lassign [ramp_deviations $averages [logged $log apex_ns] [logged $log ramp_ns]] rising falling
     puts [format "rise_dev_pct = %.3f" $rising]
     puts [format "fall_dev_pct = %.3f" $falling]

@@ -190,13 +190,7 @@ proc loopgain::bandwidth {response} {
 }
 
 proc loopgain::main {directory vdd} {
-    set table [waveform::read_table [file join $directory step_vtune.txt]]
-    set channel [open [file join $directory run.log]]
-    set log [read $channel]
-    close $channel
-    set times [waveform::column $table time]
-    set edges [waveform::crossings $times [waveform::column $table v(ref)] [expr {0.5 * $vdd}] rise]
-    set averages [waveform::period_averages $times [waveform::column $table v(vtune)] $edges]
+    lassign [waveform::record_means $directory step_vtune.txt $vdd] log edges averages
     set response [response $edges $averages [step_at $log]]
     lassign [margin $response] crossing margin peak
     puts [format "crossover_mhz = %.2f" [expr {$crossing / 1e6}]]

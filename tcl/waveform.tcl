@@ -235,6 +235,18 @@ proc waveform::peak_to_peak {times values start stop} {
     return [expr {$high - $low}]
 }
 
+# a locked-loop deck's record in a run folder, read as per-period means of vtune between rising crossings of ref
+# at half the supply: {log edges averages}, where log is the run's log
+proc waveform::record_means {directory record vdd} {
+    set table [read_table [file join $directory $record]]
+    set channel [open [file join $directory run.log]]
+    set log [read $channel]
+    close $channel
+    set times [column $table time]
+    set edges [crossings $times [column $table v(ref)] [expr {0.5 * $vdd}] rise]
+    return [list $log $edges [period_averages $times [column $table v(vtune)] $edges]]
+}
+
 # entry of a post script: main runs on the run folder and supply that signoff gives, and any error fails the run
 proc waveform::post {name main} {
     if {![info exists ::env(SIGNOFF_DIR)] || ![info exists ::env(SIGNOFF_VDD)]} {
