@@ -366,7 +366,7 @@ With the 5 um ramp and R1 at 13.3 um, `make step-sweep` at reltol 2e-4 on 102ac3
 
 Before the change the margin at ss_1v62_85 and the 1.3 V end read 45.56 deg at reltol 2e-4 and 45.40 deg at 5e-5. After it, the same case reads 54.90, 53.35, 53.05 and 52.94 deg at reltol 2e-4, 1e-4, 5e-5 and 2.5e-5 (signoff sim of the step bench on 102ac35), so the bench now runs at 1e-4, within 0.41 deg of the finest setting. At that setting `make step-sweep` on c54a479 gives 53.35 to 63.22 deg, and a closed-loop bandwidth at the 0.5 V end of 11.87 MHz at tt_1v80_27 and 9.53 MHz at ff_1v98_85. The first runs of the bench took ngspice's truncation factor of 7, which it keeps without XSPICE devices, and their per-period means wandered by 3 to 5 mV in lock, which read as 27.4 to 50.1 deg on the circuit before the change; the bench sets the factor to 1, as the wake runs have it.
 
-At fast transistors, 1.98 V and -40 C every start phase still locks: `make phase-sweep-cold` on 102ac35 gives 390.76 to 523.94 ns over the 34 runs, the slowest at -5 MHz and phase 0.275 (runs/phase_sweep_ff_1v98_85_m40.csv; 528.37 ns before). The chirp has not been run on transistors. Its ramp from 0.5 V starts where the step bench's bandwidth at ff_1v98_85 moved from 9.30 to 9.51 MHz at reltol 2e-4, and the model's deviation there fell from 0.56 to 0.51 %.
+At fast transistors, 1.98 V and -40 C every start phase still locks: `make phase-sweep-cold` on 102ac35 gives 390.76 to 523.94 ns over the 34 runs, the slowest at -5 MHz and phase 0.275 (runs/phase_sweep_ff_1v98_85_m40.csv; 528.37 ns before). The model's chirp deviation at ff_1v98_85 fell from 0.56 to 0.51 %, but on transistors the chirp of this circuit missed 1 % there, on the ramp from 0.5 V: 1.166 % (see "Chirp of the circuit at ff_1v98_85", where C1 was made smaller for it).
 
 In CI on c54a479 the wake bench locks at phase 0.375 in 345.2 to 453.0 ns (323.6 to 455.2 ns on 1db2988), and the model bench's lock at -5 MHz is within 0.5 to 2.5 % of the transistors' at three corners and 19.7 % short at ff_1v98_85 (25.8 % on 1db2988). The wider reset costs locked ripple: both pumps conduct for longer in each period, and the worst of the four corners rose from 54.9 mV (tt_1v80_27, -5 MHz) to 61.6 mV (ss_1v62_m40, -5 MHz, where the reset is longest), against the 20 mV aim; the +5 MHz cases read 8.2 to 13.8 mV. The line skew in lock is -12.4 to -41.3 ps (signoff/pending, vtune_ripple and pfd_line_skew).
 
@@ -374,3 +374,39 @@ Datasheet and the configuration's own rows
 ------------------------------------------
 
 `make datasheet` on the CI run of c54a479 stopped with "the table's row 'Lock after power-down release at fast transistors, 1.98 V and -40 C, ...' is in no limits file". The generator took its rows from the limits file alone, and lock_fast_cold and loop_margin_in_situ are rows of the configuration, which signoff's table holds with the others. It now reads the configuration's rows after those of the limits file.
+
+Chirp of the circuit at ff_1v98_85
+----------------------------------
+
+chirp_linearity is judged on the model, whose detector gain is the pfd bench's with X and FILT held. The chirp bench runs the locked loop on transistors under the same 500 kHz triangle: the analog loop with the sequencer's locked outputs, started in lock at 456.25 MHz, REF from a copy of the array model whose input follows the triangle. On 1fc919f, with C1 at 10.5 pF, `make chirp-sweep` gave 1.166 % on the ramp rising from 0.5 V and 1.027 % on the falling ramp at ff_1v98_85 against 1 %, 0.975 and 0.838 % at tt_1v80_27, and 0.496 and 0.482 % at ss_1v62_85 and ss_1v62_m40 (runs/chirp_circuit.csv of that commit), while the model bench read 0.51 % at ff_1v98_85. At ff_1v98_85 reltol 1e-4 gave 1.157 and 1.039 %, and reltol 1e-4 with a 25 ps step cap 1.156 and 1.036 %, against 1.166 and 1.027 % at the bench's 2e-4 and 50 ps.
+
+The largest residual is the first mean of the window, 100 ns after the apex at 0.5 V: -1.166 % there, -0.37 % 22 ns later and within 0.17 % from 40 ns on. It is the tail of the loop's settling after the slope reverses. Where the loop crosses over well above its R1-C1 zero, that tail decays with a time constant near R1 C1, 71 ns with C1 at 10.5 pF, and its size falls as the crossover rises. The fast corners have the least loop gain of the four (the step bench's crossover at 450.4 MHz was 6.32 MHz at ff_1v98_85 against 13.14 MHz at ss_1v62_85), and the wider PFD reset had lowered it further (see "Loop margin of the circuit at ss_1v62_85"). The first mean falls about 0.09 % closer to the line for each reference period that the window starts later, so a figure within about 0.1 % of the limit rests on where the period ends fall.
+
+Smaller C1 shortens the tail without moving the crossover, and costs margin where the crossover is highest. Copies of 1fc919f were run at ff_1v98_85 (chirp bench), at ss_1v62_85 and 462.1 MHz (step bench, reltol 1e-4) and at fast transistors, 1.98 V, -40 C, -5 MHz and start phase 0.275, the slowest case of the cold sweep (wake bench, signoff sim outside the project's history):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - C1
+     - Chirp at ff_1v98_85, rising and falling
+     - Margin at ss_1v62_85, 462.1 MHz
+     - Lock at -40 C, phase 0.275
+   * - ten units, 10.5 pF (before)
+     - 1.166 and 1.027 %
+     - 53.35 deg
+     - 523.94 ns
+   * - nine units, 9.45 pF
+     - 0.953 and 0.879 %
+     - 51.92 deg
+     - 515.07 ns
+   * - nine units with R1 at 14.3 um
+     - not finished
+     - 50.23 deg
+     - not run
+   * - eight units, 8.4 pF (built)
+     - 0.711 and 0.695 %
+     - 51.96 deg
+     - 497.34 ns
+
+Nine units left 0.05 % to the limit, less than one period's step of the first mean. A longer R1 raised the crossover at ss_1v62_85 and cost margin there. C1 is now eight units, the zero at 2.8 MHz. On bdfe883 `make chirp-sweep` gives 0.711 % at ff_1v98_85, 0.680 % at tt_1v80_27, 0.398 % at ss_1v62_85 and 0.387 % at ss_1v62_m40, the ramp rising from 0.5 V the worst at each, and 0.698 and 0.697 % at ff_1v98_85 at reltol 1e-4. `make step-sweep` gives a margin of 51.96 to 60.74 deg, least at ss_1v62_85 and 462.1 MHz, and a closed-loop bandwidth at 450.4 MHz of 12.27 MHz at tt_1v80_27 and 10.05 MHz at ff_1v98_85 (11.87 and 9.53 MHz before). `make phase-sweep-cold` locks all 34 runs at fast transistors, 1.98 V and -40 C between 373.41 and 497.34 ns (390.76 to 523.94 ns before), the slowest still at -5 MHz and phase 0.275. With the parameter files of bdfe883 the model gives 59.95 to 63.69 deg and a chirp of 0.30 to 0.51 %. In CI on c4ace31 the wake bench locks at phase 0.375 in 347.4 to 433.1 ns (345.2 to 453.0 ns on c54a479), the worst locked ripple stays at 61.6 mV (ss_1v62_m40, -5 MHz), the OTA keeps 50.26 deg in its network at ff_1v98_85, and the model bench's lock at -5 MHz lies within 0.0 to 12.3 % of the transistors' (19.7 % at ff_1v98_85 on c54a479).

@@ -220,3 +220,8 @@ The feedback network was changed after the model's first runs, because the detec
      - high
      - 5 um ramp capacitor (reset 270 to 314 ps), R1 13.3 um: 53.4 deg.
      - row loop_margin_in_situ; make step-sweep
+   * - 33
+     - Transistor chirp 1.166 % at ff_1v98_85 against 1 %: the loop's settling tail after each slope reversal, slowest where its own gain is lowest.
+     - high
+     - C1 8.4 pF, zero 2.8 MHz: 0.711 % at worst, margin 51.96 deg.
+     - row chirp_in_situ; make chirp-sweep

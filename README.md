@@ -26,44 +26,45 @@ The loop filter uses an assisted replica charge pump. A second pump, matched to 
 
 ## Results
 
-The rows below come from CI on commit c54a479 (`bash .ci/run` on a clean clone, 2026-12-23, exit 0, loopfilter SIGNOFF OPEN with 22 of 23 rows met and model_agreement open, pump_pair SIGNOFF PASS, every planted fault caught), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. signoff's own table calls every figure "on the schematic" because every block but the pump core is a schematic, and the netlists of the runs hold the core as extracted. The model's rows take the detector gain of the pfd bench, which holds X and FILT; the step bench reads the loop's own gain on transistors.
+The rows below come from CI on commit c4ace31 (`bash .ci/run` on a clean clone, 2026-12-23, exit 0, loopfilter SIGNOFF OPEN with 23 of 24 rows met and model_agreement open, pump_pair SIGNOFF PASS, every planted fault caught), with the pump core extracted from its layout (capacitance only, each device's fingers merged) and every other block as its schematic with junction areas and estimated wire loads. signoff's own table calls every figure "on the schematic" because every block but the pump core is a schematic, and the netlists of the runs hold the core as extracted. The model's rows take the detector gain of the pfd bench, which holds X and FILT; the step and chirp benches read the loop's own gain on transistors.
 
 | Row | Limit | tt_1v80_27 | Worst of the four corners | View |
 |---|---|---|---|---|
-| lock_typical | at most 600 ns | 413.1 ns (-5 MHz), 399.4 ns (+5 MHz) | (typical only) | extracted core |
-| lock | at most 600 ns | 413.1 ns | 453.0 ns at ss_1v62_m40, -5 MHz | extracted core |
-| lock_fast_cold | at most 600 ns | (ff_1v98_85 at -40 C only) | 464.5 ns at +5 MHz, phase 0.625 | extracted core |
+| lock_typical | at most 600 ns | 360.0 ns (-5 MHz), 347.4 ns (+5 MHz) | (typical only) | extracted core |
+| lock | at most 600 ns | 360.0 ns | 433.1 ns at ff_1v98_85, -5 MHz | extracted core |
+| lock_fast_cold | at most 600 ns | (ff_1v98_85 at -40 C only) | 440.6 ns at +5 MHz, phase 0.625 | extracted core |
 | bias_startup_margin | at least 0 ns | 37.8 ns | 16.9 ns at ss_1v62_85, +5 MHz | extracted core |
 | supply_current | at most 6 mA | 5.94 mA | (typical only) | extracted core |
-| powerdown_current | at most 10 uA | (fast corner only) | 0.36 uA at ff_1v98_85 | extracted core |
+| powerdown_current | at most 10 uA | (fast corner only) | 0.35 uA at ff_1v98_85 | extracted core |
 | pump_net_current, mean + 3 sigma of 30 samples | at most 75 uA | 26.5 uA | 30.3 uA at ss_1v62_m40 | extracted core |
 | input_noise at 100 kHz | at most 40 nV/rtHz | 25.0 | 29.0 at ff_1v98_85 | schematic |
-| ota_phase_margin | at least 45 deg | 54.5 | 50.1 at ff_1v98_85 | extracted core |
+| ota_phase_margin | at least 45 deg | 54.6 | 50.3 at ff_1v98_85 | extracted core |
 | buffer_phase_margin | at least 45 deg | 69.3 | 57.9 at ff_1v98_85 | extracted core |
 | replica_phase_margin | at least 45 deg | 81.8 | 67.9 at ff_1v98_85 | extracted core |
 | dump_phase_margin | at least 45 deg | 51.4 | 49.3 at ff_1v98_85 | extracted core |
-| loop_bandwidth | at least 12 MHz | 17.0 MHz | 16.0 MHz at ff_1v98_85; missed by the circuit at 450.4 MHz: 11.87 MHz at tt_1v80_27 and 9.53 MHz at ff_1v98_85 (step bench, runs/step_margin.csv) | model (held-output gain); step bench on the extracted core |
-| loop_phase_margin | at least 50 deg | 65.8 deg | 61.7 deg at ss_1v62_85 | model (held-output gain) |
-| loop_margin_in_situ | at least 50 deg | (ss_1v62_85 only in CI; 61.5 deg in runs/step_margin.csv) | 53.4 deg at ss_1v62_85, 462.1 MHz | extracted core |
-| chirp_linearity | at most 1 % | 0.67 % | 0.67 % at tt_1v80_27 | model (held-output gain, with which the model's loop is faster than the circuit's at tt_1v80_27 and ff_1v98_85; the circuit's own deviation is larger and has not been run on transistors) |
-| loop_bandwidth_stretch, chirp_linearity_stretch | at least 20 MHz, at most 0.3 % | 17.0 MHz, 0.67 % | 16.0 MHz at ff_1v98_85, 0.67 % at tt_1v80_27 (both missed) | model |
-| tune_noise_estimate at 100 kHz | (printed) | 0.064 nV/rtHz | 0.064 nV/rtHz at tt_1v80_27 | model, an estimate |
-| model_agreement | at most 15 % | not run in CI | missed in the model bench's lock against the wake bench's, 19.7 % at ff_1v98_85 (see below) | model against extracted core |
+| loop_bandwidth | at least 12 MHz | 17.5 MHz | 16.6 MHz at ff_1v98_85; missed by the circuit at 450.4 MHz at ff_1v98_85, 10.05 MHz (12.27 MHz at tt_1v80_27; step bench, runs/step_margin.csv) | model (held-output gain); step bench on the extracted core |
+| loop_phase_margin | at least 50 deg | 63.1 deg | 60.0 deg at ff_1v98_85 | model (held-output gain) |
+| loop_margin_in_situ | at least 50 deg | (ss_1v62_85 only in CI; 58.95 deg in runs/step_margin.csv) | 52.0 deg at ss_1v62_85, 462.1 MHz | extracted core |
+| chirp_linearity | at most 1 % | 0.51 % | 0.51 % at tt_1v80_27 | model (held-output gain, with which the model's loop is faster than the circuit's at tt_1v80_27 and ff_1v98_85); met by the circuit at every corner, 0.711 % at ff_1v98_85 on the ramp from 0.5 V (chirp bench, runs/chirp_circuit.csv) |
+| chirp_in_situ | at most 1 % | 0.680 % | 0.711 % at ff_1v98_85 (tt_1v80_27 and ff_1v98_85 in CI; 0.387 to 0.711 % at the four corners in runs/chirp_circuit.csv) | extracted core |
+| loop_bandwidth_stretch, chirp_linearity_stretch | at least 20 MHz, at most 0.3 % | 17.5 MHz, 0.51 % | 16.6 MHz at ff_1v98_85, 0.51 % at tt_1v80_27 (both missed) | model |
+| tune_noise_estimate at 100 kHz | (printed) | 0.052 nV/rtHz | 0.052 nV/rtHz at tt_1v80_27 | model, an estimate |
+| model_agreement | at most 15 % | not run in CI | met in the model bench's lock against the wake bench's, 12.3 % at ff_1v98_85 (see below) | model against extracted core |
 | sequencer_bench_failures, sequencer_bench_checks | 0 failures, at least 20 checks | 0 of 555 | (one run) | RTL and model |
 | sequencer_reset_unknowns | 0 | 0 | (one run) | RTL |
 | sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 0.094 ns (slow corner), 0.207 ns (fast corner) | (the flow's corners) | OpenROAD flow |
 | sequencer_route_violations | 0 | 0 | (one run) | OpenROAD flow |
 | core_net_current (signoff/pump_pair.toml), mean + 3 sigma of 30 samples | at most 75 uA | 33.0 uA | (CI samples tt_1v80_27 alone) | extracted core |
 
-Every row that CI runs is met at every corner, the model's rows on the held-output detector gain of the pfd bench. loop_bandwidth is missed by the circuit at tt_1v80_27 and ff_1v98_85, where the loop's own gain is lower (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"). The feedback network was sized first for the detector gain that the pfd deck measures (Design notes, "Network for the measured detector gain") and then for the loop's own detector gain at the fast corners, where the lock at -40 C came late (Design notes, "Late lock at fast transistors and -40 C"). The PFD's reset ramp was then widened so that the detector gives 0.64 to 0.82 fC/ps over the corners, and R1 raised to 6.8 kOhm, for the loop's own margin at ss_1v62_85 (Design notes, "Loop margin of the circuit at ss_1v62_85"). The network is R1 = 6.8 kOhm, C1 = 10.5 pF, C2 = 0.23 pF, CF = 0.3 pF and CX = 0.49 pF. These steps cost the stretch rows, which gate nothing.
+Every row that CI runs is met at every corner, the model's rows on the held-output detector gain of the pfd bench. loop_bandwidth is missed by the circuit at ff_1v98_85, where the loop's own gain is lowest (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"). chirp_linearity is met by the circuit at every corner (row chirp_in_situ and runs/chirp_circuit.csv). The feedback network was sized first for the detector gain that the pfd deck measures (Design notes, "Network for the measured detector gain") and then for the loop's own detector gain at the fast corners, where the lock at -40 C came late (Design notes, "Late lock at fast transistors and -40 C"). The PFD's reset ramp was then widened so that the detector gives 0.64 to 0.82 fC/ps over the corners, and R1 raised to 6.8 kOhm, for the loop's own margin at ss_1v62_85 (Design notes, "Loop margin of the circuit at ss_1v62_85"), and C1 lowered for the settling of the circuit's chirp at ff_1v98_85 (Design notes, "Chirp of the circuit at ff_1v98_85"). The network is R1 = 6.8 kOhm, C1 = 8.4 pF, C2 = 0.23 pF, CF = 0.3 pF and CX = 0.49 pF. These steps cost the stretch rows, which gate nothing.
 
-model_agreement is read from the agreement bench, which runs outside CI and has not been run on the present circuit. The model bench prints the model's lock in the wake bench's case, -5 MHz and start phase 0.375, and in the same CI run the model and the transistors give 415.35 and 413.13 ns at tt_1v80_27 (0.5 % apart), 455.24 and 453.02 ns at ss_1v62_m40 (0.5 %), 455.24 and 444.16 ns at ss_1v62_85 (2.5 %) and 353.30 and 439.73 ns at ff_1v98_85 (19.7 %), so the row is missed in that comparison at ff_1v98_85. The row stands in signoff/pending with these figures; on an earlier network the agreement bench gave 1.88 to 13.8 % (runs/agreement.csv, commit 3d8b042).
+model_agreement is read from the agreement bench, which runs outside CI and has not been run on the present circuit. The model bench prints the model's lock in the wake bench's case, -5 MHz and start phase 0.375, and in the same CI run the model and the transistors give 359.95 and 359.95 ns at tt_1v80_27 (0.0 % apart), 406.48 and 402.05 ns at ss_1v62_m40 (1.1 %), 410.92 and 402.05 ns at ss_1v62_85 (2.2 %) and 379.89 and 433.08 ns at ff_1v98_85 (12.3 %), so the row is met in that comparison at every corner, but the agreement bench itself has not been run on this circuit. The row stands in signoff/pending with these figures; on an earlier network the agreement bench gave 1.88 to 13.8 % (runs/agreement.csv, commit 3d8b042).
 
-loop_bandwidth and loop_phase_margin are met on the model's detector gain, which the pfd bench measures with X and FILT held. The step bench reads the locked loop on transistors (`make step-sweep` on c54a479, runs/step_margin.csv): a closed-loop bandwidth at 450.4 MHz of 11.87 MHz at tt_1v80_27 and 9.53 MHz at ff_1v98_85, below the 12 MHz of loop_bandwidth, and 14.66 and 12.51 MHz at 462.1 MHz, with a margin of 53.35 to 63.22 deg over the four corners (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"; Design notes, "Detector charge in the loop").
+loop_bandwidth and loop_phase_margin are met on the model's detector gain, which the pfd bench measures with X and FILT held. The step bench reads the locked loop on transistors (`make step-sweep` on bdfe883, runs/step_margin.csv): a closed-loop bandwidth at 450.4 MHz of 12.27 MHz at tt_1v80_27 and 10.05 MHz at ff_1v98_85, the latter below the 12 MHz of loop_bandwidth, and 15.33 and 12.98 MHz at 462.1 MHz, with a margin of 51.96 to 60.74 deg over the four corners (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"; Design notes, "Detector charge in the loop").
 
-CI took 77 CPU-minutes and 25 minutes of wall time on c54a479 (GNU time around `bash .ci/run` on a clean clone, 4544 s user and 73 s system, nothing else on the machine), with nine wake runs, two step runs, the model bench at four corners and again under the R1 fault, and the other benches. Earlier runs of less work took 131 to 152 CPU-minutes (bd53825, 0046097 and 4681d61), and why this run took half as much has not been looked into. signoff runs at most four jobs at once (Makefile, SIGNOFF_JOBS), because the same wake deck took 1.65 times its CPU time alone with eight runs at once on this machine's eight cores.
+CI took 107 CPU-minutes and 49 minutes of wall time on c4ace31 (GNU time around `bash .ci/run` on a clean clone, 6365 s user and 80 s system), with the 34 wake runs of `make phase-sweep-cold` sharing the machine's eight cores for its first 45 minutes, and nine wake runs, two step runs, two chirp runs, the model bench at four corners and again under the R1 fault, and the other benches. On c54a479, before the chirp bench, it took 77 CPU-minutes and 25 minutes with nothing else on the machine. Earlier runs of less work took 131 to 152 CPU-minutes (bd53825, 0046097 and 4681d61), and why they took more has not been looked into. signoff runs at most four jobs at once (Makefile, SIGNOFF_JOBS), because the same wake deck took 1.65 times its CPU time alone with eight runs at once on this machine's eight cores.
 
-The wake runs are made at the divider start phase 0.375, the worst of the transistor sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit. The row lock_fast_cold runs the wake bench once more at the transistors and passives of ff_1v98_85 at -40 C, +5 MHz and start phase 0.625, a crossing that the four corners leave out, and `make phase-sweep-cold` locks every start phase there within 523.94 ns (runs/phase_sweep_ff_1v98_85_m40.csv, on 102ac35). The model's sweep of every corner (runs/model_phases.csv) is discussed under Model.
+The wake runs are made at the divider start phase 0.375, the worst of the transistor sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit. The row lock_fast_cold runs the wake bench once more at the transistors and passives of ff_1v98_85 at -40 C, +5 MHz and start phase 0.625, a crossing that the four corners leave out, and `make phase-sweep-cold` locks every start phase there within 497.34 ns (runs/phase_sweep_ff_1v98_85_m40.csv, on bdfe883). The model's sweep of every corner (runs/model_phases.csv) is discussed under Model.
 
 The datasheet, which `make datasheet` writes into doc/ from the last signoff run and whose first line names that run, gives every row with its typical and worst figure and the netlist that it comes from, the wake-up figures at every corner (reset width, ripple, line skew and supply current) and the main curves. It also holds the detector gain of the pfd bench, the stability by both injection methods, the crossed corners and the simulation cost, each with the run that it comes from.
 
@@ -93,7 +94,7 @@ One subcircuit a file in spice/. The top level spice/loop_filter.spice holds the
 | ota | VDD VSS EN INP INN OUT IB | current-mirror OTA, lvt NMOS input pair |
 | tune_buffer | VDD VSS EN INP INN OUT IB | two-stage Miller amplifier, complementary input |
 | bias | VDD VSS EN IBIAS NB NC IB_OTA IB_BUF IB_RM IB_RA IB_FM IB_FA IB_PFD | mirrors from IBIAS, gated by BIAS_EN |
-| filter_network | X FILT VSS | R1 = 6.8 kOhm of res_high_po, C1 = 10.5 pF and C2 = 0.23 pF of cap_mim_m3_1, bottom plates on FILT, CF = 0.3 pF from FILT to VSS and CX = 0.49 pF from X to VSS, with the wire loads of X, FILT and the R1 to C1 node |
+| filter_network | X FILT VSS | R1 = 6.8 kOhm of res_high_po, C1 = 8.4 pF and C2 = 0.23 pF of cap_mim_m3_1, bottom plates on FILT, CF = 0.3 pF from FILT to VSS and CX = 0.49 pF from X to VSS, with the wire loads of X, FILT and the R1 to C1 node |
 
 The PFD has a second enable, INEN, because BIAS_EN ungates its inputs while PUMP_EN releases only its reset. The tuning buffer and the dump follower bring out their inverting input (INN), and the replica amplifier the far end of its compensation capacitor (COMP), which the top level ties back, so that the stability testbench can break each loop at a gate. In power-down X and VTUNE are tied to VMID and FILT to X, and once BIAS_EN rises only the FILT to X switch stays closed until PRESET falls, so the enabled OTA holds FILT and X at VMID as a follower (see Design notes).
 
@@ -136,7 +137,7 @@ The pfd bench runs the PFD into the extracted core with the pump outputs held at
 
 The pump bench ramps FILT slowly in one transient rather than sweeping it at DC, because in the HSPICE compatibility mode of the sign-off runs every DC point starts cold and needs gmin stepping. The 27 points lie on the PWL corners of the ramp, at every 0.1 V, and match the DC sweep within 0.01 uA.
 
-The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. runs/phase_sweep_tt_1v80_27.csv (lock from 217 to 329 ns) and runs/phase_sweep_ff_1v98_85.csv (214 to 380 ns) were made on commit a179cff with the merged extracted core, and the wake bench runs their worst phase, 0.375 of a divided period (ff_1v98_85, -5 MHz). The two sweeps took 417 CPU-minutes for 32 runs, with `make crossed` sharing the machine. In one run of the sweep at tt_1v80_27 (+5 MHz, phase 0.0) the figure script failed, because it was being edited while the simulation ran. The script as committed then was run again on the same waveforms, and the record was written from the sweep's output with that line replaced, by the procedures of tcl/phase_sweep.tcl. `make phase-sweep-cold` runs the same sweep at the transistors and passives of ff_1v98_85 at -40 C, at 16 start phases and at 0.275, and records it in runs/phase_sweep_ff_1v98_85_m40.csv. On 102ac35 every run locks, between 399.8 and 523.9 ns at -5 MHz and between 390.8 and 484.0 ns at +5 MHz, the slowest at -5 MHz and phase 0.275 (268 CPU-minutes for the 34 runs with eight at once and the step sweep sharing the machine). The row lock_fast_cold keeps the case +5 MHz, phase 0.625, where an earlier network locked at 611.9 ns.
+The lock time depends on the phase of the divider at release. `make phase-sweep CORNER=...` runs the wake bench at eight start phases and both offsets and records the lock times in runs/phase_sweep_CORNER.csv, then prints the worst phase over every record in runs/. runs/phase_sweep_tt_1v80_27.csv (lock from 217 to 329 ns) and runs/phase_sweep_ff_1v98_85.csv (214 to 380 ns) were made on commit a179cff with the merged extracted core, and the wake bench runs their worst phase, 0.375 of a divided period (ff_1v98_85, -5 MHz). The two sweeps took 417 CPU-minutes for 32 runs, with `make crossed` sharing the machine. In one run of the sweep at tt_1v80_27 (+5 MHz, phase 0.0) the figure script failed, because it was being edited while the simulation ran. The script as committed then was run again on the same waveforms, and the record was written from the sweep's output with that line replaced, by the procedures of tcl/phase_sweep.tcl. `make phase-sweep-cold` runs the same sweep at the transistors and passives of ff_1v98_85 at -40 C, at 16 start phases and at 0.275, and records it in runs/phase_sweep_ff_1v98_85_m40.csv. On bdfe883 every run locks, between 379.9 and 497.3 ns at -5 MHz and between 373.4 and 462.3 ns at +5 MHz, the slowest at -5 MHz and phase 0.275 (198 CPU-minutes for the 34 runs with eight at once and CI sharing the machine). The row lock_fast_cold keeps the case +5 MHz, phase 0.625, where an earlier network locked at 611.9 ns.
 
 ## Planted faults
 
@@ -146,7 +147,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|---|
 | clock_gate_open | the sequencer clock gate's power-down input tied to VSS, so REF clocks the sequencer's clock pins in power-down | powerdown_current |
 | assist_sink_finger | two fingers of the assist pump's NMOS sinks drawn at L = 0.8 um | lvs of signoff/pump_pair.toml |
-| r1_short | R1 drawn at a tenth of its length, about 1.2 kOhm with its contact ends | loop_phase_margin (14.08 to 24.38 deg on the model in CI on c54a479; Design notes, "R1 fault aimed at the chirp") |
+| r1_short | R1 drawn at a tenth of its length, about 1.2 kOhm with its contact ends | loop_phase_margin (11.72 to 20.97 deg on the model in CI on c4ace31; Design notes, "R1 fault aimed at the chirp") |
 | pumps_before_preset | the end of the pump wait decoded before the end of the bias wait, so PUMP_EN rises before PRESET falls | sequencer_bench_failures |
 
 ## Model
@@ -166,9 +167,9 @@ model/loop_model.sv is a real-number model of the whole loop in SystemVerilog, r
 
 The model bench (tcl/model_bench.tcl) makes the block runs below at its corner, writes params.txt, and runs model/gain_bench.sv (the loop gain from 100 kHz to 1 GHz at 450 and 462.5 MHz, from which tcl/model_figures.tcl takes the crossover phase margin and the closed-loop -3 dB bandwidth) and model/chirp_bench.sv (four 1 us ramps between 450 and 462.5 MHz after 1.2 us at 450 MHz, and the largest deviation of the per-period means of VTUNE from each ramp's least-squares line over its central 80 %, in % of the 0.8 V span). It leaves loop_gain_low.txt, loop_gain_high.txt and chirp.txt for the datasheet. model/lock_bench.sv runs the sequencer and the model from PD release as the wake deck does, through model/sequenced_loop.sv, which gives the sequencer's outputs 0.9 ns after the clock edge and which the chirp bench shares, and its lock is taken by the wake bench's rule. `make model BENCH=lock|chirp|gain CORNER=...` runs one of them from model/params_CORNER.txt, and `make model BENCH=phases` sweeps eight start phases at both offsets at every corner into runs/model_phases.csv.
 
-With the parameter files of 102ac35 the model locks at start phase 0.375 in 415.4, 455.2, 455.2 and 353.3 ns at -5 MHz and in 375.6, 403.8, 399.4 and 325.7 ns at +5 MHz (tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85, `make model BENCH=phases`). The model bench runs the -5 MHz case at its corner and prints it as model_lock_ns, which no row reads, for the datasheet's plot beside the transistors.
+With the parameter files of bdfe883 the model locks at start phase 0.375 in 359.95, 406.48, 410.92 and 379.89 ns at -5 MHz and in 327.88, 358.24, 360.40 and 291.03 ns at +5 MHz (tt_1v80_27, ss_1v62_m40, ss_1v62_85 and ff_1v98_85, `make model BENCH=phases`). The model bench runs the -5 MHz case at its corner and prints it as model_lock_ns, which no row reads, for the datasheet's plot beside the transistors.
 
-The model's sweep of start phases (runs/model_phases.csv, `make model BENCH=phases` with the parameter files of 102ac35, 5.2 CPU-minutes) locks in every run, from 213.7 to 477.5 ns, the slowest at ss_1v62_m40 and ss_1v62_85, +5 MHz and phase 0.875. On the earlier network the model did not lock within 900 ns at ff_1v98_85 and +5 MHz at four phases, because its OTA drove X through C2 while FILT sat at its clamp, which the model no longer does (Design notes, "Model start from the rails"). The model's ranking has not been compared with the transistors' on this network, and the wake bench stays at phase 0.375.
+The model's sweep of start phases (runs/model_phases.csv, `make model BENCH=phases` with the parameter files of bdfe883) locks in every run, from 217.3 to 444.2 ns, the slowest at ss_1v62_85, -5 MHz and phase 0.25. On the earlier network the model did not lock within 900 ns at ff_1v98_85 and +5 MHz at four phases, because its OTA drove X through C2 while FILT sat at its clamp, which the model no longer does (Design notes, "Model start from the rails"). The model's ranking has not been compared with the transistors' on this network, and the wake bench stays at phase 0.375.
 
 The model takes its parameters from block runs at the corner that it models. `blocks::characterise` in tcl/model_blocks.tcl writes each deck of the table below into a folder, with the corner's header and netlist included after its title line, runs it in ngspice on one thread and writes the parameter file (one entry a line, tables as repeated names). The pump core is the merged extraction and every other block is its schematic, as in the sign-off benches. A failed run, an error in a log, a missing column or figure and a number that does not parse each stop it with an error. `make model-params CORNER=...` runs it once through a configuration of its own, build/model/params_CORNER.toml, which copies the include, library, cells and spice settings of signoff/loopfilter.toml and adds one command bench that no row reads. It writes model/params_CORNER.txt.
 
@@ -186,17 +187,17 @@ Capacitances are read at 1 MHz. R1 and C1 are separated exactly from the admitta
 
 ota.sp leaves out the pumps, replica amplifiers and dump followers, which draw no DC current at FILT while the pumps idle, because with them each operating point there cost 1.5 to 4 CPU-s. Their admittance at FILT comes from nodes.sp.
 
-The figures below are from `make model-params` on commit 102ac35, the committed parameter files. The pump currents are at 0.9 V. The slope and the balance of pfd_charge are its least-squares fit against the phase offset and the offset at which the fit gives no charge, and they agree with the pfd bench (Results). cx holds the 0.49 pF capacitor CX of the network and cfilt its 0.3 pF capacitor CF.
+The figures below are from `make model-params` on commit bdfe883, the committed parameter files. The pump currents are at 0.9 V. The slope and the balance of pfd_charge are its least-squares fit against the phase offset and the offset at which the fit gives no charge, and they agree with the pfd bench (Results). cx holds the 0.49 pF capacitor CX of the network and cfilt its 0.3 pF capacitor CF.
 
 | Parameter | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_85 |
 |---|---|---|---|---|
 | r1 | 6.80 kOhm | 7.41 kOhm | 7.86 kOhm | 6.09 kOhm |
-| c1, c2 | 10.49, 0.227 pF | 11.79, 0.257 pF | 11.79, 0.257 pF | 9.257, 0.198 pF |
-| cx, cfilt | 807, 730 fF | 883, 825 fF | 880, 804 fF | 735, 671 fF |
+| c1, c2 | 8.391, 0.227 pF | 9.433, 0.257 pF | 9.433, 0.257 pF | 7.406, 0.198 pF |
+| cx, cfilt | 808, 729 fF | 885, 824 fF | 881, 803 fF | 736, 670 fF |
 | main pump sink (up) and source (dn) | 526.7, 526.8 uA | 502.1, 501.2 uA | 525.2, 524.5 uA | 533.1, 533.3 uA |
 | ota_gm | 3.65 mS | 4.31 mS | 3.18 mS | 2.82 mS |
 | ota_gain at 0.3, 0.5, 0.9, 1.3, 1.5 V | 123, 333, 305, 228, 145 | 218, 355, 306, 180, 12 | 101, 311, 279, 149, 9 | 86, 267, 268, 219, 180 |
-| ota_pole, ota_pole2 | 155 kHz, 579 MHz | 161 kHz, 623 MHz | 130 kHz, 479 MHz | 156 kHz, 584 MHz |
+| ota_pole, ota_pole2 | 190 kHz, 579 MHz | 197 kHz, 623 MHz | 160 kHz, 479 MHz | 191 kHz, 584 MHz |
 | ota_isource, ota_isink | 381, 341 uA | 271, 315 uA | 320, 310 uA | 379, 342 uA |
 | filt_min, filt_max | 0.00, 1.800 V | 0.00, 1.620 V | 0.00, 1.620 V | 0.00, 1.980 V |
 | buffer_bw, buffer_slew | 454 MHz, 90 V/us | 532 MHz, 70 V/us | 374 MHz, 81 V/us | 336 MHz, 109 V/us |
@@ -227,14 +228,14 @@ The two lock runs come first, so that the divider phase of the model at each rel
 
 tb/wake_sequencer_reset_tb.sv starts three sequencers with every output unknown and raises PD with REF stopped, in the high half of a running REF and in its low half. It samples the outputs 1 ps after each PD edge, at 8 edges with PD held and at every edge of the sequence after the release, and reset_unknowns counts the output bits found x or z. PD rises after time zero in both benches, because in simulation the reset acts on the edge of PD.
 
-The seq bench in CI on c54a479, with the model's parameters at tt_1v80_27:
+The seq bench in CI on c4ace31, with the model's parameters at tt_1v80_27:
 
 | Figure | Value |
 |---|---|
 | checks | 555 |
 | failures | 0 |
-| lock at 461.25 MHz | 481.84 ns after the release (READY at 137.13 ns) |
-| lock at 451.25 MHz | 406.09 ns after the release (READY at 140.17 ns) |
+| lock at 461.25 MHz | 425.47 ns after the release (READY at 137.13 ns) |
+| lock at 451.25 MHz | 352.91 ns after the release (READY at 140.17 ns) |
 | reset_unknowns | 0 |
 | CPU time | 68 to 86 s for the bench, nearly all of it in the model's 5 ps steps, under 0.1 s for the reset test |
 
