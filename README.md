@@ -62,7 +62,7 @@ model_agreement is read from the agreement bench, which runs outside CI and has 
 
 loop_bandwidth and loop_phase_margin are met on the model's detector gain, which the pfd bench measures with X and FILT held. The step bench reads the locked loop on transistors (`make step-sweep` on bdfe883, runs/step_margin.csv): a closed-loop bandwidth at 450.4 MHz of 12.27 MHz at tt_1v80_27 and 10.05 MHz at ff_1v98_85, the latter below the 12 MHz of loop_bandwidth, and 15.33 and 12.98 MHz at 462.1 MHz, with a margin of 51.96 to 60.74 deg over the four corners (signoff/pending, loop_gain_in_situ; the datasheet, "Curves"; Design notes, "Detector charge in the loop").
 
-CI took 107 CPU-minutes and 49 minutes of wall time on c4ace31 (GNU time around `bash .ci/run` on a clean clone, 6365 s user and 80 s system), with the 34 wake runs of `make phase-sweep-cold` sharing the machine's eight cores for its first 45 minutes, and nine wake runs, two step runs, two chirp runs, the model bench at four corners and again under the R1 fault, and the other benches. On c54a479, before the chirp bench, it took 77 CPU-minutes and 25 minutes with nothing else on the machine. Earlier runs of less work took 131 to 152 CPU-minutes (bd53825, 0046097 and 4681d61), and why they took more has not been looked into. signoff runs at most four jobs at once (Makefile, SIGNOFF_JOBS), because the same wake deck took 1.65 times its CPU time alone with eight runs at once on this machine's eight cores.
+CI took 128 CPU-minutes and 47 minutes of wall time on 02c9b69 (GNU time around `bash .ci/run` on a clean clone, 7608 s user and 89 s system, nothing else on the machine), and 107 CPU-minutes and 49 minutes on c4ace31, the run of the table above, with the 34 wake runs of `make phase-sweep-cold` sharing the machine's eight cores for its first 45 minutes; why the run alone took more CPU time has not been looked into. Each ran nine wake runs, two step runs, two chirp runs, the model bench at four corners and again under the R1 fault, and the other benches. On c54a479, before the chirp bench, it took 77 CPU-minutes and 25 minutes with nothing else on the machine. Earlier runs of less work took 131 to 152 CPU-minutes (bd53825, 0046097 and 4681d61), and why they took more has not been looked into. signoff runs at most four jobs at once (Makefile, SIGNOFF_JOBS), because the same wake deck took 1.65 times its CPU time alone with eight runs at once on this machine's eight cores.
 
 The wake runs are made at the divider start phase 0.375, the worst of the transistor sweeps at tt_1v80_27 and ff_1v98_85 on an earlier circuit. The row lock_fast_cold runs the wake bench once more at the transistors and passives of ff_1v98_85 at -40 C, +5 MHz and start phase 0.625, a crossing that the four corners leave out, and `make phase-sweep-cold` locks every start phase there within 497.34 ns (runs/phase_sweep_ff_1v98_85_m40.csv, on bdfe883). The model's sweep of every corner (runs/model_phases.csv) is discussed under Model.
 
