@@ -39,7 +39,7 @@ NVCO VTUNE FB VDD 0 vcodiv
 * the locked state at the centre: network discharged to X at VMID, FILT and VTUNE at 0.9 V
 .ic v(xdut.x)=0.9 v(xdut.xnet.nz)=0.9 v(xdut.filt)=0.9 v(vtune)=0.9
 
-* time-step setting
+* time-step setting: at ff_1v98_85 the ramp from 0.5 V reads 0.711 % at reltol 2e-4 and 0.698 % at 1e-4
 .param chirp_reltol=2e-4
 .param chirp_cap=50p
 .param chirp_trtol=1
